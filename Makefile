@@ -1,0 +1,71 @@
+CELLS   := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4
+CORNERS := tt_025C_1v80 ss_n40C_1v28
+SIGNED  := tt_025C_1v80
+STUDY   := ss_n40C_1v28
+JOBS    ?= $(shell nproc)
+BUILD   := build
+TCLSH   := tclsh
+
+PLAIN_SAMPLE_CELLS   := sky130_fd_sc_hd__dfxtp_1
+PLAIN_SAMPLE_CORNERS := tt_025C_1v80
+
+.PHONY: all extract bench liberty check signoff accuracy study-plain study-plain-sample study-reference clean
+
+all: liberty
+
+# NETLISTS
+extract: $(CELLS:%=$(BUILD)/extracted/%.spice)
+
+$(BUILD)/extracted/%.spice: | signoff/twindle.toml
+	signoff extract signoff/twindle.toml $*
+
+# SIMULATION
+# The bench keeps finished chunks, so a second run only simulates what changed.
+bench: extract
+	$(TCLSH) char/run.tcl -view extracted -corners "$(CORNERS)" -cells "$(CELLS)" -j $(JOBS) -build $(BUILD)
+
+liberty: bench
+	$(TCLSH) char/write.tcl -view extracted -corners "$(CORNERS)" -cells "$(CELLS)" -build $(BUILD)
+
+# PLAIN STUDY
+study-plain:
+	$(TCLSH) char/run.tcl -view plain -corners "$(CORNERS)" -cells "$(CELLS)" -j $(JOBS) -build $(BUILD)
+	$(TCLSH) char/write.tcl -view plain -corners "$(CORNERS)" -cells "$(CELLS)" -build $(BUILD)
+
+study-plain-sample:
+	$(TCLSH) char/run.tcl -view plain -corners "$(PLAIN_SAMPLE_CORNERS)" -cells "$(PLAIN_SAMPLE_CELLS)" -j $(JOBS) -build $(BUILD)
+	$(TCLSH) char/write.tcl -view plain -corners "$(PLAIN_SAMPLE_CORNERS)" -cells "$(PLAIN_SAMPLE_CELLS)" -build $(BUILD)
+
+# SIGN-OFF
+signoff: liberty
+	signoff run signoff/twindle.toml
+
+# ACCURACY GATES
+# Run after signoff, whose reference CSV the kit gate reads.
+accuracy:
+	for corner in $(SIGNED); do \
+	  $(TCLSH) char/accuracy.tcl kit -corner $$corner -csv $(BUILD)/signoff/twindle/models/reference.$$corner.csv \
+	    -report $(BUILD)/reports/kit.$$corner.txt -gate 1 || exit 1; \
+	  $(TCLSH) char/accuracy.tcl unseen -view extracted -corner $$corner -cells "$(CELLS)" \
+	    -report $(BUILD)/reports/unseen.$$corner.txt -gate 1 || exit 1; \
+	done
+
+# STUDIES
+# The study verdicts gate nothing, but their kit CSV must exist.
+study-reference:
+	-signoff run signoff/twindle_study.toml --only reference
+	for corner in $(STUDY); do \
+	  $(TCLSH) char/accuracy.tcl kit -corner $$corner -csv $(BUILD)/signoff/twindle_study/models/reference.$$corner.csv \
+	    -report $(BUILD)/reports/kit.$$corner.txt || exit 1; \
+	  $(TCLSH) char/accuracy.tcl unseen -view extracted -corner $$corner -cells "$(CELLS)" \
+	    -report $(BUILD)/reports/unseen.$$corner.txt || exit 1; \
+	done
+	-signoff run signoff/twindle_plain.toml --only reference
+	$(TCLSH) char/accuracy.tcl kit -corner tt_025C_1v80 -csv $(BUILD)/signoff/twindle_plain/models/reference.tt_025C_1v80.csv \
+	  -report $(BUILD)/reports/kit.plain.tt_025C_1v80.txt
+
+check:
+	$(TCLSH) tests/all.tcl
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,124 @@
+#!/usr/bin/env tclsh
+set here [file dirname [file normalize [info script]]]
+foreach file {libparse header method grid bench liberty gates} {
+    source [file join $here $file.tcl]
+}
+
+proc usage {} {
+    puts stderr "usage: accuracy.tcl kit -corner NAME -csv FILE -report FILE \[-gate 1\]"
+    puts stderr "       accuracy.tcl unseen -view VIEW -corner NAME -cells LIST -report FILE \[-gate 1\] \[-build DIR\]"
+    exit 2
+}
+
+proc options {defaults arguments} {
+    if {[llength $arguments] % 2} {
+        usage
+    }
+    foreach {key value} $arguments {
+        if {![dict exists $defaults $key]} {
+            usage
+        }
+        dict set defaults $key $value
+    }
+    dict for {key value} $defaults {
+        if {$value eq ""} {
+            usage
+        }
+    }
+    return $defaults
+}
+
+proc save {path lines} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    close $channel
+}
+
+# KIT MEDIAN PER ARC CLASS
+proc kit {arguments} {
+    set options [options {-corner "" -csv "" -report "" -gate 0} $arguments]
+    set rows [::twindle::char::gates::kit_rows [dict get $options -csv]]
+    set verdicts [::twindle::char::gates::kit_verdicts [::twindle::char::gates::kit_classes $rows]]
+    set corner [dict get $options -corner]
+    set bar $::twindle::char::gates::kit_median_pct
+    set lines [list "Kit comparison at $corner, written by char/accuracy.tcl from [dict get $options -csv]" \
+        "Error is (own - kit) / kit at the kit's index points. Bar: median absolute error of each class at most $bar %." ""]
+    set misses 0
+    foreach verdict $verdicts {
+        set word [expr {[dict get $verdict pass] ? "pass" : "MISS"}]
+        if {![dict get $verdict pass]} {
+            incr misses
+        }
+        set line [format "kit %s %-28s %3d points, median |error| %5.1f %%, median error %+5.1f %%, %s" \
+            $corner [dict get $verdict class] [dict get $verdict count] [dict get $verdict median] [dict get $verdict signed] $word]
+        puts $line
+        lappend lines $line
+    }
+    dict for {class errors} [::twindle::char::gates::kit_classes $rows] {
+        lappend lines "" "$class" {*}[::twindle::char::gates::histogram $errors]
+    }
+    save [dict get $options -report] $lines
+    if {$misses && [dict get $options -gate]} {
+        puts stderr "kit: $misses classes at $corner miss the $bar % median"
+        exit 1
+    }
+}
+
+# UNSEEN POINTS
+proc unseen {arguments} {
+    set options [options {-view "" -corner "" -cells "" -report "" -gate 0 -build build} $arguments]
+    set view [dict get $options -view]
+    set build [dict get $options -build]
+    set cornerName [dict get $options -corner]
+    set corner [::twindle::char::bench::corner $cornerName]
+    set timeScale [dict get $corner header time_scale]
+    set capScale [dict get $corner header cap_scale]
+    set lines [list "Points off the grid at $cornerName, $view view, written by char/accuracy.tcl" \
+        "Direct ngspice result against a bilinear lookup in the written table. Bar: 5 % or 2 ps, whichever is larger." ""]
+    set misses 0
+    foreach cell [dict get $options -cells] {
+        set description [::twindle::char::bench::load_cell $cell]
+        set rows [::twindle::char::bench::read_rows [file join $build char $view $cornerName $cell.unseen.tsv]]
+        set library [::twindle::char::liberty::cell_path $view $cornerName $cell $build]
+        dict for {arcName arc} [dict get $description arcs] {
+            set tables [::twindle::char::gates::liberty_arc $library $cell [dict get $arc pin] [dict get $arc related]]
+            set arcRows [lmap row $rows {expr {[dict get $row arc] eq $arcName ? $row : [continue]}}]
+            if {$arcRows eq ""} {
+                error "$cell $arcName has no point off the grid"
+            }
+            set entries [::twindle::char::gates::unseen_errors $tables $arcRows $timeScale $capScale]
+            foreach entry $entries {
+                set word [expr {[dict get $entry pass] ? "pass" : "MISS"}]
+                if {![dict get $entry pass]} {
+                    incr misses
+                }
+                lappend lines [format "unseen %s %s %s %-16s slew %7.1f ps load %6.2f fF ngspice %8.2f ps table %8.2f ps error %+6.2f %% %s" \
+                    $cornerName $cell $arcName [dict get $entry kind] [expr {[dict get $entry slew] * 1e12}] \
+                    [expr {[dict get $entry load] * 1e15}] [expr {[dict get $entry measured] * 1e12}] \
+                    [expr {[dict get $entry predicted] * 1e12}] [dict get $entry percent] $word]
+            }
+            set worst [::twindle::char::gates::worst $entries]
+            set line [format "unseen %s %s %s worst %s %+.2f %% (%+.2f ps) at slew %.1f ps, load %.2f fF, %s" \
+                $cornerName $cell $arcName [dict get $worst kind] [dict get $worst percent] \
+                [expr {[dict get $worst error] * 1e12}] [expr {[dict get $worst slew] * 1e12}] \
+                [expr {[dict get $worst load] * 1e15}] [expr {[dict get $worst pass] ? "pass" : "MISS"}]]
+            puts $line
+            lappend lines "" $line ""
+        }
+    }
+    save [dict get $options -report] $lines
+    if {$misses && [dict get $options -gate]} {
+        puts stderr "unseen: $misses values at $cornerName miss 5 % or 2 ps"
+        exit 1
+    }
+}
+
+set command [lindex $argv 0]
+if {$command ni {kit unseen}} {
+    usage
+}
+if {[catch {$command [lrange $argv 1 end]} problem]} {
+    puts stderr "$command: FAILED: $problem"
+    exit 1
+}

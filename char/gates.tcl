@@ -1,0 +1,247 @@
+namespace eval ::twindle::char::gates {
+    variable unseen_pct 5.0
+    variable unseen_ps 2.0
+    variable kit_median_pct 25.0
+}
+
+# TABLE LOOKUP
+# Bilinear inside the grid, linear from the last interval outside it, on each axis.
+# The axes are matched by the template's variable names, in either order.
+proc ::twindle::char::gates::interval {index value} {
+    set count [llength $index]
+    if {$count < 2} {
+        error "an index needs two values to interpolate, found $count"
+    }
+    for {set number 1} {$number < $count} {incr number} {
+        set x0 [lindex $index [expr {$number - 1}]]
+        set x1 [lindex $index $number]
+        if {!($x1 > $x0)} {
+            error "index is not increasing at $x0, $x1"
+        }
+    }
+    set lower 0
+    while {$lower < $count - 2 && $value > [lindex $index [expr {$lower + 1}]]} {
+        incr lower
+    }
+    set x0 [lindex $index $lower]
+    set x1 [lindex $index [expr {$lower + 1}]]
+    return [list $lower [expr {($value - $x0) / ($x1 - $x0)}]]
+}
+
+proc ::twindle::char::gates::lookup {table transition load} {
+    set variables [dict get $table variables]
+    set point [dict create input_net_transition $transition total_output_net_capacitance $load]
+    set values [dict get $table values]
+    if {[llength $variables] != 2} {
+        error "table has [llength $variables] axes, two expected"
+    }
+    lassign $variables first second
+    if {$first eq $second} {
+        error "table has $first on both axes"
+    }
+    foreach variable $variables {
+        if {![dict exists $point $variable]} {
+            error "table axis $variable is not input_net_transition or total_output_net_capacitance"
+        }
+    }
+    set index1 [dict get $table index_1]
+    set index2 [dict get $table index_2]
+    if {[llength $values] != [llength $index1]} {
+        error "table has [llength $values] rows for [llength $index1] index_1 values"
+    }
+    foreach row $values {
+        if {[llength $row] != [llength $index2]} {
+            error "table row has [llength $row] values for [llength $index2] index_2 values"
+        }
+    }
+    lassign [interval $index1 [dict get $point $first]] i u
+    lassign [interval $index2 [dict get $point $second]] j v
+    set v00 [lindex $values $i $j]
+    set v01 [lindex $values $i [expr {$j + 1}]]
+    set v10 [lindex $values [expr {$i + 1}] $j]
+    set v11 [lindex $values [expr {$i + 1}] [expr {$j + 1}]]
+    return [expr {(1 - $u) * (1 - $v) * $v00 + (1 - $u) * $v * $v01 + $u * (1 - $v) * $v10 + $u * $v * $v11}]
+}
+
+# The four tables of one arc in a written Liberty file, in the library's units.
+proc ::twindle::char::gates::liberty_arc {path cell pin related} {
+    set lib ::twindle::char::lib
+    set text [::twindle::char::header::read_file $path]
+    set library [${lib}::parse $text $path]
+    set templates {}
+    foreach template [${lib}::children $library lu_table_template] {
+        set variables {}
+        foreach key {variable_1 variable_2} {
+            set variable [${lib}::attr $template $key]
+            if {$variable ne ""} {
+                lappend variables $variable
+            }
+        }
+        dict set templates [lindex [dict get $template args] 0] $variables
+    }
+    set cells [${lib}::children $library cell $cell]
+    if {[llength $cells] != 1} {
+        error "$path: [llength $cells] cells named $cell"
+    }
+    set result {}
+    foreach pinGroup [${lib}::children [lindex $cells 0] pin $pin] {
+        foreach timing [${lib}::children $pinGroup timing] {
+            if {[${lib}::attr $timing related_pin] ne $related} {
+                continue
+            }
+            foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+                foreach table [${lib}::children $timing $kind] {
+                    set name [lindex [dict get $table args] 0]
+                    if {![dict exists $templates $name]} {
+                        error "$path: $cell uses template $name, which is not defined"
+                    }
+                    set entry [dict create variables [dict get $templates $name]]
+                    foreach key {index_1 index_2} {
+                        dict set entry $key [${lib}::numbers [lindex [${lib}::attr $table $key] 0] $path]
+                    }
+                    dict set entry values [lmap row [${lib}::attr $table values] {${lib}::numbers $row $path}]
+                    dict set result $kind $entry
+                }
+            }
+        }
+    }
+    foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+        if {![dict exists $result $kind]} {
+            error "$path: $cell has no $kind from $related to $pin"
+        }
+    }
+    return $result
+}
+
+# UNSEEN POINTS
+# Each row: a direct ngspice result at a point the tables never saw (seconds and farads).
+# Returns one entry per row and kind, with the error of the table lookup.
+proc ::twindle::char::gates::unseen_errors {tables rows timeScale capScale} {
+    variable unseen_pct
+    variable unseen_ps
+    set result {}
+    foreach row $rows {
+        foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+            foreach key [list slew load $kind] {
+                if {![string is double -strict [dict get $row $key]]} {
+                    error "unseen point: $key '[dict get $row $key]' is not a number"
+                }
+            }
+            set measured [dict get $row $kind]
+            set predicted [expr {[lookup [dict get $tables $kind] [expr {[dict get $row slew] / $timeScale}] [expr {[dict get $row load] / $capScale}]] * $timeScale}]
+            set error [expr {$predicted - $measured}]
+            set allowed [expr {max($unseen_pct / 100.0 * abs($measured), $unseen_ps * 1e-12)}]
+            lappend result [dict create kind $kind slew [dict get $row slew] load [dict get $row load] \
+                measured $measured predicted $predicted error $error allowed $allowed \
+                percent [expr {100.0 * $error / $measured}] pass [expr {abs($error) <= $allowed}]]
+        }
+    }
+    return $result
+}
+
+# The entry whose error uses most of its allowance.
+proc ::twindle::char::gates::worst {entries} {
+    if {[llength $entries] == 0} {
+        error "no entries to judge"
+    }
+    set best [lindex $entries 0]
+    foreach entry [lrange $entries 1 end] {
+        if {abs([dict get $entry error]) / [dict get $entry allowed] > abs([dict get $best error]) / [dict get $best allowed]} {
+            set best $entry
+        }
+    }
+    return $best
+}
+
+# KIT MEDIAN
+proc ::twindle::char::gates::median {values} {
+    if {[llength $values] == 0} {
+        error "median of no values"
+    }
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
+}
+
+# A text histogram of signed percentage errors in 5 % bins.
+proc ::twindle::char::gates::histogram {values {width 5.0}} {
+    set bins {}
+    foreach value $values {
+        set bin [expr {int(floor($value / $width))}]
+        dict incr bins $bin
+    }
+    set lines {}
+    foreach bin [lsort -integer [dict keys $bins]] {
+        set low [expr {$bin * $width}]
+        lappend lines [format "%+6.0f to %+4.0f %% | %s %d" $low [expr {$low + $width}] [string repeat # [dict get $bins $bin]] [dict get $bins $bin]]
+    }
+    return $lines
+}
+
+# KIT COMPARISON
+# Rows of signoff's reference CSV: cell, arc, timing_type, table, index, own_ps, kit_ps.
+proc ::twindle::char::gates::kit_rows {path} {
+    if {![file readable $path]} {
+        error "$path: missing"
+    }
+    set channel [open $path r]
+    set lines [split [string trimright [read $channel] "\n"] "\n"]
+    close $channel
+    set expected {cell arc timing_type table index own_ps kit_ps}
+    if {[split [lindex $lines 0] ,] ne $expected} {
+        error "$path: header is '[lindex $lines 0]', expected '[join $expected ,]'"
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $expected]} {
+            error "$path:$number: [llength $fields] fields, expected [llength $expected]"
+        }
+        set row {}
+        foreach key $expected field $fields {
+            dict set row $key $field
+        }
+        foreach key {own_ps kit_ps} {
+            if {![string is double -strict [dict get $row $key]]} {
+                error "$path:$number: $key '[dict get $row $key]' is not a number"
+            }
+        }
+        if {!([dict get $row kit_ps] > 0)} {
+            error "$path:$number: kit value [dict get $row kit_ps] is not positive"
+        }
+        lappend rows $row
+    }
+    if {$rows eq ""} {
+        error "$path: no rows"
+    }
+    return $rows
+}
+
+# A class is one arc kind with one table kind, so that no arc hides behind the others.
+proc ::twindle::char::gates::kit_classes {rows} {
+    set classes {}
+    foreach row $rows {
+        set class "[dict get $row arc] [dict get $row table]"
+        dict lappend classes $class [expr {100.0 * ([dict get $row own_ps] - [dict get $row kit_ps]) / [dict get $row kit_ps]}]
+    }
+    return $classes
+}
+
+# Median absolute error of each class against the bar, worst class first.
+proc ::twindle::char::gates::kit_verdicts {classes} {
+    variable kit_median_pct
+    set result {}
+    dict for {class errors} $classes {
+        set absolute [median [lmap error $errors {expr {abs($error)}}]]
+        lappend result [dict create class $class count [llength $errors] median $absolute \
+            signed [median $errors] pass [expr {$absolute <= $kit_median_pct}]]
+    }
+    # the median is the sixth element of each entry
+    return [lsort -real -decreasing -index 5 $result]
+}

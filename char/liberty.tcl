@@ -1,0 +1,542 @@
+namespace eval ::twindle::char::liberty {
+    variable kinds {cell_rise cell_fall rise_transition fall_transition}
+    variable columns {arc state slew load cell_rise cell_fall rise_transition fall_transition}
+    variable storage {ff latch}    ;# state groups, in the order written
+    variable lef {}                ;# LEF path to its text
+}
+
+# PATHS
+proc ::twindle::char::liberty::library_name {view corner} {
+    switch -- $view {
+        extracted {return twindle__$corner}
+        plain     {return twindle_plain__$corner}
+    }
+    error "unknown view '$view'"
+}
+
+proc ::twindle::char::liberty::merged_path {view corner build} {
+    set name [library_name $view $corner]
+    if {$view eq "extracted"} {
+        return [file join $build lib $name.lib]
+    }
+    return [file join $build lib $view $name.lib]
+}
+
+proc ::twindle::char::liberty::cell_path {view corner cell build} {
+    return [file join $build lib $view $corner $cell.lib]
+}
+
+proc ::twindle::char::liberty::states_path {view corner cell build} {
+    return [file join $build lib $view $corner $cell.states.tsv]
+}
+
+proc ::twindle::char::liberty::timing_path {view corner cell build} {
+    return [file join $build char $view $corner $cell.tsv]
+}
+
+proc ::twindle::char::liberty::capacitance_path {view corner cell build} {
+    return [file join $build char $view $corner $cell.capacitance.tsv]
+}
+
+# NUMBERS
+# Nine significant digits keep every value well inside 1e-6 of the TSV value.
+proc ::twindle::char::liberty::number {value} {
+    return [format %.9g $value]
+}
+
+# Plain decimal numbers only, because Tcl also takes nan, inf and hexadecimal as doubles.
+proc ::twindle::char::liberty::checked {value what} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        error "$what: '$value' is not a number"
+    }
+    return [expr {double($value)}]
+}
+
+proc ::twindle::char::liberty::number_list {values scale} {
+    return [join [lmap value $values {number [expr {$value / $scale}]}] ", "]
+}
+
+# CELL AREA
+proc ::twindle::char::liberty::lef_path {} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
+    return [file join $env(PDK_ROOT) $pdk libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+}
+
+proc ::twindle::char::liberty::area {cell {path ""}} {
+    variable lef
+    if {$path eq ""} {
+        set path [lef_path]
+    }
+    if {![dict exists $lef $path]} {
+        if {![file readable $path]} {
+            error "$path: cannot read the LEF"
+        }
+        set channel [open $path r]
+        dict set lef $path [read $channel]
+        close $channel
+    }
+    set text [dict get $lef $path]
+    set start [regexp -inline -indices -line "^\\s*MACRO\\s+[string map {. \\.} $cell]\\s*$" $text]
+    if {$start eq ""} {
+        error "$path: no MACRO $cell"
+    }
+    set end [string first "END $cell" $text [lindex $start 0 1]]
+    set body [string range $text [lindex $start 0 1] $end]
+    if {![regexp {\mSIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $body -> width height]} {
+        error "$path: MACRO $cell has no SIZE"
+    }
+    set width [checked $width "$path: width of $cell"]
+    set height [checked $height "$path: height of $cell"]
+    return [expr {$width * $height}]
+}
+
+# TSV INPUT
+proc ::twindle::char::liberty::read_timing {path} {
+    variable columns
+    if {![file exists $path]} {
+        error "$path: missing"
+    }
+    set rows {}
+    set number 0
+    foreach row [::twindle::char::bench::read_rows $path] {
+        incr number
+        foreach column $columns {
+            if {![dict exists $row $column]} {
+                error "$path: no column $column"
+            }
+        }
+        set clean [dict create arc [dict get $row arc] state [dict get $row state]]
+        foreach column [lrange $columns 2 end] {
+            dict set clean $column [checked [dict get $row $column] "$path: row $number, $column"]
+        }
+        lappend rows $clean
+    }
+    return $rows
+}
+
+# Pin name to its rise and fall capacitance (farads).
+proc ::twindle::char::liberty::read_capacitance {path} {
+    if {![file exists $path]} {
+        error "$path: missing"
+    }
+    set result {}
+    set number 0
+    foreach row [::twindle::char::bench::read_rows $path] {
+        incr number
+        foreach column {pin rise fall} {
+            if {![dict exists $row $column]} {
+                error "$path: no column $column"
+            }
+        }
+        set pin [dict get $row pin]
+        if {[dict exists $result $pin]} {
+            error "$path: pin $pin appears twice"
+        }
+        foreach column {rise fall} {
+            set value [checked [dict get $row $column] "$path: row $number, $column"]
+            if {!($value > 0)} {
+                error "$path: row $number, $column capacitance of $pin is not positive"
+            }
+            dict set result $pin $column $value
+        }
+    }
+    return $result
+}
+
+# TABLES
+# Arc name to its axes (seconds and farads), and per kind the slowest value and its
+# state at every point. Every state of an arc must cover the full grid exactly once.
+proc ::twindle::char::liberty::arc_tables {cell description rows} {
+    variable kinds
+    set arcs [dict get $description arcs]
+    set byArc {}
+    foreach row $rows {
+        set arcName [dict get $row arc]
+        if {![dict exists $arcs $arcName]} {
+            error "$cell: rows of arc $arcName, which the description does not have"
+        }
+        if {![dict exists $arcs $arcName states [dict get $row state]]} {
+            error "$cell $arcName: rows of state [dict get $row state], which the arc does not have"
+        }
+        dict lappend byArc $arcName $row
+    }
+
+    set result {}
+    dict for {arcName arc} $arcs {
+        if {![dict exists $byArc $arcName]} {
+            error "$cell $arcName: no rows"
+        }
+        set arcRows [dict get $byArc $arcName]
+        set slews [lsort -real -unique [lmap row $arcRows {dict get $row slew}]]
+        set loads [lsort -real -unique [lmap row $arcRows {dict get $row load}]]
+        foreach value [concat $slews $loads] {
+            if {!($value > 0)} {
+                error "$cell $arcName: index value [number $value] is not positive"
+            }
+        }
+
+        # grid check
+        set seen {}
+        foreach row $arcRows {
+            set key [list [dict get $row state] [dict get $row slew] [dict get $row load]]
+            if {[dict exists $seen $key]} {
+                error "$cell $arcName: state [dict get $row state] has two rows at [Point [dict get $row slew] [dict get $row load]]"
+            }
+            dict set seen $key 1
+        }
+        foreach state [dict keys [dict get $arc states]] {
+            foreach slew $slews {
+                foreach load $loads {
+                    if {![dict exists $seen [list $state $slew $load]]} {
+                        error "$cell $arcName: state $state has no row at [Point $slew $load]"
+                    }
+                }
+            }
+        }
+
+        set slowest {}
+        foreach entry [::twindle::char::method::slowest $arcRows $kinds] {
+            dict set slowest [list [dict get $entry slew] [dict get $entry load]] $entry
+        }
+        set table [dict create slews $slews loads $loads]
+        foreach kind $kinds {
+            set values {}
+            set states {}
+            foreach slew $slews {
+                set valueRow {}
+                set stateRow {}
+                foreach load $loads {
+                    set entry [dict get $slowest [list $slew $load]]
+                    lappend valueRow [dict get $entry $kind]
+                    lappend stateRow [dict get $entry ${kind}_state]
+                }
+                lappend values $valueRow
+                lappend states $stateRow
+            }
+            dict set table values $kind $values
+            dict set table states $kind $states
+        }
+        dict set result $arcName $table
+    }
+    return $result
+}
+
+proc ::twindle::char::liberty::Point {slew load} {
+    return "input transition [format %.6g $slew] s, load [format %.6g $load] F"
+}
+
+proc ::twindle::char::liberty::template_name {table} {
+    return delay_[llength [dict get $table slews]]x[llength [dict get $table loads]]
+}
+
+# TEXT HELPERS
+proc ::twindle::char::liberty::Quote {value} {
+    if {[regexp {^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$} $value]} {
+        return $value
+    }
+    return "\"$value\""
+}
+
+proc ::twindle::char::liberty::Simple {linesVar indent name value} {
+    upvar 1 $linesVar lines
+    lappend lines "[string repeat { } $indent]$name : [Quote $value];"
+}
+
+# CELL GROUP
+# The text of one cell group at an indent of four, and the names of its templates.
+proc ::twindle::char::liberty::cell_group {description corner tables capacitance area} {
+    variable kinds
+    variable storage
+    set header [dict get $corner header]
+    set timeScale [dict get $header time_scale]
+    set capScale [dict get $header cap_scale]
+    set cell [dict get $description name]
+    set lines [list "cell (\"$cell\") \{"]
+    Simple lines 8 area [number $area]
+
+    # power pins
+    foreach {pin type bias} {
+        VGND primary_ground VNB
+        VNB pwell {}
+        VPB nwell {}
+        VPWR primary_power VPB
+    } {
+        lappend lines "        pg_pin (\"$pin\") \{"
+        Simple lines 12 pg_type $type
+        if {$bias ne ""} {
+            Simple lines 12 related_bias_pin $bias
+        } else {
+            Simple lines 12 physical_connection device_layer
+        }
+        Simple lines 12 voltage_name $pin
+        lappend lines "        \}"
+    }
+
+    # state groups
+    foreach kind $storage {
+        if {![dict exists $description $kind]} {
+            continue
+        }
+        set names [dict get $description $kind]
+        if {[llength $names] != 2} {
+            error "$cell: $kind needs two state names, not '$names'"
+        }
+        lappend lines "        $kind (\"[lindex $names 0]\", \"[lindex $names 1]\") \{"
+        if {[dict exists $description ${kind}_attributes]} {
+            dict for {name value} [dict get $description ${kind}_attributes] {
+                Simple lines 12 $name $value
+            }
+        }
+        lappend lines "        \}"
+    }
+
+    # axes of the whole cell
+    set maxSlew 0.0
+    dict for {arcName table} $tables {
+        set maxSlew [expr {max($maxSlew, [lindex [dict get $table slews] end])}]
+    }
+    set templates [lsort -unique [lmap table [dict values $tables] {template_name $table}]]
+    dict for {arcName arc} [dict get $description arcs] {
+        set pin [dict get $arc pin]
+        if {![dict exists $description pins $pin] || [dict get $description pins $pin direction] ne "output"} {
+            error "$cell $arcName: pin $pin is not an output of the description"
+        }
+    }
+
+    # signal pins
+    dict for {pin attributes} [dict get $description pins] {
+        set direction [dict get $attributes direction]
+        lappend lines "        pin (\"$pin\") \{"
+        Simple lines 12 direction $direction
+        dict for {name value} [dict remove $attributes direction] {
+            Simple lines 12 $name $value
+        }
+        Simple lines 12 related_power_pin VPWR
+        Simple lines 12 related_ground_pin VGND
+        switch -- $direction {
+            input {
+                if {![dict exists $capacitance $pin]} {
+                    error "$cell: no capacitance of input pin $pin"
+                }
+                set rise [dict get $capacitance $pin rise]
+                set fall [dict get $capacitance $pin fall]
+                Simple lines 12 capacitance [number [expr {($rise + $fall) / 2.0 / $capScale}]]
+                Simple lines 12 rise_capacitance [number [expr {$rise / $capScale}]]
+                Simple lines 12 fall_capacitance [number [expr {$fall / $capScale}]]
+                Simple lines 12 max_transition [number [expr {$maxSlew / $timeScale}]]
+            }
+            output {
+                Simple lines 12 max_capacitance [number [expr {[MaxLoad $description $tables $pin] / $capScale}]]
+                dict for {arcName arc} [dict get $description arcs] {
+                    if {[dict get $arc pin] ne $pin} {
+                        continue
+                    }
+                    set table [dict get $tables $arcName]
+                    lappend lines "            timing () \{"
+                    Simple lines 16 related_pin [dict get $arc related]
+                    Simple lines 16 timing_type [dict get $arc timing_type]
+                    Simple lines 16 timing_sense [dict get $arc timing_sense]
+                    foreach kind $kinds {
+                        lappend lines "                $kind (\"[template_name $table]\") \{"
+                        lappend lines "                    index_1 (\"[number_list [dict get $table slews] $timeScale]\");"
+                        lappend lines "                    index_2 (\"[number_list [dict get $table loads] $capScale]\");"
+                        set rows [lmap row [dict get $table values $kind] {
+                            string cat "\"" [number_list $row $timeScale] "\""
+                        }]
+                        lappend lines "                    values ([join $rows ", \\\n                        "]);"
+                        lappend lines "                \}"
+                    }
+                    lappend lines "            \}"
+                }
+            }
+            default {
+                error "$cell: pin $pin has direction '$direction', which is not written"
+            }
+        }
+        lappend lines "        \}"
+    }
+    lappend lines "    \}"
+    return [list [join $lines "\n"] $templates]
+}
+
+# The largest load over the arcs of an output, or of the whole cell where the pin has none.
+proc ::twindle::char::liberty::MaxLoad {description tables pin} {
+    set own 0.0
+    set any 0.0
+    dict for {arcName arc} [dict get $description arcs] {
+        set load [lindex [dict get $tables $arcName loads] end]
+        set any [expr {max($any, $load)}]
+        if {[dict get $arc pin] eq $pin} {
+            set own [expr {max($own, $load)}]
+        }
+    }
+    return [expr {$own > 0 ? $own : $any}]
+}
+
+# LIBRARY TEXT
+proc ::twindle::char::liberty::template_text {name} {
+    return [join [list \
+        "lu_table_template (\"$name\") \{" \
+        "        variable_1 : \"input_net_transition\";" \
+        "        variable_2 : \"total_output_net_capacitance\";" \
+        "    \}"] "\n"]
+}
+
+# A full library of the cell groups given. Templates is name to its text.
+proc ::twindle::char::liberty::library_text {name corner templates cells} {
+    set header [dict get $corner header]
+    set vdd [dict get $corner vdd]
+    set lines [list "library (\"$name\") \{"]
+    lappend lines "    technology (\"cmos\");"
+    Simple lines 4 delay_model table_lookup
+
+    # units
+    foreach key {time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit} {
+        Simple lines 4 $key [dict get $header $key]
+    }
+    lassign [dict get $header capacitive_load_unit] scale unit
+    lappend lines "    capacitive_load_unit ($scale, \"$unit\");"
+
+    # thresholds
+    foreach key {
+        input_threshold_pct_rise input_threshold_pct_fall
+        output_threshold_pct_rise output_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+        slew_derate_from_library
+    } {
+        Simple lines 4 $key [number [dict get $header $key]]
+    }
+
+    # operating conditions
+    foreach key {nom_process nom_voltage nom_temperature} {
+        Simple lines 4 $key [number [dict get $header $key]]
+    }
+    set conditions [dict get $header operating_conditions]
+    lappend lines "    operating_conditions (\"$conditions\") \{"
+    foreach key {process voltage temperature} {
+        Simple lines 8 $key [number [dict get $header $key]]
+    }
+    if {[dict exists $header tree_type]} {
+        Simple lines 8 tree_type [dict get $header tree_type]
+    }
+    lappend lines "    \}"
+    Simple lines 4 default_operating_conditions $conditions
+    foreach {rail level} [list VPWR $vdd VGND 0 VPB $vdd VNB 0] {
+        lappend lines "    voltage_map (\"$rail\", [number $level]);"
+    }
+
+    # templates and cells
+    foreach template [lsort [dict keys $templates]] {
+        lappend lines "    [dict get $templates $template]"
+    }
+    foreach cell $cells {
+        lappend lines "    $cell"
+    }
+    lappend lines "\}"
+    return "[join $lines "\n"]\n"
+}
+
+proc ::twindle::char::liberty::Save {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path.tmp w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $path.tmp $path
+}
+
+# ONE CELL
+# Writes the library of one cell and its states sidecar. On any problem both are
+# deleted, so a stale file never stands in for a cell that failed. The description
+# is read from the cells folder unless one is given.
+proc ::twindle::char::liberty::write_cell {view corner cell build {description ""}} {
+    variable kinds
+    set cornerName [dict get $corner name]
+    set target [cell_path $view $cornerName $cell $build]
+    set sidecar [states_path $view $cornerName $cell $build]
+    if {[catch {
+        if {$description eq ""} {
+            set description [::twindle::char::bench::load_cell $cell]
+        }
+        set rows [read_timing [timing_path $view $cornerName $cell $build]]
+        set capacitance [read_capacitance [capacitance_path $view $cornerName $cell $build]]
+        set tables [arc_tables $cell $description $rows]
+        lassign [cell_group $description $corner $tables $capacitance [area $cell]] text names
+        set templates {}
+        foreach name $names {
+            dict set templates $name [template_text $name]
+        }
+        set library [library_text [library_name $view $cornerName]__$cell $corner $templates [list $text]]
+    } problem options]} {
+        file delete $target $sidecar
+        return -options $options $problem
+    }
+
+    set winners {}
+    dict for {arcName table} $tables {
+        set i 0
+        foreach slew [dict get $table slews] {
+            set j 0
+            foreach load [dict get $table loads] {
+                set row [dict create arc $arcName slew $slew load $load]
+                foreach kind $kinds {
+                    dict set row $kind [lindex [dict get $table states $kind] $i $j]
+                }
+                lappend winners $row
+                incr j
+            }
+            incr i
+        }
+    }
+    Save $target $library
+    ::twindle::char::bench::write_rows $sidecar [list arc slew load {*}$kinds] $winners
+    return $target
+}
+
+# MERGE
+# One library of the per-cell files of the cells given. Where any is missing the
+# merged file is deleted, so no library with a hole is left behind.
+proc ::twindle::char::liberty::merge {view corner cells build} {
+    set cornerName [dict get $corner name]
+    set target [merged_path $view $cornerName $build]
+    set header [dict get $corner header]
+    if {[catch {
+        set missing {}
+        foreach cell $cells {
+            if {![file exists [cell_path $view $cornerName $cell $build]]} {
+                lappend missing $cell
+            }
+        }
+        if {[llength $missing] > 0} {
+            error "$target not written, no library of [join $missing {, }]"
+        }
+        set templates {}
+        set groups {}
+        foreach cell $cells {
+            set path [cell_path $view $cornerName $cell $build]
+            set text [::twindle::char::header::read_file $path]
+            set own [::twindle::char::header::parse $text $path]
+            foreach key {time_scale cap_scale operating_conditions} {
+                if {[dict get $own $key] ne [dict get $header $key]} {
+                    error "$path: $key [dict get $own $key] differs from [dict get $header $key] of $cornerName"
+                }
+            }
+            foreach {template name} [regexp -all -inline {lu_table_template\s*\(\s*"([^"]+)"\s*\)\s*\{[^\}]*\}} $text] {
+                if {[dict exists $templates $name] && [dict get $templates $name] ne $template} {
+                    error "$path: template $name differs from the one of an earlier cell"
+                }
+                dict set templates $name $template
+            }
+            lappend groups [::twindle::char::lib::cell_text $text $cell $path]
+        }
+        Save $target [library_text [library_name $view $cornerName] $corner $templates $groups]
+    } problem options]} {
+        file delete $target
+        return -options $options $problem
+    }
+    return $target
+}

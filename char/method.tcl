@@ -1,0 +1,187 @@
+namespace eval ::twindle::char::method {
+    variable settle_fraction 0.02      ;# of the supply
+    variable halving_pct 0.5
+    variable halving_ps 0.2
+    variable step_divisor 20.0
+    variable fast_edge_ps 30.0
+    variable fast_step_ps 2.0
+    variable max_points 2000000        ;# time points a single transient may need
+}
+
+# RAMP
+# Full 0 to 100 % time of a linear ramp whose thresholds span the index value.
+proc ::twindle::char::method::full_ramp {index header edge} {
+    set lower [dict get $header slew_lower_threshold_pct_$edge]
+    set upper [dict get $header slew_upper_threshold_pct_$edge]
+    set derate [dict get $header slew_derate_from_library]
+    if {$index <= 0} {
+        error "input transition $index is not positive"
+    }
+    return [expr {$index * $derate * 100.0 / ($upper - $lower)}]
+}
+
+# STEP RULE
+# Largest time step for a point, from its fastest edge (seconds).
+proc ::twindle::char::method::step_limit {fastest_edge} {
+    variable step_divisor
+    variable fast_edge_ps
+    variable fast_step_ps
+    if {!($fastest_edge > 0)} {
+        error "fastest edge $fastest_edge is not positive"
+    }
+    set step [expr {$fastest_edge / $step_divisor}]
+    if {$fastest_edge < $fast_edge_ps * 1e-12 && $step > $fast_step_ps * 1e-12} {
+        set step [expr {$fast_step_ps * 1e-12}]
+    }
+    return $step
+}
+
+# TIMELINE
+# Edge times of one register point: edge 0 loads a one, edge 1 a zero (Q falls),
+# edge 2 a one (Q rises). Every value in seconds.
+proc ::twindle::char::method::register_timeline {ramp data_ramp delay transition intrinsic} {
+    set high [expr {1.3 * ($ramp / 2.0 + $delay + 2.3 * $transition) + $ramp}]
+    set low [expr {2.0 * $ramp + $data_ramp + 4.0 * $intrinsic}]
+    set start [expr {0.1 * $high}]
+    set period [expr {$high + $low}]
+    set timeline [dict create ramp $ramp data_ramp $data_ramp high $high low $low]
+    foreach edge {0 1 2} {
+        set rise [expr {$start + $edge * $period}]
+        dict set timeline rise$edge $rise
+        dict set timeline fall$edge [expr {$rise + $high}]
+        dict set timeline data$edge [expr {$rise + $high + ($low + $ramp - $data_ramp) / 2.0}]
+    }
+    dict set timeline stop [dict get $timeline fall2]
+    return $timeline
+}
+
+proc ::twindle::char::method::point_count {stop step} {
+    variable max_points
+    set count [expr {int(ceil($stop / $step))}]
+    if {$count > $max_points} {
+        error "a transient of [format %.3g $stop] s at a step of [format %.3g $step] s needs $count points, more than $max_points"
+    }
+    return $count
+}
+
+# MEASURE PARSER
+# ngspice output to a dict of name -> {value targ trig}. A failed or garbled
+# measure is kept as {error text} so that the point can name it.
+proc ::twindle::char::method::parse_measures {output} {
+    set result {}
+    foreach line [split $output "\n"] {
+        if {[regexp {^\s*meas\s+\S+\s+(\S+)\s.*failed!?\s*$} $line -> name]} {
+            dict set result [string tolower $name] [list error "failed"]
+            continue
+        }
+        if {[regexp {^\s*Error: measure\s+(\S+)\s+(.*)$} $line -> name text]} {
+            set name [string tolower $name]
+            if {![dict exists $result $name]} {
+                dict set result $name [list error [string trim $text]]
+            }
+            continue
+        }
+        if {![regexp {^\s*([A-Za-z][A-Za-z0-9_]*)\s*=\s*(\S+)(.*)$} $line -> name value rest]} {
+            continue
+        }
+        set name [string tolower $name]
+        if {![string is double -strict $value]} {
+            dict set result $name [list error "garbled value '$value'"]
+            continue
+        }
+        set entry [dict create value [expr {double($value)}]]
+        foreach key {targ trig} {
+            if {[regexp "$key=\\s*(\\S+)" $rest -> time]} {
+                if {![string is double -strict $time]} {
+                    dict set result $name [list error "garbled $key '$time'"]
+                    set entry ""
+                    break
+                }
+                dict set entry $key [expr {double($time)}]
+            }
+        }
+        if {$entry ne ""} {
+            dict set result $name $entry
+        }
+    }
+    return $result
+}
+
+# One named measure, or an error that says why it is missing.
+proc ::twindle::char::method::measure {measures name} {
+    set name [string tolower $name]
+    if {![dict exists $measures $name]} {
+        error "measure $name missing"
+    }
+    set entry [dict get $measures $name]
+    if {[dict exists $entry error]} {
+        error "measure $name [dict get $entry error]"
+    }
+    return $entry
+}
+
+# WINDOW AND SETTLE CHECKS
+proc ::twindle::char::method::check_window {name entry open close} {
+    foreach key {trig targ} {
+        if {[dict exists $entry $key]} {
+            set time [dict get $entry $key]
+            if {![string is double -strict $time]} {
+                error "measure $name: $key '$time' is not a number"
+            }
+            if {$time < $open || $time >= $close} {
+                error "measure $name: $key at [format %.4g $time] s is outside its window [format %.4g $open] to [format %.4g $close] s"
+            }
+        }
+    }
+}
+
+proc ::twindle::char::method::check_settled {name value rail supply} {
+    variable settle_fraction
+    set limit [expr {$settle_fraction * $supply}]
+    if {abs($value - $rail) > $limit} {
+        error "$name: output at [format %.4g $value] V has not settled within [expr {$settle_fraction * 100}] % of the [format %.4g $rail] V rail"
+    }
+}
+
+# HALVING CHECK
+# Two results of one point, at a step limit and at half of it (seconds).
+proc ::twindle::char::method::check_halving {name first second} {
+    variable halving_pct
+    variable halving_ps
+    set allowed [expr {max($halving_pct / 100.0 * max(abs($first), abs($second)), $halving_ps * 1e-12)}]
+    if {abs($first - $second) > $allowed} {
+        error "$name changes from [format %.5g $first] to [format %.5g $second] s at half the step limit"
+    }
+}
+
+# SIDE STATES
+# The slowest state at every point. Rows are dicts with state and the values named.
+proc ::twindle::char::method::slowest {rows names} {
+    set result {}
+    foreach row $rows {
+        foreach name [list slew load {*}$names] {
+            if {![string is double -strict [dict get $row $name]]} {
+                error "$name '[dict get $row $name]' of state [dict get $row state] is not a number"
+            }
+        }
+        set key [list [dict get $row slew] [dict get $row load]]
+        if {![dict exists $result $key]} {
+            set entry [dict create slew [dict get $row slew] load [dict get $row load]]
+            foreach name $names {
+                dict set entry $name [dict get $row $name]
+                dict set entry ${name}_state [dict get $row state]
+            }
+            dict set result $key $entry
+            continue
+        }
+        set entry [dict get $result $key]
+        foreach name $names {
+            if {[dict get $row $name] > [dict get $entry $name]} {
+                dict set entry $name [dict get $row $name]
+                dict set entry ${name}_state [dict get $row state]
+            }
+        }
+        dict set result $key $entry
+    }
+    return [dict values $result]
+}

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, by reviewers who were given only the specification and the plan. Each finding below was shown with a failing case. The covering test or run is named where it exists. Where it belongs to a part that is not built yet, the row says so and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A ``write_path_spice`` deck ties dlclkp_1's GATE and dfrtp_4's RESET_B low, holds the launch D at Q's final value and uses 1e-4 ohm net resistors, so the clock never reaches the register and ngspice stops with "Timestep too small".
+     - high
+     - The path flow drives GATE and RESET_B to VDD, sets the opposite launch state on an earlier edge, windows the measures on the later edge and makes the resistors 1 ohm.
+     - Not built yet. The timed-path flow comes with the path calculator.
+   * - DR-2
+     - With a propagated clock, OpenSTA 3.1 ignores ``set_clock_transition`` and times dlclkp_1 CLK to GCLK from a zero slew (113.8 ps against 142.3 ps at 0.1 ns).
+     - high
+     - The clock slew is set with ``set_input_transition`` on the clock port and read there by the calculator.
+     - Not built yet. It belongs to the calculator's ``report_dcalc`` agreement test.
+   * - DR-3
+     - OpenSTA 3.1 links an instance to the first library read but times it with the last one, with no warning, so a register can be timed with the kit's tables.
+     - high
+     - Scripts read the shipped library first and the written one last, and a check confirms the written value for every register.
+     - Not built yet. It belongs to the calculator's library-in-use check.
+   * - DR-4
+     - A step limit set once per chunk from its slowest edge puts the fast corner of a table off by a factor of 2 to 3 (73.7 ps against 30.2 ps on the extracted dfxtp_1).
+     - high
+     - The step limit is set per point at one twentieth of its fastest edge, input ramp or output transition, and each chunk reruns its fastest point at half the limit, failing on a change over 0.5 % or 0.2 ps.
+     - Step rule and halving tests in ``tests/method.test``, and the halving rerun in every chunk of every bench run.
+   * - DR-5
+     - At ss with a 5 ns ramp and 223.6 fF, Q settles 35.8 ns after the clock, so a fixed 40 ns window leaves the measure empty or catches the wrong edge.
+     - high
+     - The clock period is sized per point from a first estimate, and a point whose output is more than 2 % from its rail before the next edge is an error.
+     - Settle tests in ``tests/method.test`` and ``tests/bench.test`` with a case just past 2 %, and the settle checks of every point.
+   * - DR-6
+     - The CI lines of the plan added up to 75 minutes against 60.
+     - medium
+     - The plain study runs a fixed sample in CI, chunks are scheduled longest first, and the budget is measured.
+     - The measured budget in ``doc/bench_report.rst``.
+   * - DR-7
+     - signoff allows no missed median in its pending list, so the plain library cannot stand there as a signoff item.
+     - medium
+     - The plain view is a study outside the signed configuration, listed under the project key ``study:plain_library`` with its measured error.
+     - ``signoff/pending``, printed by CI.
+   * - DR-8
+     - A corner dropped from the signed configuration gets no ``reference.CORNER.csv``, so the users' own corner would have no kit comparison.
+     - medium
+     - Study configurations run with ``--only reference`` for every view and corner outside the signed library.
+     - ``signoff/twindle_study.toml`` and ``signoff/twindle_plain.toml``, run by CI.
+   * - DR-9
+     - The lab report's 10 ps edge runs from 0 to 100 %, which is 6 ps from 20 to 80 %, and 223.6 fF lies beyond the kit's last load index.
+     - low
+     - The datasheet point is stated as the first shipped input-transition index, and the kit comparison keeps points beyond the kit's grid apart.
+     - The kit comparison keeps them apart in ``char/kit.tcl``. The datasheet is not built yet.
+
+Second review
+-------------
+
+Two cases came from a second reading of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-1
+     - The kit median pooled over table kinds lets a bad arc pass. With seven arcs of 42 points in cell_rise at tt, the four CLK to Q arcs hold 168 of 294 points, so CLK to GCLK and latch D to Q can each be 40 % off while the pooled median stays under 10 %.
+     - high
+     - A class is one arc kind (CLK to Q, D to Q, GATE to Q, CLK to GCLK) with one table kind, and the median absolute error is gated in each class.
+     - The per-class gate in ``char/kit.tcl`` and its tests. Today only the CLK to Q classes exist.
+   * - SR-2
+     - A pin capacitance with the charge divided by half the swing would be written twice too large, and no check compares capacitance with an independent value.
+     - medium
+     - One pin's capacitance is compared with a second simulation of another kind, the 50 % delay of a resistor driving the pin.
+     - ``tests/capacitance.test``.

@@ -1,0 +1,141 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach file {libparse header method} {
+    source [file join $root char $file.tcl]
+}
+namespace path ::twindle::char::header
+
+set cases [file join $root tests cases header]
+set small [read_file [file join $root tests cases libparse small.lib]]
+set base [read_file [file join $cases ns_pf.lib]]
+
+proc near {value expected {relative 1e-9}} {
+    expr {abs($value - $expected) <= $relative * abs($expected)}
+}
+
+# One attribute of the base header set to another value.
+proc with {text key value} {
+    regsub "$key\\s*:\\s*\[^;\]+;" $text "$key : $value;" text
+    return $text
+}
+
+proc thresholds {header} {
+    lmap key {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_upper_threshold_pct_rise slew_lower_threshold_pct_fall slew_upper_threshold_pct_fall
+        slew_derate_from_library} {dict get $header $key}
+}
+
+# UNITS AND THRESHOLDS
+test header-1.1 {ns and pf} -body {
+    set header [load_corner tt_025C_1v80 [file join $cases ns_pf.lib]]
+    list [near [dict get $header time_scale] 1e-9] [near [dict get $header cap_scale] 1e-12] \
+        [thresholds $header] [dict get $header voltage] [dict get $header temperature]
+} -result {1 1 {50.0 50.0 50.0 50.0 20.0 80.0 20.0 80.0 1.0} 1.8 25.0}
+
+test header-1.2 {ps and fF} -body {
+    set header [load_corner ss_n40C_1v28 [file join $cases ps_ff.lib]]
+    list [near [dict get $header time_scale] 1e-12] [near [dict get $header cap_scale] 1e-15] \
+        [thresholds $header] [dict get $header voltage] [dict get $header temperature]
+} -result {1 1 {50.0 50.0 50.0 50.0 10.0 90.0 10.0 90.0 0.5} 1.28 -40.0}
+
+test header-1.3 {the ramp of a 10 to 90 % header with derate 0.5} -body {
+    set header [load_corner ss_n40C_1v28 [file join $cases ps_ff.lib]]
+    near [::twindle::char::method::full_ramp 40.0 $header rise] 25.0
+} -result 1
+
+test header-1.4 {a missing threshold fails} -body {
+    load_corner tt_025C_1v80 [file join $cases missing_threshold.lib]
+} -returnCodes error -match glob -result {*missing_threshold.lib: header has no input_threshold_pct_fall}
+
+test header-1.5 {swapped slew thresholds fail} -body {
+    load_corner tt_025C_1v80 [file join $cases swapped_slew.lib]
+} -returnCodes error -match glob -result {*slew thresholds 80.0 and 20.0 of rise are out of order}
+
+test header-1.6 {a missing file fails} -body {
+    load_corner tt_025C_1v80 [file join $cases nokit.lib]
+} -returnCodes error -match glob -result {*nokit.lib: cannot read the Liberty file}
+
+# THRESHOLD LIMITS
+foreach {number key value verdict} {
+    1 slew_lower_threshold_pct_fall 79.999 pass
+    2 slew_lower_threshold_pct_fall 80.0 fail
+    3 slew_upper_threshold_pct_rise 100.0 pass
+    4 slew_upper_threshold_pct_rise 100.001 fail
+    5 slew_lower_threshold_pct_rise 0.0 pass
+    6 slew_lower_threshold_pct_rise -0.001 fail
+    7 slew_derate_from_library 0.001 pass
+    8 slew_derate_from_library 0.0 fail
+    9 slew_derate_from_library -0.5 fail
+} {
+    test header-2.$number "$key $value must $verdict" -body {
+        set code [catch {parse [with $base $key $value] text} message]
+        list $code [expr {$code ? [string match "text: *" $message] : [dict get $message $key] == $value}]
+    } -result [expr {$verdict eq "pass" ? {0 1} : {1 1}}]
+}
+
+test header-2.10 {a garbled threshold fails} -body {
+    parse [with $base output_threshold_pct_rise 5O.0] text
+} -returnCodes error -result {text: output_threshold_pct_rise '5O.0' is not a number}
+
+test header-2.11 {a garbled time unit fails} -body {
+    parse [with $base time_unit {"1ks"}] text
+} -returnCodes error -result {text: time_unit '1ks' is not understood}
+
+test header-2.12 {a garbled capacitive unit fails} -body {
+    parse [string map {{"pf"} {"kf"}} $base] text
+} -returnCodes error -result {text: capacitive_load_unit '1.0000000000 kf' is not understood}
+
+test header-2.13 {a missing default operating condition group fails} -body {
+    parse [with $base default_operating_conditions {"nokit_corner"}] text
+} -returnCodes error -result {text: operating_conditions nokit_corner not found}
+
+# SHIPPED HEADERS
+foreach {number corner voltage} {1 tt_025C_1v80 1.8 2 ss_n40C_1v28 1.28} {
+    test header-3.$number "shipped header of $corner" -body {
+        set header [load_corner $corner]
+        list [thresholds $header] [dict get $header voltage] \
+            [near [dict get $header time_scale] 1e-9] [near [dict get $header cap_scale] 1e-12]
+    } -result [list {50.0 50.0 50.0 50.0 20.0 80.0 20.0 80.0 1.0} $voltage 1 1]
+}
+
+test header-3.3 {shipped dfxtp_1 CLK to Q transition index at ss} -body {
+    set path [shipped_path ss_n40C_1v28]
+    set index [transition_index [read_file $path] sky130_fd_sc_hd__dfxtp_1 Q CLK $path]
+    list [llength $index] [lindex $index 0] [lindex $index end] [expr {$index eq [lsort -real -increasing $index]}]
+} -result {7 0.01 5.0 1}
+
+test header-3.4 {a corner that is not shipped fails} -body {
+    load_corner nokit_025C_1v80
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd__nokit_025C_1v80.lib: cannot read the Liberty file}
+
+# ARC TABLES
+test header-4.1 {the transition index follows the template axis} -body {
+    list [transition_index $small sky130_fd_sc_hd__dfxtp_1 Q CLK small.lib] \
+        [transition_index $small sky130_fd_sc_hd__dfrtp_4 Q CLK small.lib]
+} -result {{0.01 0.1 1.0} {0.01 0.1 1.0}}
+
+test header-4.2 {an arc that is not in the cell fails} -body {
+    transition_index $small sky130_fd_sc_hd__dfxtp_1 Q D small.lib
+} -returnCodes error -result {small.lib: sky130_fd_sc_hd__dfxtp_1 has no cell_rise from D to Q}
+
+test header-4.3 {an undefined template fails} -body {
+    transition_index [string map {{cell_rise ("del_1_3_3")} {cell_rise ("del_9_9_9")}} $small] sky130_fd_sc_hd__dfxtp_1 Q CLK small.lib
+} -returnCodes error -result {small.lib: template del_9_9_9 of sky130_fd_sc_hd__dfxtp_1 is not defined}
+
+test header-4.4 {a missing table fails} -body {
+    arc_tables [regsub -all {fall_transition \("del_1_3_3"\) \{[^\}]*\}} $small {}] sky130_fd_sc_hd__dfxtp_1 Q CLK small.lib
+} -returnCodes error -result {small.lib: sky130_fd_sc_hd__dfxtp_1 has no fall_transition from CLK to Q}
+
+# The tables are linear in both axes, so interpolation is exact inside and outside the grid.
+foreach {number cell} {1 sky130_fd_sc_hd__dfxtp_1 2 sky130_fd_sc_hd__dfrtp_4} {
+    test header-5.$number "estimate inside and beyond the grid of $cell" -body {
+        set table [dict get [arc_tables $small $cell Q CLK small.lib] cell_rise]
+        list [near [estimate $table 0.055 0.0055] 0.375] [near [estimate $table 2.0 0.2] 2.32] \
+            [near [estimate $table 0.005 0.0005] 0.325]
+    } -result {1 1 1}
+}
+
+cleanupTests
