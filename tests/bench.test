@@ -9,6 +9,7 @@ foreach file {libparse header method grid bench} {
 namespace path ::twindle::char::bench
 
 set cases [file join $root tests cases bench]
+set fixtures [file join $root tests fixtures]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] twindle-bench-[pid]]
 file delete -force $scratch
 file mkdir $scratch
@@ -97,19 +98,19 @@ test rows-1.5 {a missing file fails} -body {
 
 # NETLISTS
 test netlist-1.1 {continuation lines are joined into the port list} -body {
-    subckt_ports [file join $cases kit.spice] sky130_fd_sc_hd__dfxtp_1
+    subckt_ports [file join $fixtures kit_excerpt.spice] sky130_fd_sc_hd__dfxtp_1
 } -result {CLK D VGND VNB VPB VPWR Q}
 
 test netlist-1.2 {a cell missing from the netlist fails} -body {
-    subckt_ports [file join $cases kit.spice] sky130_fd_sc_hd__dfrtp_4
-} -returnCodes error -match glob -result {*kit.spice: no .subckt sky130_fd_sc_hd__dfrtp_4}
+    subckt_ports [file join $fixtures kit_excerpt.spice] sky130_fd_sc_hd__dfrtp_4
+} -returnCodes error -match glob -result {*kit_excerpt.spice: no .subckt sky130_fd_sc_hd__dfrtp_4}
 
 test netlist-1.3 {a missing netlist fails} -body {
     subckt_ports [file join $cases nokit.spice] sky130_fd_sc_hd__dfxtp_1
 } -returnCodes error -match glob -result {*nokit.spice: netlist missing}
 
 test netlist-1.4 {quotes in a comment do not stop the port search} -body {
-    subckt_ports [file join $cases kit_license.spice] sky130_fd_sc_hd__dfxtp_1
+    subckt_ports [file join $fixtures kit_excerpt_license.spice] sky130_fd_sc_hd__dfxtp_1
 } -result {CLK D VGND VNB VPB VPWR Q}
 
 test netlist-1.5 {supply pins share the rail nodes} -body {
@@ -118,24 +119,24 @@ test netlist-1.5 {supply pins share the rail nodes} -body {
 
 test plain-1.1 {the plain netlist holds one cell with its lines joined} -body {
     set path [file join $scratch plain sky130_fd_sc_hd__dfxtp_1.spice]
-    write_plain sky130_fd_sc_hd__dfxtp_1 [file join $cases kit.spice] $path
+    write_plain sky130_fd_sc_hd__dfxtp_1 [file join $fixtures kit_excerpt.spice] $path
     set lines [lrange [split [string trim [slurp $path]] "\n"] 1 end]
     list [llength $lines] [lindex $lines 0 end] [llength [lindex $lines 1]] [lindex $lines end] \
         [subckt_ports $path sky130_fd_sc_hd__dfxtp_1]
 } -result {5 Q 8 .ends {CLK D VGND VNB VPB VPWR Q}}
 
 test plain-1.2 {a cell missing from the kit netlist fails} -body {
-    write_plain sky130_fd_sc_hd__dfrtp_4 [file join $cases kit.spice] [file join $scratch plain nokit.spice]
-} -returnCodes error -match glob -result {*kit.spice: no complete .subckt sky130_fd_sc_hd__dfrtp_4}
+    write_plain sky130_fd_sc_hd__dfrtp_4 [file join $fixtures kit_excerpt.spice] [file join $scratch plain nokit.spice]
+} -returnCodes error -match glob -result {*kit_excerpt.spice: no complete .subckt sky130_fd_sc_hd__dfrtp_4}
 
 test plain-1.3 {a cell without its .ends fails} -body {
-    set kit [spit [file join $scratch cut.spice] [string range [slurp [file join $cases kit.spice]] 0 end-6]]
+    set kit [spit [file join $scratch cut.spice] [string range [slurp [file join $fixtures kit_excerpt.spice]] 0 end-6]]
     write_plain sky130_fd_sc_hd__dfxtp_1 $kit [file join $scratch plain cut.spice]
 } -returnCodes error -match glob -result {*cut.spice: no complete .subckt sky130_fd_sc_hd__dfxtp_1}
 
 test plain-1.4 {quotes in the kit comments do not stop the copy} -body {
     set path [file join $scratch plain license.spice]
-    write_plain sky130_fd_sc_hd__dfxtp_1 [file join $cases kit_license.spice] $path
+    write_plain sky130_fd_sc_hd__dfxtp_1 [file join $fixtures kit_excerpt_license.spice] $path
     subckt_ports $path sky130_fd_sc_hd__dfxtp_1
 } -result {CLK D VGND VNB VPB VPWR Q}
 
@@ -191,7 +192,7 @@ test chunk-1.1 {the chunk plan follows the grid and the step rule} -body {
 
 test chunk-1.2 {the deck measures what the results read} -body {
     file mkdir [file join $scratch extracted]
-    file copy -force [file join $cases kit.spice] [file join $scratch extracted sky130_fd_sc_hd__dfxtp_1.spice]
+    file copy -force [file join $fixtures kit_excerpt.spice] [file join $scratch extracted sky130_fd_sc_hd__dfxtp_1.spice]
     set deck [register_deck $chunk $tt $scratch]
     set names [lmap {all name} [regexp -all -inline -line {^meas tran (\S+)} $deck] {set name}]
     set logged [lmap {all name} [regexp -all -inline -line {^(\S+)\s+=} $output] {set name}]
