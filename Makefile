@@ -1,7 +1,6 @@
 CELLS   := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4
 CORNERS := tt_025C_1v80 ss_n40C_1v28
-SIGNED  := tt_025C_1v80
-STUDY   := ss_n40C_1v28
+SIGNED  := tt_025C_1v80 ss_n40C_1v28
 JOBS    ?= $(shell nproc)
 BUILD   := build
 TCLSH   := tclsh
@@ -9,7 +8,7 @@ TCLSH   := tclsh
 PLAIN_SAMPLE_CELLS   := sky130_fd_sc_hd__dfxtp_1
 PLAIN_SAMPLE_CORNERS := tt_025C_1v80
 
-.PHONY: all extract bench liberty check signoff accuracy study-plain study-plain-sample study-reference clean
+.PHONY: all extract bench liberty check signoff accuracy study-plain study-plain-sample study-reference study-reference-full clean
 
 all: liberty
 
@@ -51,18 +50,18 @@ accuracy:
 	done
 
 # STUDIES
-# The study verdicts gate nothing, but their kit CSV must exist.
+# The plain view is a study, so its verdict gates nothing, but its kit CSV must exist.
 study-reference:
-	-signoff run signoff/twindle_study.toml --only reference
-	for corner in $(STUDY); do \
-	  $(TCLSH) char/accuracy.tcl kit -corner $$corner -csv $(BUILD)/signoff/twindle_study/models/reference.$$corner.csv \
-	    -report $(BUILD)/reports/kit.$$corner.txt || exit 1; \
-	  $(TCLSH) char/accuracy.tcl unseen -view extracted -corner $$corner -cells "$(CELLS)" \
-	    -report $(BUILD)/reports/unseen.$$corner.txt || exit 1; \
-	done
 	-signoff run signoff/twindle_plain.toml --only reference
 	$(TCLSH) char/accuracy.tcl kit -corner tt_025C_1v80 -csv $(BUILD)/signoff/twindle_plain/models/reference.tt_025C_1v80.csv \
 	  -report $(BUILD)/reports/kit.plain.tt_025C_1v80.txt
+
+study-reference-full:
+	-signoff run signoff/twindle_plain_full.toml --only reference
+	for corner in $(CORNERS); do \
+	  $(TCLSH) char/accuracy.tcl kit -corner $$corner -csv $(BUILD)/signoff/twindle_plain_full/models/reference.$$corner.csv \
+	    -report $(BUILD)/reports/kit.plain.$$corner.txt || exit 1; \
+	done
 
 check:
 	$(TCLSH) tests/all.tcl

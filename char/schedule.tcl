@@ -54,6 +54,7 @@ proc ::twindle::char::schedule::Start {job folder} {
     }
     fconfigure $pipe -blocking 0 -translation auto
     set state(output,$pipe) ""
+    set state(started,$pipe) [clock milliseconds]
     incr state(running)
     fileevent $pipe readable [list ::twindle::char::schedule::Read $pipe $job $folder]
 }
@@ -75,7 +76,9 @@ proc ::twindle::char::schedule::Read {pipe job folder} {
         }
     }
     set output $state(output,$pipe)
-    unset state(output,$pipe)
+    set seconds [expr {([clock milliseconds] - $state(started,$pipe)) / 1000.0}]
+    unset state(output,$pipe) state(started,$pipe)
+    puts [format "bench: %-70s %7.1f s" [dict get $job id] $seconds]
     set log [open [file join $folder [dict get $job id].log] w]
     puts -nonewline $log $output
     close $log

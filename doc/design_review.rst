@@ -51,12 +51,12 @@ The plan was reviewed once before any design work, by reviewers who were given o
      - A corner dropped from the signed configuration gets no ``reference.CORNER.csv``, so the users' own corner would have no kit comparison.
      - medium
      - Study configurations run with ``--only reference`` for every view and corner outside the signed library.
-     - ``signoff/twindle_study.toml`` and ``signoff/twindle_plain.toml``, run by CI.
+     - ``signoff/twindle_plain.toml``, run by CI. Both extracted corners passed and are signed, so no extracted corner needs a study configuration today.
    * - DR-9
      - The lab report's 10 ps edge runs from 0 to 100 %, which is 6 ps from 20 to 80 %, and 223.6 fF lies beyond the kit's last load index.
      - low
      - The datasheet point is stated as the first shipped input-transition index, and the kit comparison keeps points beyond the kit's grid apart.
-     - The kit comparison keeps them apart in ``char/kit.tcl``. The datasheet is not built yet.
+     - signoff compares at the kit's own index points, so 223.6 fF never enters the kit median. The datasheet is not built yet.
 
 Second review
 -------------
@@ -76,9 +76,9 @@ Two cases came from a second reading of the plan and the specification.
      - The kit median pooled over table kinds lets a bad arc pass. With seven arcs of 42 points in cell_rise at tt, the four CLK to Q arcs hold 168 of 294 points, so CLK to GCLK and latch D to Q can each be 40 % off while the pooled median stays under 10 %.
      - high
      - A class is one arc kind (CLK to Q, D to Q, GATE to Q, CLK to GCLK) with one table kind, and the median absolute error is gated in each class.
-     - The per-class gate in ``char/kit.tcl`` and its tests. Today only the CLK to Q classes exist.
+     - The per-class gate (``char/accuracy.tcl kit``, run by ``make accuracy``) and ``tests/accuracy.test``. Today only the CLK to Q classes exist.
    * - SR-2
      - A pin capacitance with the charge divided by half the swing would be written twice too large, and no check compares capacitance with an independent value.
      - medium
-     - One pin's capacitance is compared with a second simulation of another kind, the 50 % delay of a resistor driving the pin.
-     - ``tests/capacitance.test``.
+     - The CLK pin of dfxtp_1 at tt is driven through a 50 kohm resistor in a second deck, and its charge is taken from the resistor's voltage. The suggested 50 % delay through the resistor gave 1.71 fF rising and 1.56 fF falling against 2.03 fF of charge, because the pin's charge is not linear in its voltage, so it cannot hold 10 %.
+     - ``tests/capacitance.test``, within 2 % for rise and fall.
