@@ -12,7 +12,9 @@ The bench simulates the netlist that Magic extracts from the kit's layout (`sign
 | `make check` | runs the unit tests (`tclsh tests/all.tcl`), whose last line is `N passed, N failed` |
 | `make signoff` | runs `signoff run signoff/twindle.toml` on the library just built |
 | `make study-plain` | runs the same bench on the kit's plain netlists at both corners |
-| `make study-reference` | kit comparison of the study libraries (`--only reference`) |
+| `make study-reference` | kit comparison of the plain sample (`--only reference`), as CI runs it |
+| `make study-reference-full` | kit comparison of the whole plain study |
+| `make accuracy` | the kit median per class and the points off the grid, after signoff |
 
 `make JOBS=N` sets the number of ngspice processes (default `nproc`). Each process runs single-threaded in its own folder under `build/run/`, and finished chunks are kept, so an interrupted run resumes where it stopped.
 
