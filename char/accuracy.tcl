@@ -11,21 +11,11 @@ proc usage {} {
 }
 
 proc options {defaults arguments} {
-    if {[llength $arguments] % 2} {
+    set result [::twindle::char::bench::options $defaults $arguments [dict keys $defaults]]
+    if {$result eq ""} {
         usage
     }
-    foreach {key value} $arguments {
-        if {![dict exists $defaults $key]} {
-            usage
-        }
-        dict set defaults $key $value
-    }
-    dict for {key value} $defaults {
-        if {$value eq ""} {
-            usage
-        }
-    }
-    return $defaults
+    return $result
 }
 
 proc save {path lines} {

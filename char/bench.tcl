@@ -2,6 +2,27 @@ namespace eval ::twindle::char::bench {
     variable root [file dirname [file normalize [info script]]]
 }
 
+# COMMAND LINES
+# Options as -key value pairs over the defaults. Returns "" for anything the caller
+# should answer with its usage line, so that each command keeps its own.
+proc ::twindle::char::bench::options {defaults arguments {required {}}} {
+    if {[llength $arguments] % 2} {
+        return ""
+    }
+    foreach {key value} $arguments {
+        if {![dict exists $defaults $key]} {
+            return ""
+        }
+        dict set defaults $key $value
+    }
+    foreach key $required {
+        if {[dict get $defaults $key] eq ""} {
+            return ""
+        }
+    }
+    return $defaults
+}
+
 # CELL DESCRIPTIONS
 proc ::twindle::char::bench::load_cell {name} {
     variable root

@@ -17,21 +17,13 @@ proc processor_count {} {
 }
 
 # OPTIONS
-set options [dict create -view extracted -corners {} -cells {} -j [processor_count] -build build]
-if {[llength $argv] % 2} {
+set options [::twindle::char::bench::options \
+    [dict create -view extracted -corners {} -cells {} -j [processor_count] -build build] $argv {-corners -cells}]
+if {$options eq "" || [dict get $options -view] ni {extracted plain}} {
     usage
-}
-foreach {key value} $argv {
-    if {![dict exists $options $key]} {
-        usage
-    }
-    dict set options $key $value
 }
 set view [dict get $options -view]
 set build [dict get $options -build]
-if {[dict get $options -corners] eq "" || [dict get $options -cells] eq ""} {
-    usage
-}
 
 # NETLISTS
 if {$view eq "plain"} {

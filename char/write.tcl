@@ -10,21 +10,12 @@ proc usage {} {
 }
 
 # OPTIONS
-set options [dict create -view extracted -corners {} -cells {} -build build]
-if {[llength $argv] % 2} {
+set options [::twindle::char::bench::options [dict create -view extracted -corners {} -cells {} -build build] $argv {-corners -cells}]
+if {$options eq "" || [dict get $options -view] ni {extracted plain}} {
     usage
-}
-foreach {key value} $argv {
-    if {![dict exists $options $key]} {
-        usage
-    }
-    dict set options $key $value
 }
 set view [dict get $options -view]
 set build [dict get $options -build]
-if {$view ni {extracted plain} || [dict get $options -corners] eq "" || [dict get $options -cells] eq ""} {
-    usage
-}
 
 # LIBRARIES
 # Every cell that can be written is written before the failures are counted.
