@@ -8,7 +8,13 @@ TCLSH   := tclsh
 PLAIN_SAMPLE_CELLS   := sky130_fd_sc_hd__dfxtp_1
 PLAIN_SAMPLE_CORNERS := tt_025C_1v80
 
-.PHONY: all extract bench liberty check signoff accuracy study-plain study-plain-sample study-reference study-reference-full clean
+STA         := sta -no_init -no_splash -exit
+DCALC_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_2
+# The extracted libraries must exist, the plain study ones are taken where present.
+DCALC_LIBS   = $(CORNERS:%=$(BUILD)/lib/twindle__%.lib) $(wildcard $(CORNERS:%=$(BUILD)/lib/plain/twindle_plain__%.lib))
+
+.PHONY: all extract bench liberty check signoff accuracy study-plain study-plain-sample study-reference study-reference-full \
+	dcalc-check library-in-use calculator-benchmark clean
 
 all: liberty
 
@@ -65,6 +71,32 @@ study-reference-full:
 
 check:
 	$(TCLSH) tests/all.tcl
+
+# CALCULATOR IN STA
+# Every library is checked before the status is returned, and the corner is the one in the file name.
+dcalc-check:
+	@status=0; \
+	for library in $(DCALC_LIBS); do \
+	  corner=$$(basename $$library .lib | sed 's/.*__//'); \
+	  echo "dcalc-check: $$library"; \
+	  DCALC_CORNER=$$corner DCALC_LIBRARY=$$library DCALC_BUILD=$(BUILD) $(STA) tests/dcalc/check.tcl || status=1; \
+	done; \
+	for corner in $(CORNERS); do \
+	  echo "dcalc-check: $(DCALC_CELLS) at $$corner"; \
+	  DCALC_CORNER=$$corner DCALC_CELLS="$(DCALC_CELLS)" DCALC_BUILD=$(BUILD) $(STA) tests/dcalc/check.tcl || status=1; \
+	done; \
+	exit $$status
+
+library-in-use:
+	@status=0; \
+	for library in $(DCALC_LIBS); do \
+	  corner=$$(basename $$library .lib | sed 's/.*__//'); \
+	  DCALC_CORNER=$$corner DCALC_LIBRARY=$$library DCALC_BUILD=$(BUILD) $(STA) tests/dcalc/in_use.tcl || status=1; \
+	done; \
+	exit $$status
+
+calculator-benchmark:
+	DCALC_BUILD=$(BUILD) $(STA) tests/dcalc/benchmark.tcl
 
 clean:
 	rm -rf $(BUILD)

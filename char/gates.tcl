@@ -4,63 +4,25 @@ namespace eval ::twindle::char::gates {
     variable kit_median_pct 25.0
 }
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl twindle lookup.tcl]
+
 # TABLE LOOKUP
-# Bilinear inside the grid, linear from the last interval outside it, on each axis.
-# The axes are matched by the template's variable names, in either order.
-proc ::twindle::char::gates::interval {index value} {
-    set count [llength $index]
-    if {$count < 2} {
-        error "an index needs two values to interpolate, found $count"
-    }
-    for {set number 1} {$number < $count} {incr number} {
-        set x0 [lindex $index [expr {$number - 1}]]
-        set x1 [lindex $index $number]
-        if {!($x1 > $x0)} {
-            error "index is not increasing at $x0, $x1"
-        }
-    }
-    set lower 0
-    while {$lower < $count - 2 && $value > [lindex $index [expr {$lower + 1}]]} {
-        incr lower
-    }
-    set x0 [lindex $index $lower]
-    set x1 [lindex $index [expr {$lower + 1}]]
-    return [list $lower [expr {($value - $x0) / ($x1 - $x0)}]]
-}
+# The calculator's lookup. The gate refuses an axis of one point, which the calculator
+# would take as constant, because every table it judges was written with full axes.
+interp alias {} ::twindle::char::gates::interval {} ::twindle::interval
 
 proc ::twindle::char::gates::lookup {table transition load} {
     set variables [dict get $table variables]
-    set point [dict create input_net_transition $transition total_output_net_capacitance $load]
-    set values [dict get $table values]
     if {[llength $variables] != 2} {
         error "table has [llength $variables] axes, two expected"
     }
-    lassign $variables first second
-    if {$first eq $second} {
-        error "table has $first on both axes"
-    }
-    foreach variable $variables {
-        if {![dict exists $point $variable]} {
-            error "table axis $variable is not input_net_transition or total_output_net_capacitance"
+    foreach key {index_1 index_2} {
+        set count [llength [dict get $table $key]]
+        if {$count < 2} {
+            error "an index needs two values to interpolate, found $count"
         }
     }
-    set index1 [dict get $table index_1]
-    set index2 [dict get $table index_2]
-    if {[llength $values] != [llength $index1]} {
-        error "table has [llength $values] rows for [llength $index1] index_1 values"
-    }
-    foreach row $values {
-        if {[llength $row] != [llength $index2]} {
-            error "table row has [llength $row] values for [llength $index2] index_2 values"
-        }
-    }
-    lassign [interval $index1 [dict get $point $first]] i u
-    lassign [interval $index2 [dict get $point $second]] j v
-    set v00 [lindex $values $i $j]
-    set v01 [lindex $values $i [expr {$j + 1}]]
-    set v10 [lindex $values [expr {$i + 1}] $j]
-    set v11 [lindex $values [expr {$i + 1}] [expr {$j + 1}]]
-    return [expr {(1 - $u) * (1 - $v) * $v00 + (1 - $u) * $v * $v01 + $u * (1 - $v) * $v10 + $u * $v * $v11}]
+    return [::twindle::lookup $table $transition $load]
 }
 
 # The four tables of one arc in a written Liberty file, in the library's units.

@@ -21,12 +21,12 @@ The plan was reviewed once before any design work, by reviewers who were given o
      - With a propagated clock, OpenSTA 3.1 ignores ``set_clock_transition`` and times dlclkp_1 CLK to GCLK from a zero slew (113.8 ps against 142.3 ps at 0.1 ns).
      - high
      - The clock slew is set with ``set_input_transition`` on the clock port and read there by the calculator.
-     - Not built yet. It belongs to the calculator's ``report_dcalc`` agreement test.
+     - ``make dcalc-check`` compares every CLK to Q arc with ``report_dcalc`` in ideal mode (``set_clock_transition``) and in propagated mode (``set_input_transition`` on the clock port, with a wrong clock transition set to show it is ignored).
    * - DR-3
      - OpenSTA 3.1 links an instance to the first library read but times it with the last one, with no warning, so a register can be timed with the kit's tables.
      - high
      - Scripts read the shipped library first and the written one last, and a check confirms the written value for every register.
-     - Not built yet. It belongs to the calculator's library-in-use check.
+     - ``make library-in-use`` for every register of every written library, and ``twindle::library_of`` and ``twindle::arc_library`` in the calculator, which also keep OpenSTA's fallback to the linked library for an arc the written cell lacks.
    * - DR-4
      - A step limit set once per chunk from its slowest edge puts the fast corner of a table off by a factor of 2 to 3 (73.7 ps against 30.2 ps on the extracted dfxtp_1).
      - high

@@ -187,5 +187,9 @@ test command-2.1 {a missing unseen table fails without the gate} -setup {
     file delete -force $build
 } -result [list 1 "unseen: FAILED: [file join $scratch empty char extracted tt_025C_1v80 sky130_fd_sc_hd__dfxtp_1.unseen.tsv]: missing" 0]
 
+set failures $::tcltest::numTests(Failed)
 cleanupTests
 file delete -force $scratch
+if {$failures > 0} {
+    exit 1
+}

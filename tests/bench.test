@@ -278,5 +278,9 @@ test run-1.4 {output without a transient fails} -body {
     check_run "Circuit: * nokit\n" 0
 } -returnCodes error -result {ngspice ran no transient}
 
+set failures $::tcltest::numTests(Failed)
 cleanupTests
 file delete -force $scratch
+if {$failures > 0} {
+    exit 1
+}

@@ -72,4 +72,8 @@ test capacitance-1.4 {a pin that was not measured fails} -body {
     written_pin $written GATE
 } -returnCodes error -match glob -result {*no pin GATE}
 
+set failures $::tcltest::numTests(Failed)
 cleanupTests
+if {$failures > 0} {
+    exit 1
+}

@@ -91,4 +91,8 @@ foreach {number name} {3 cell_rise 4 cell_fall 5 rise_transition 6 fall_transiti
     } -result ok
 }
 
+set failures $::tcltest::numTests(Failed)
 cleanupTests
+if {$failures > 0} {
+    exit 1
+}

@@ -238,5 +238,9 @@ test histogram-1.1 {5 % bins, negative values below zero} -body {
     histogram {1.2 3.9 -0.4 -5.0 7.5 -12.0}
 } -result {{   -15 to  -10 % | # 1} {    -5 to   +0 % | ## 2} {    +0 to   +5 % | ## 2} {    +5 to  +10 % | # 1}}
 
+set failures $::tcltest::numTests(Failed)
 cleanupTests
 file delete -force $scratch
+if {$failures > 0} {
+    exit 1
+}

@@ -138,4 +138,8 @@ foreach {number cell} {1 sky130_fd_sc_hd__dfxtp_1 2 sky130_fd_sc_hd__dfrtp_4} {
     } -result {1 1 1}
 }
 
+set failures $::tcltest::numTests(Failed)
 cleanupTests
+if {$failures > 0} {
+    exit 1
+}

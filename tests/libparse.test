@@ -95,4 +95,8 @@ test libparse-4.3 {a truncated cell fails} -body {
         sky130_fd_sc_hd__dfrtp_4 small.lib
 } -returnCodes error -result {small.lib: cell sky130_fd_sc_hd__dfrtp_4 is truncated}
 
+set failures $::tcltest::numTests(Failed)
 cleanupTests
+if {$failures > 0} {
+    exit 1
+}

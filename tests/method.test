@@ -288,4 +288,8 @@ test slowest-1.4 {a garbled value fails} -body {
     slowest [list [side a 1e-11 1e-15 3.0e-10 2e-10] [side b 1e-11 1e-15 3.1e-1O 2e-10]] {cell_rise cell_fall}
 } -returnCodes error -match glob -result *
 
+set failures $::tcltest::numTests(Failed)
 cleanupTests
+if {$failures > 0} {
+    exit 1
+}

@@ -1,0 +1,126 @@
+Delay calculator
+================
+
+The delay calculator is the Tcl package ``twindle`` in ``tcl/twindle/``. It reads NLDM Liberty, both the files that Twindle writes and the kit's shipped ones, and gives the delay and output transition of a timing arc for an input transition and a lumped load. It runs in plain ``tclsh`` and inside OpenSTA's ``sta``::
+
+    lappend auto_path /path/to/twindle/tcl
+    package require twindle
+
+Every command lives in the namespace ``::twindle``. The package needs Tcl 8.6 and nothing else.
+
+Reading a library
+-----------------
+
+A shipped file holds about 430 cells in 13 MB, and a timing run needs a handful of them. ``read_liberty`` therefore makes one pass over the braces, quoted strings and comments of the file and notes where every top-level ``cell`` group starts and ends, and on which line. The header (units, thresholds, ``lu_table_template`` and ``operating_conditions`` groups) is parsed at once. A cell is parsed the first time it is asked for, from its own bytes in the file, and its tables are checked and kept in memory from then on. Reading the shipped tt_025C_1v80 file takes 0.6 to 0.8 s, and the first use of a cell 5 to 30 ms.
+
+Errors name the file and the line, as ``PATH:LINE: message``. A truncated file, a stray closing brace or a garbled header stops ``read_liberty``. A garbled cell, a table whose values do not match its indices, or a table whose template is not defined stops the first command that asks for that cell, with the line in the whole file. A file that cannot be read has no line, so its message carries the path alone.
+
+A library is known by the name in its ``library`` group. Reading a file whose library is already known replaces that library and moves it to the end of the read order. When a cell is asked for without ``-library``, the last library read that holds it is used, because OpenSTA 3.1 times an instance with the last library read (DR-3 in ``doc/design_review.rst``). An arc that the last library's cell lacks is timed, as in OpenSTA, with the first library read that holds the cell, which is the one the instance is linked to. The RESET_B to Q arc of a written dfrtp_4 is such an arc today.
+
+The group parser is shared with the bench. ``char/libparse.tcl`` sources ``tcl/twindle/parse.tcl`` and keeps the bench's ``::twindle::char::lib`` names, and the accuracy gate calls the calculator's lookup.
+
+Units
+-----
+
+At the commands every time is in ns and every capacitance in pF, which are sta's default user units. Each library is converted from its own ``time_unit`` (``1ns``, ``1ps``, ``10ps`` and so on) and ``capacitive_load_unit`` (``(1, pf)``, ``(1, ff)``, with a multiplier). A library without these attributes is taken as 1 ns and 1 pF. ``table`` and ``lookup`` work in library units, so that a table can be compared with the file it came from.
+
+Table lookup
+------------
+
+We follow OpenSTA's rule on each axis. For a value x, the interval is the one that holds x, the first interval if x lies below the first index and the last interval if x lies above the last index. With x0 and x1 the ends of that interval, the weight is u = (x - x0) / (x1 - x0), which lies outside 0 to 1 off the grid. A two-axis table gives::
+
+    (1-u)(1-v) y00 + (1-u) v y01 + u (1-v) y10 + u v y11
+
+where v is the weight on the second axis and y10 is the corner at the upper end of the first axis and the lower end of the second. The lookup is therefore bilinear inside the grid and linear from the edge interval outside it. A one-axis table uses the same weight on its one axis, and a scalar table gives its value everywhere. An axis of one point is constant along that axis, as in OpenSTA.
+
+The axes are matched by the template's variable names, so a table with ``total_output_net_capacitance`` as ``variable_1`` reads the same as one with ``input_net_transition`` first. A table that gives no ``index_1`` or ``index_2`` takes the template's. Every index must rise strictly, and an axis other than these two variables is an error.
+
+Arc selection
+-------------
+
+``arcs`` lists every timing group of a cell, one entry per related pin, including setup, hold and pulse width groups. ``arc_delay`` uses only the groups that have ``cell_rise`` or ``cell_fall`` tables, and an output edge is reported only where its delay table exists. A group with a delay table but without the matching transition table is an error.
+
+.. list-table:: Output edges of one input edge
+   :header-rows: 1
+
+   * - timing_type
+     - Input edge
+     - Output edges
+   * - rising_edge
+     - rise only
+     - rise and fall
+   * - falling_edge
+     - fall only
+     - rise and fall
+   * - combinational and others
+     - rise or fall
+     - from timing_sense
+   * - clear
+     - rise or fall
+     - fall, where timing_sense allows it
+   * - preset
+     - rise or fall
+     - rise, where timing_sense allows it
+   * - combinational_rise, combinational_fall
+     - rise or fall
+     - rise or fall only, where timing_sense allows it
+
+A positive_unate arc keeps the edge, a negative_unate arc inverts it and a non_unate arc gives both. A group without ``timing_type`` is combinational, and one without ``timing_sense`` is non_unate.
+
+Several groups can join the same pins with different ``when`` conditions. Each condition is evaluated under ``-state`` in three-valued logic (1, 0 and unknown). A group whose condition is 0 is dropped, and every other group stays possible. A pin missing from ``-state`` is unknown, and so is every result that depends on it, which means that ``A&B`` with B at 0 is 0 and ``A|B`` with B at 1 is 1. Among the possible groups for one output edge, late analysis takes the largest delay and the largest transition, and early analysis the smallest of each. The two are chosen apart, and timing_type, timing_sense and when are those of the group that gave the delay.
+
+Conditions use Liberty syntax:
+
+* ``!A`` and ``A'`` for not
+* ``A^B`` for exclusive or
+* ``A&B``, ``A*B`` and ``A B`` for and
+* ``A|B`` and ``A+B`` for or
+* parentheses, ``1`` and ``0``
+
+The list runs from the strongest binding to the weakest.
+
+Commands
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Command
+     - Returns
+   * - ``twindle::read_liberty PATH``
+     - the library's name, from its ``library ("NAME")`` group. The header is parsed at once and each cell when first asked for. A garbled or truncated file, an unknown template, or a table whose values do not match its index sizes stops with ``PATH:LINE: message``. Reading a library a second time replaces it and moves it last.
+   * - ``twindle::libraries``
+     - library names in read order
+   * - ``twindle::forget``
+     - forgets every library (tests)
+   * - ``twindle::library_of CELL``
+     - the last library read that holds CELL, an error if none does
+   * - ``twindle::units LIBRARY``
+     - dict of time_scale (seconds per library time unit) and cap_scale (farads per library capacitance unit)
+   * - ``twindle::cell_pins CELL ?-library NAME?``
+     - dict of pin to a dict with direction and, where present, capacitance, rise_capacitance, fall_capacitance (pF), function and clock
+   * - ``twindle::pin_capacitance CELL PIN EDGE ?-library NAME?``
+     - rise_capacitance for EDGE rise and fall_capacitance for fall, else capacitance (pF). An error if the pin has none or EDGE is neither rise nor fall.
+   * - ``twindle::arcs CELL ?-library NAME?``
+     - list of dicts with from (related_pin), to (the pin that holds the timing group), timing_type (combinational where absent), timing_sense (non_unate where absent), when (or ""), sdf_cond (or "") and kinds (the table groups present, such as cell_rise, cell_fall, rise_transition, fall_transition, rise_constraint)
+   * - ``twindle::table CELL FROM TO KIND ?-library NAME? ?-when EXPR?``
+     - the table as a dict of variables (in template order), index_1 and index_2 (as present) and values (a list of rows, one row for a one-axis table, one value for a scalar), in library units. Without ``-when``, a table of several groups is the one without a condition, and an error lists the conditions if there is none.
+   * - ``twindle::lookup TABLE X1 X2``
+     - the value of a table dict at input_net_transition X1 and total_output_net_capacitance X2 (library units), whatever the order of the table's variables
+   * - ``twindle::arc_delay CELL FROM TO -edge rise|fall -transition NS -load PF ?-analysis late|early? ?-state {PIN 0|1 ...}? ?-library NAME?``
+     - list of dicts, one per output edge that the input edge can cause, with to_edge, delay (ns), transition (ns), timing_type, timing_sense and when. The list is empty when no group gives a delay (a pair with constraint tables only, an edge that the arc does not answer, or a state that rules out every group). An error if no timing group joins FROM to TO.
+   * - ``twindle::when_value EXPR STATE``
+     - 1, 0 or unknown, for a condition under a dict of pin values
+
+Limits
+------
+
+* Tables of three axes, ``bus`` and ``bundle`` groups and ``related_bus_pins`` are not read.
+* OpenSTA also drops a group without a condition when another group between the same pins is true under its case values. The calculator keeps such a group, so it can be more pessimistic in late analysis and more optimistic in early analysis.
+* A cell is read back from the file by its byte offsets, so a file that changes after ``read_liberty`` must be read again.
+
+Tests
+-----
+
+``tests/calculator.test`` holds the checks, with its inputs in ``tests/cases/calculator/``. It runs alone (``tclsh tests/calculator.test``) and under ``tests/all.tcl``. It reads the shipped tt_025C_1v80 file from ``$PDK_ROOT`` and the written ``build/lib/twindle__tt_025C_1v80.lib``, so ``make`` must have run first.

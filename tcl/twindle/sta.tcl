@@ -1,0 +1,179 @@
+namespace eval ::twindle::sta {
+    namespace export net_load arc arc_library report parse_dcalc
+}
+
+# REPORT PARSER
+# Each block is a dict: from, from_edge, to, to_edge, delay, slew and, where the tables
+# have those axes, transition (input_net_transition) and load (total_output_net_capacitance).
+proc ::twindle::sta::parse_dcalc {text} {
+    set blocks {}
+    set header {}
+    set block {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {[regexp {^(Library|Cell|Arc sense|Arc type):\s*(.*)$} $line -> key value]} {
+            Close block blocks
+            dict set header [string map {"arc " ""} [string tolower $key]] $value
+            continue
+        }
+        if {[regexp {^(\S+) ([\^v]) -> (\S+) ([\^v])$} $line -> from fromEdge to toEdge]} {
+            Close block blocks
+            set block [dict merge $header [dict create line $number from $from to $to \
+                from_edge [Edge $fromEdge] to_edge [Edge $toEdge]]]
+            continue
+        }
+        if {[regexp {^\.{5,}$} $line]} {
+            Close block blocks
+            continue
+        }
+        if {$block eq ""} {
+            continue
+        }
+        if {[regexp {^[-|]+\s*(input_net_transition|total_output_net_capacitance)\s*=\s*(.*)$} $line -> variable value]} {
+            set key [dict get {input_net_transition transition total_output_net_capacitance load} $variable]
+            Store block $key $value $number $variable 1
+        } elseif {[regexp {^(Delay|Slew)\s*=\s*(.*)$} $line -> name value]} {
+            Store block [string tolower $name] $value $number $name 0
+        }
+    }
+    Close block blocks
+    return $blocks
+}
+
+proc ::twindle::sta::Edge {symbol} {
+    return [dict get {^ rise v fall} $symbol]
+}
+
+# The delay and the slew sections repeat the axis values, which must then agree.
+proc ::twindle::sta::Store {blockVar key value number name repeatable} {
+    upvar 1 $blockVar block
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        error "report_dcalc line $number: garbled $name value '$value'"
+    }
+    if {[dict exists $block $key]} {
+        if {!$repeatable || [dict get $block $key] != $value} {
+            error "report_dcalc line $number: second $name in [Name $block]"
+        }
+    }
+    dict set block $key [expr {double($value)}]
+}
+
+proc ::twindle::sta::Close {blockVar blocksVar} {
+    upvar 1 $blockVar block $blocksVar blocks
+    if {$block eq ""} {
+        return
+    }
+    foreach key {delay slew} name {Delay Slew} {
+        if {![dict exists $block $key]} {
+            error "report_dcalc line [dict get $block line]: [Name $block] has no $name line"
+        }
+    }
+    lappend blocks $block
+    set block {}
+}
+
+proc ::twindle::sta::Name {block} {
+    set symbol {rise ^ fall v}
+    return "[dict get $block from] [dict get $symbol [dict get $block from_edge]] ->\
+        [dict get $block to] [dict get $symbol [dict get $block to_edge]]"
+}
+
+# Blocks of the same edge pair come from timing groups that differ in their when
+# condition, so they are merged the way the graph merges them.
+proc ::twindle::sta::merge_blocks {blocks analysis} {
+    set result {}
+    foreach block $blocks {
+        set pair [list [dict get $block from_edge] [dict get $block to_edge]]
+        if {![dict exists $result $pair]} {
+            dict set result $pair $block
+            continue
+        }
+        foreach key {delay slew} {
+            set kept [dict get $result $pair $key]
+            set value [dict get $block $key]
+            dict set result $pair $key [expr {$analysis eq "late" ? max($kept, $value) : min($kept, $value)}]
+        }
+    }
+    return $result
+}
+
+# The rest needs the commands of sta, so plain tclsh stops here.
+if {[info commands ::report_dcalc] eq ""} {
+    return
+}
+
+# REPORT_DCALC
+proc ::twindle::sta::report {instance from to {analysis late}} {
+    set flag [dict get {late -max early -min} $analysis]
+    sta::redirect_string_begin
+    set code [catch {report_dcalc -from $instance/$from -to $instance/$to -digits 6 $flag} message]
+    set text [sta::redirect_string_end]
+    if {$code} {
+        error "report_dcalc $instance/$from $instance/$to: $message"
+    }
+    return [parse_dcalc $text]
+}
+
+# LOAD
+# OpenSTA 3.1 reads back only the larger of the rise and fall set_load of a port, so a
+# set_load that differs per edge must be given as the argument.
+proc ::twindle::sta::net_load {netName edge {setLoad ""}} {
+    if {$edge ni {rise fall}} {
+        error "edge must be rise or fall, not '$edge'"
+    }
+    set net [get_nets -quiet $netName]
+    if {$net eq ""} {
+        error "no net $netName"
+    }
+    if {$setLoad eq ""} {
+        set scene [sta::cmd_scene]
+        set farads [$net wire_capacitance $scene max]
+        foreach port [get_ports -quiet -of_objects $net] {
+            set farads [expr {$farads + [sta::port_ext_pin_cap $port max] + [sta::port_ext_wire_cap $port max]}]
+        }
+        set setLoad [expr {$farads * 1e12}]
+    }
+
+    set load $setLoad
+    foreach pin [get_pins -quiet -of_objects $net] {
+        if {![$pin is_load]} {
+            continue
+        }
+        set cell [get_property [$pin instance] ref_name]
+        set load [expr {$load + [::twindle::pin_capacitance $cell [get_property $pin lib_pin_name] $edge]}]
+    }
+    return $load
+}
+
+# ARCS
+# OpenSTA 3.1 takes an arc from the last library read that holds the cell. An arc that
+# cell lacks keeps the tables of the library the instance is linked to, the first one
+# read (RESET_B to Q of a written dfrtp_4 is timed with the shipped tables).
+proc ::twindle::sta::arc_library {cell from to} {
+    return [::twindle::arc_library $cell $from $to]
+}
+
+proc ::twindle::sta::arc {instance from to edge args} {
+    set options [dict create -analysis late]
+    foreach {key value} $args {
+        if {$key ni {-transition -load -analysis}} {
+            error "arc: unknown option '$key'"
+        }
+        dict set options $key $value
+    }
+    foreach key {-transition -load} {
+        if {![dict exists $options $key]} {
+            error "arc: $key is required"
+        }
+    }
+    set cells [get_cells -quiet $instance]
+    if {$cells eq ""} {
+        error "no instance $instance"
+    }
+    set cell [get_property $cells ref_name]
+    return [::twindle::arc_delay $cell $from $to -edge $edge \
+        -transition [dict get $options -transition] -load [dict get $options -load] \
+        -analysis [dict get $options -analysis] -library [arc_library $cell $from $to]]
+}

@@ -1,0 +1,72 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl twindle sta.tcl]
+set cases [file join $root tests cases dcalc]
+
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc pairs {blocks} {
+    lmap block $blocks {list [dict get $block from_edge] [dict get $block to_edge]}
+}
+
+proc values {blocks keys} {
+    lmap block $blocks {lmap key $keys {dict get $block $key}}
+}
+
+# PARSING
+test parse-1.1 {a register block gives both edge pairs} -body {
+    pairs [::twindle::sta::parse_dcalc [slurp [file join $cases register.txt]]]
+} -result {{rise rise} {rise fall}}
+
+test parse-1.2 {the values of each register block} -body {
+    values [::twindle::sta::parse_dcalc [slurp [file join $cases register.txt]]] {transition load delay slew}
+} -result {{0.05 0.01 0.420461 0.067304} {0.05 0.01 0.514361 0.072307}}
+
+test parse-1.3 {pins and header of a block} -body {
+    set block [lindex [::twindle::sta::parse_dcalc [slurp [file join $cases register.txt]]] 0]
+    list [dict get $block from] [dict get $block to] [dict get $block cell] [dict get $block type]
+} -result {CLK Q sky130_fd_sc_hd__dfrtp_4 {Reg Clk to Q}}
+
+test parse-1.4 {an inverter block gives both input edges} -body {
+    pairs [::twindle::sta::parse_dcalc [slurp [file join $cases inverter.txt]]]
+} -result {{rise fall} {fall rise}}
+
+test parse-1.5 {a garbled delay stops the parse} -body {
+    ::twindle::sta::parse_dcalc [slurp [file join $cases garbled.txt]]
+} -returnCodes error -result {report_dcalc line 15: garbled Delay value '0.42O461'}
+
+test parse-1.6 {a block without its Delay line stops the parse} -body {
+    ::twindle::sta::parse_dcalc [slurp [file join $cases missing_delay.txt]]
+} -returnCodes error -result {report_dcalc line 30: CLK ^ -> Q v has no Delay line}
+
+test parse-1.7 {no blocks in text without an edge pair} -body {
+    ::twindle::sta::parse_dcalc "Library: sky130_fd_sc_hd__tt_025C_1v80\n"
+} -result {}
+
+test parse-1.8 {blocks of the same edge pair merge to the larger value late} -body {
+    set text [slurp [file join $cases register.txt]]
+    set blocks [::twindle::sta::parse_dcalc $text$text]
+    set slower [dict replace [lindex $blocks 2] delay 0.5]
+    set merged [::twindle::sta::merge_blocks [lreplace $blocks 2 2 $slower] late]
+    list [dict keys $merged] [dict get $merged {rise rise} delay]
+} -result {{{rise rise} {rise fall}} 0.5}
+
+# OPENSTA
+# A missing sta makes make fail, so this test fails rather than skips.
+test sta-1.1 {make dcalc-check passes} -body {
+    exec make -C $root --no-print-directory dcalc-check 2>@1
+} -match regexp -result {dcalc: \d+ compared, 0 failed\s*$}
+
+set failures $::tcltest::numTests(Failed)
+cleanupTests
+if {$failures > 0} {
+    exit 1
+}

@@ -15,6 +15,9 @@ The bench simulates the netlist that Magic extracts from the kit's layout (`sign
 | `make study-reference` | kit comparison of the plain sample (`--only reference`), as CI runs it |
 | `make study-reference-full` | kit comparison of the whole plain study |
 | `make accuracy` | the kit median per class and the points off the grid, after signoff |
+| `make dcalc-check` | compares the Tcl delay calculator with `report_dcalc` in `sta`, for every written library and for the kit's inv_1, nand2_1 and buf_2 |
+| `make library-in-use` | confirms that `sta` times each written register with the written tables and not the shipped ones |
+| `make calculator-benchmark` | times the calculator against `sta` on the shipped tt file and writes `doc/calculator_benchmark.rst` |
 
 `make JOBS=N` sets the number of ngspice processes (default `nproc`). Each process runs single-threaded in its own folder under `build/run/`, and finished chunks are kept, so an interrupted run resumes where it stopped.
 
@@ -33,6 +36,7 @@ The signoff command is the project's sign-off. It reads the written Liberty, com
 
 | Path | Contents |
 | --- | --- |
+| `tcl/twindle/` | the delay calculator package (`package require twindle`, in `sta` or `tclsh`) |
 | `char/` | bench, scheduler, cell descriptions (`cells/`), deck templates (`decks/`), Liberty writer |
 | `signoff/` | signoff configurations, the locked limits and the pending list |
 | `tests/` | unit tests, `cases/` (our own inputs), `fixtures/` (files taken from elsewhere), `faults/` |
