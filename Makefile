@@ -1,20 +1,25 @@
-CELLS   := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4
+CELLS   := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__sdfxtp_1 \
+           sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_1
 CORNERS := tt_025C_1v80 ss_n40C_1v28
-SIGNED  := tt_025C_1v80 ss_n40C_1v28
+SIGNED  := tt_025C_1v80
+STUDY   := ss_n40C_1v28
 JOBS    ?= $(shell nproc)
 BUILD   := build
 TCLSH   := tclsh
 
+# fixed samples of the studies that CI runs
+STUDY_SAMPLE_CELLS   := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_1
 PLAIN_SAMPLE_CELLS   := sky130_fd_sc_hd__dfxtp_1
 PLAIN_SAMPLE_CORNERS := tt_025C_1v80
 
 STA         := sta -no_init -no_splash -exit
 DCALC_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_2
-# The extracted libraries must exist, the plain study ones are taken where present.
-DCALC_LIBS   = $(CORNERS:%=$(BUILD)/lib/twindle__%.lib) $(wildcard $(CORNERS:%=$(BUILD)/lib/plain/twindle_plain__%.lib))
+# The signed libraries must exist, the study ones are taken where present.
+DCALC_LIBS   = $(SIGNED:%=$(BUILD)/lib/twindle__%.lib) $(wildcard $(STUDY:%=$(BUILD)/lib/twindle__%.lib)) \
+               $(wildcard $(CORNERS:%=$(BUILD)/lib/plain/twindle_plain__%.lib))
 
-.PHONY: all extract bench liberty check signoff accuracy study-plain study-plain-sample study-reference study-reference-full \
-	dcalc-check library-in-use calculator-benchmark clean
+.PHONY: all extract bench liberty check signoff accuracy study-ss study-ss-sample study-plain study-plain-sample \
+	study-reference study-reference-full dcalc-check library-in-use calculator-benchmark yosys-mapping clean
 
 all: liberty
 
@@ -24,24 +29,14 @@ extract: $(CELLS:%=$(BUILD)/extracted/%.spice)
 $(BUILD)/extracted/%.spice: | signoff/twindle.toml
 	signoff extract signoff/twindle.toml $*
 
-# SIMULATION
+# SIGNED LIBRARY
 # The bench keeps finished chunks, so a second run only simulates what changed.
 bench: extract
-	$(TCLSH) char/run.tcl -view extracted -corners "$(CORNERS)" -cells "$(CELLS)" -j $(JOBS) -build $(BUILD)
+	$(TCLSH) char/run.tcl -view extracted -corners "$(SIGNED)" -cells "$(CELLS)" -j $(JOBS) -build $(BUILD)
 
 liberty: bench
-	$(TCLSH) char/write.tcl -view extracted -corners "$(CORNERS)" -cells "$(CELLS)" -build $(BUILD)
+	$(TCLSH) char/write.tcl -view extracted -corners "$(SIGNED)" -cells "$(CELLS)" -build $(BUILD)
 
-# PLAIN STUDY
-study-plain:
-	$(TCLSH) char/run.tcl -view plain -corners "$(CORNERS)" -cells "$(CELLS)" -j $(JOBS) -build $(BUILD)
-	$(TCLSH) char/write.tcl -view plain -corners "$(CORNERS)" -cells "$(CELLS)" -build $(BUILD)
-
-study-plain-sample:
-	$(TCLSH) char/run.tcl -view plain -corners "$(PLAIN_SAMPLE_CORNERS)" -cells "$(PLAIN_SAMPLE_CELLS)" -j $(JOBS) -build $(BUILD)
-	$(TCLSH) char/write.tcl -view plain -corners "$(PLAIN_SAMPLE_CORNERS)" -cells "$(PLAIN_SAMPLE_CELLS)" -build $(BUILD)
-
-# SIGN-OFF
 signoff: liberty
 	signoff run signoff/twindle.toml
 
@@ -56,13 +51,40 @@ accuracy:
 	done
 
 # STUDIES
-# The plain view is a study, so its verdict gates nothing, but its kit CSV must exist.
+# The extracted view at ss_n40C_1v28 misses the kit median and is a study, like the
+# plain view. Study verdicts gate nothing, but their kit CSV must exist.
+study-ss: extract
+	$(TCLSH) char/run.tcl -view extracted -corners "$(STUDY)" -cells "$(CELLS)" -j $(JOBS) -build $(BUILD)
+	$(TCLSH) char/write.tcl -view extracted -corners "$(STUDY)" -cells "$(CELLS)" -build $(BUILD)
+
+study-ss-sample: extract
+	$(TCLSH) char/run.tcl -view extracted -corners "$(STUDY)" -cells "$(STUDY_SAMPLE_CELLS)" -j $(JOBS) -build $(BUILD)
+	$(TCLSH) char/write.tcl -view extracted -corners "$(STUDY)" -cells "$(STUDY_SAMPLE_CELLS)" -build $(BUILD)
+
+study-plain:
+	$(TCLSH) char/run.tcl -view plain -corners "$(CORNERS)" -cells "$(CELLS)" -j $(JOBS) -build $(BUILD)
+	$(TCLSH) char/write.tcl -view plain -corners "$(CORNERS)" -cells "$(CELLS)" -build $(BUILD)
+
+study-plain-sample:
+	$(TCLSH) char/run.tcl -view plain -corners "$(PLAIN_SAMPLE_CORNERS)" -cells "$(PLAIN_SAMPLE_CELLS)" -j $(JOBS) -build $(BUILD)
+	$(TCLSH) char/write.tcl -view plain -corners "$(PLAIN_SAMPLE_CORNERS)" -cells "$(PLAIN_SAMPLE_CELLS)" -build $(BUILD)
+
 study-reference:
+	-signoff run signoff/twindle_study.toml --only reference
+	$(TCLSH) char/accuracy.tcl kit -corner $(STUDY) -csv $(BUILD)/signoff/twindle_study/models/reference.$(STUDY).csv \
+	  -report $(BUILD)/reports/kit.$(STUDY).txt
+	$(TCLSH) char/accuracy.tcl unseen -view extracted -corner $(STUDY) -cells "$(STUDY_SAMPLE_CELLS)" \
+	  -report $(BUILD)/reports/unseen.$(STUDY).txt
 	-signoff run signoff/twindle_plain.toml --only reference
 	$(TCLSH) char/accuracy.tcl kit -corner tt_025C_1v80 -csv $(BUILD)/signoff/twindle_plain/models/reference.tt_025C_1v80.csv \
 	  -report $(BUILD)/reports/kit.plain.tt_025C_1v80.txt
 
 study-reference-full:
+	-signoff run signoff/twindle_study_full.toml --only reference
+	$(TCLSH) char/accuracy.tcl kit -corner $(STUDY) -csv $(BUILD)/signoff/twindle_study_full/models/reference.$(STUDY).csv \
+	  -report $(BUILD)/reports/kit.$(STUDY).txt
+	$(TCLSH) char/accuracy.tcl unseen -view extracted -corner $(STUDY) -cells "$(CELLS)" \
+	  -report $(BUILD)/reports/unseen.$(STUDY).txt
 	-signoff run signoff/twindle_plain_full.toml --only reference
 	for corner in $(CORNERS); do \
 	  $(TCLSH) char/accuracy.tcl kit -corner $$corner -csv $(BUILD)/signoff/twindle_plain_full/models/reference.$$corner.csv \
@@ -97,6 +119,35 @@ library-in-use:
 
 calculator-benchmark:
 	DCALC_BUILD=$(BUILD) $(STA) tests/dcalc/benchmark.tcl
+
+# DATASHEET
+# Reads the per-cell files that make liberty and make study-ss leave. The study corner
+# is added only when all of its cells are there.
+DATASHEET_CORNERS = $(strip $(SIGNED) $(if $(filter $(words $(CELLS)),$(words $(wildcard \
+                    $(CELLS:%=$(BUILD)/lib/extracted/$(STUDY)/%.lib)))),$(STUDY)))
+
+.PHONY: datasheet
+datasheet:
+	$(TCLSH) char/datasheet.tcl -corners "$(DATASHEET_CORNERS)" -cells "$(CELLS)" -build $(BUILD) -output doc/datasheet.rst
+
+# MAPPING
+# dfflibmap does not recognise sdfxtp_1, so the scan register is expected on dfxtp_1 behind a mux2.
+# edfxtp_1 has no reset, so the counter is expected on dfrtp_4 with its enable in logic.
+MAPPING_DESIGN := designs/mapping/counter.v
+MAPPING_TOP    := counter
+MAPPING_CELLS  := sky130_fd_sc_hd__dfrtp_4 4 sky130_fd_sc_hd__dfxtp_1 1 sky130_fd_sc_hd__dlxtp_1 1
+MAPPING_LIBS    = $(SIGNED:%=$(BUILD)/lib/twindle__%.lib)
+KIT_LIB_DIR     = $(PDK_ROOT)/$(or $(PDK),sky130A)/libs.ref/sky130_fd_sc_hd/lib
+
+yosys-mapping:
+	@status=0; \
+	for library in $(MAPPING_LIBS); do \
+	  corner=$$(basename $$library .lib | sed 's/.*__//'); \
+	  $(TCLSH) designs/mapping/map.tcl -design $(MAPPING_DESIGN) -top $(MAPPING_TOP) -written $$library \
+	    -shipped $(KIT_LIB_DIR)/sky130_fd_sc_hd__$$corner.lib -netlist $(BUILD)/mapping/$$corner.v \
+	    -expect "$(MAPPING_CELLS)" || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

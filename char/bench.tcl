@@ -228,7 +228,11 @@ proc ::twindle::char::bench::PlanPoints {context cell corner view arcName stateN
         set fastest [expr {[Estimate $tables {rise_transition fall_transition} $librarySlew $libraryLoad min] * $timeScale}]
         set edge [expr {min($librarySlew * $timeScale, $fastest)}]
         set step [::twindle::char::method::step_limit $edge]
-        set timeline [::twindle::char::method::register_timeline $ramp $dataRamp $delay $slowest $intrinsic]
+        switch -- [dict get $context arc deck] {
+            clk_to_q {set timeline [::twindle::char::method::register_timeline $ramp $dataRamp $delay $slowest $intrinsic]}
+            follow   {set timeline [::twindle::char::method::follow_timeline $ramp $delay $slowest]}
+            default  {error "$cell $arcName: unknown deck '[dict get $context arc deck]'"}
+        }
         ::twindle::char::method::point_count [dict get $timeline stop] $step
         lappend points [dict create slew $slew load $load ramp $ramp step $step timeline $timeline]
     }
@@ -273,6 +277,28 @@ proc ::twindle::char::bench::cost {chunk} {
     return $total
 }
 
+# The side state of an arc: the pins held and the pin whose edges load the new value.
+proc ::twindle::char::bench::side_state {arc stateName} {
+    if {![dict exists $arc states $stateName]} {
+        error "no side state '$stateName'"
+    }
+    set state [dict get $arc states $stateName]
+    set hold [expr {[dict exists $state hold] ? [dict get $state hold] : {}}]
+    set data [expr {[dict exists $state data] ? [dict get $state data] : ([dict exists $arc data] ? [dict get $arc data] : "")}]
+    foreach {pin level} $hold {
+        if {$level ni {0 1}} {
+            error "side state '$stateName' holds $pin at '$level', not 0 or 1"
+        }
+        if {$pin eq $data || $pin eq [dict get $arc related]} {
+            error "side state '$stateName' holds $pin, which the stimulus drives"
+        }
+    }
+    if {[dict get $arc deck] eq "clk_to_q" && $data eq ""} {
+        error "side state '$stateName' has no data pin"
+    }
+    return [dict create hold $hold data $data]
+}
+
 proc ::twindle::char::bench::register_deck {chunk corner build} {
     set description [load_cell [dict get $chunk cell]]
     set arc [dict get $description arcs [dict get $chunk arc]]
@@ -282,20 +308,33 @@ proc ::twindle::char::bench::register_deck {chunk corner build} {
     set ports [subckt_ports $netlist [dict get $chunk cell]]
     set nodes [connections $ports]
     set related [dict get $arc related]
-    set data [dict get $arc data]
+    set state [side_state $arc [dict get $chunk state]]
+    set data [dict get $state data]
     set pin [dict get $arc pin]
+    set deck [dict get $arc deck]
 
     set held {}
-    foreach {heldPin level} [dict get $arc states [dict get $chunk state]] {
+    foreach {heldPin level} [dict get $state hold] {
         lappend held "V$heldPin [string tolower $heldPin] 0 [expr {$level ? "{vdd}" : 0}]"
     }
     if {$held eq ""} {
         set held [list "* none"]
     }
 
+    # The clock rises for both measured edges of a register; a positive-unate input
+    # falls for the falling output and rises for the rising one.
     set thresholds [Thresholds $header $vdd]
     set q "v([string tolower $pin])"
-    set clock "v([string tolower $related])"
+    set input "v([string tolower $related])"
+    if {$deck eq "clk_to_q"} {
+        set keys {rise0 rise1 rise2 fall0 fall1 data0 data1}
+        set fallTrigger "val=[dict get $thresholds in_rise] rise=1"
+    } else {
+        set keys {rise0 fall1 rise2}
+        set fallTrigger "val=[dict get $thresholds in_fall] fall=1"
+    }
+    set riseTrigger "val=[dict get $thresholds in_rise] rise=1"
+
     set lines {}
     set points [dict get $chunk points]
     set fastest [fastest_point $points]
@@ -312,31 +351,37 @@ proc ::twindle::char::bench::register_deck {chunk corner build} {
         lappend lines "" "* $prefix: [format %.4g [expr {[dict get $point slew] * 1e12}]] ps, [format %.4g [expr {[dict get $point load] * 1e15}]] fF, step limit [format %.3g [expr {$step * 1e12}]] ps"
         lappend lines "alterparam ramp=[number [dict get $point ramp]]"
         lappend lines "alterparam cload=[number [dict get $point load]]"
-        foreach key {rise0 rise1 rise2 fall0 fall1 data0 data1} {
+        foreach key $keys {
             lappend lines "alterparam $key=[number [dict get $timeline $key]]"
         }
         lappend lines "reset"
         lappend lines "tran [number $step] [number [expr {$stop * 1.01}]] 0 [number $step]"
-        set rise1 [number [dict get $timeline rise1]]
-        set rise2 [number [dict get $timeline rise2]]
-        lappend lines "meas tran ${prefix}_q_set find $q at=$rise1"
-        lappend lines "meas tran ${prefix}_cell_fall trig $clock val=[dict get $thresholds in_rise] rise=1 td=$rise1 targ $q val=[dict get $thresholds out_fall] fall=1 td=$rise1"
-        lappend lines "meas tran ${prefix}_fall_transition trig $q val=[dict get $thresholds upper_fall] fall=1 td=$rise1 targ $q val=[dict get $thresholds lower_fall] fall=1 td=$rise1"
-        lappend lines "meas tran ${prefix}_q_low find $q at=[number [dict get $timeline fall1]]"
-        lappend lines "meas tran ${prefix}_cell_rise trig $clock val=[dict get $thresholds in_rise] rise=1 td=$rise2 targ $q val=[dict get $thresholds out_rise] rise=1 td=$rise2"
-        lappend lines "meas tran ${prefix}_rise_transition trig $q val=[dict get $thresholds lower_rise] rise=1 td=$rise2 targ $q val=[dict get $thresholds upper_rise] rise=1 td=$rise2"
-        lappend lines "meas tran ${prefix}_q_high find $q at=[number $stop]"
+        set fallOpen [number [dict get $timeline fall_open]]
+        set riseOpen [number [dict get $timeline rise_open]]
+        lappend lines "meas tran ${prefix}_q_set find $q at=$fallOpen"
+        lappend lines "meas tran ${prefix}_cell_fall trig $input $fallTrigger td=$fallOpen targ $q val=[dict get $thresholds out_fall] fall=1 td=$fallOpen"
+        lappend lines "meas tran ${prefix}_fall_transition trig $q val=[dict get $thresholds upper_fall] fall=1 td=$fallOpen targ $q val=[dict get $thresholds lower_fall] fall=1 td=$fallOpen"
+        lappend lines "meas tran ${prefix}_q_low find $q at=[number [dict get $timeline fall_close]]"
+        lappend lines "meas tran ${prefix}_cell_rise trig $input $riseTrigger td=$riseOpen targ $q val=[dict get $thresholds out_rise] rise=1 td=$riseOpen"
+        lappend lines "meas tran ${prefix}_rise_transition trig $q val=[dict get $thresholds lower_rise] rise=1 td=$riseOpen targ $q val=[dict get $thresholds upper_rise] rise=1 td=$riseOpen"
+        lappend lines "meas tran ${prefix}_q_high find $q at=[number [dict get $timeline rise_close]]"
     }
 
-    return [fill [dict get $arc deck] [dict create \
+    set fields [dict create \
         CELL [dict get $chunk cell] RELATED $related PIN $pin STATE [dict get $chunk state] \
         CORNER [dict get $corner name] VIEW [dict get $chunk view] \
         TITLE [dict get $chunk title] \
         MODELS [models_path] SECTION [dict get $corner section] NETLIST $netlist TEMP [dict get $corner temp] \
-        VDD $vdd RAMP [number [dict get [lindex $points 0] ramp]] DATA_RAMP [number [dict get $chunk data_ramp]] \
-        RELATED_NODE [string tolower $related] DATA [string toupper $data] DATA_NODE [string tolower $data] \
+        VDD $vdd RAMP [number [dict get [lindex $points 0] ramp]] \
+        RELATED_NODE [string tolower $related] \
         HELD [join $held "\n"] CONNECTIONS [join $nodes " "] PIN_NODE [string tolower $pin] \
-        POINTS [join $lines "\n"]]]
+        POINTS [join $lines "\n"]]
+    if {$deck eq "clk_to_q"} {
+        dict set fields DATA_RAMP [number [dict get $chunk data_ramp]]
+        dict set fields DATA [string toupper $data]
+        dict set fields DATA_NODE [string tolower $data]
+    }
+    return [fill $deck $fields]
 }
 
 proc ::twindle::char::bench::Thresholds {header vdd} {
@@ -382,18 +427,14 @@ proc ::twindle::char::bench::register_results {chunk corner output} {
 proc ::twindle::char::bench::PointValues {prefix measures timeline vdd derate} {
     set method ::twindle::char::method
     set values {}
-    set rise1 [dict get $timeline rise1]
-    set fall1 [dict get $timeline fall1]
-    set rise2 [dict get $timeline rise2]
-    set stop [dict get $timeline stop]
     ${method}::check_settled "Q before the falling edge" [dict get [${method}::measure $measures ${prefix}_q_set] value] $vdd $vdd
     ${method}::check_settled "Q after the falling edge" [dict get [${method}::measure $measures ${prefix}_q_low] value] 0.0 $vdd
     ${method}::check_settled "Q after the rising edge" [dict get [${method}::measure $measures ${prefix}_q_high] value] $vdd $vdd
     foreach {name open close scale} [list \
-        cell_fall $rise1 $fall1 1.0 fall_transition $rise1 $fall1 $derate \
-        cell_rise $rise2 $stop 1.0 rise_transition $rise2 $stop $derate] {
+        cell_fall fall_open fall_close 1.0 fall_transition fall_open fall_close $derate \
+        cell_rise rise_open rise_close 1.0 rise_transition rise_open rise_close $derate] {
         set entry [${method}::measure $measures ${prefix}_$name]
-        ${method}::check_window $name $entry $open $close
+        ${method}::check_window $name $entry [dict get $timeline $open] [dict get $timeline $close]
         set value [dict get $entry value]
         if {!($value > 0)} {
             error "measure ${prefix}_$name is [format %.4g $value] s, not positive"
@@ -600,8 +641,11 @@ proc ::twindle::char::bench::finish_chunk {chunk corner stamp output status} {
 }
 
 # The stamp of a finished chunk names its deck, so a changed deck runs again.
-proc ::twindle::char::bench::stamp {deck} {
+# The build folder is taken out first, so that a copy of the project in another
+# folder keeps its finished chunks.
+proc ::twindle::char::bench::stamp {deck build} {
     package require md5
+    set deck [string map [list [file normalize $build] BUILD] $deck]
     return "deck [string tolower [md5::md5 -hex $deck]]"
 }
 

@@ -257,6 +257,11 @@ proc ::twindle::char::liberty::cell_group {description corner tables capacitance
     set cell [dict get $description name]
     set lines [list "cell (\"$cell\") \{"]
     Simple lines 8 area [number $area]
+    if {[dict exists $description attributes]} {
+        dict for {name value} [dict get $description attributes] {
+            Simple lines 8 $name $value
+        }
+    }
 
     # power pins
     foreach {pin type bias} {

@@ -52,6 +52,26 @@ proc ::twindle::char::method::register_timeline {ramp data_ramp delay transition
         dict set timeline data$edge [expr {$rise + $high + ($low + $ramp - $data_ramp) / 2.0}]
     }
     dict set timeline stop [dict get $timeline fall2]
+    dict set timeline fall_open [dict get $timeline rise1]
+    dict set timeline fall_close [dict get $timeline fall1]
+    dict set timeline rise_open [dict get $timeline rise2]
+    dict set timeline rise_close [dict get $timeline stop]
+    return $timeline
+}
+
+# Edge times of one point of a positive-unate arc: the input rises once to set the
+# output high, falls (output falls) and rises again (output rises).
+proc ::twindle::char::method::follow_timeline {ramp delay transition} {
+    set settle [expr {1.3 * ($ramp / 2.0 + $delay + 2.3 * $transition) + $ramp}]
+    set start [expr {0.1 * $settle}]
+    set timeline [dict create ramp $ramp high $settle rise0 $start]
+    dict set timeline fall1 [expr {$start + $settle}]
+    dict set timeline rise2 [expr {$start + 2 * $settle}]
+    dict set timeline stop [expr {$start + 3 * $settle}]
+    dict set timeline fall_open [dict get $timeline fall1]
+    dict set timeline fall_close [dict get $timeline rise2]
+    dict set timeline rise_open [dict get $timeline rise2]
+    dict set timeline rise_close [dict get $timeline stop]
     return $timeline
 }
 

@@ -57,7 +57,7 @@ foreach cornerName [dict get $options -corners] {
         lappend chunks [::twindle::char::bench::plan_capacitance $cell $corner $view $build]
         foreach chunk $chunks {
             set deck [::twindle::char::bench::chunk_deck $chunk $corner $build]
-            set stamp [::twindle::char::bench::stamp $deck]
+            set stamp [::twindle::char::bench::stamp $deck $build]
             if {[::twindle::char::bench::finished [dict get $chunk result] $stamp]} {
                 incr skipped
                 continue

@@ -1,126 +1,153 @@
-Bench report: CLK to Q of dfxtp_1 and dfrtp_4
-=============================================
+Bench report
+============
 
-The figures below come from two runs on 2026-12-20, on a machine of 8 cores:
+The bench writes CLK to Q of dfxtp_1, dfrtp_4, sdfxtp_1 and edfxtp_1, D to Q and GATE to Q of dlxtp_1, and CLK to GCLK of dlclkp_1, from the netlists that ``signoff extract`` gives. The figures below come from runs on 2026-12-20 on a machine of 8 cores:
 
-* ``bash .ci/run`` in a clean clone with an empty HOME (extracted view at both corners, the plain sample, tests, signoff and the accuracy gates), 4 min 24 s of wall time.
-* ``make study-plain JOBS=8`` followed by ``make study-reference-full`` for the whole plain study.
+* ``make`` and ``signoff run signoff/twindle.toml`` for the signed library,
+* ``make study-ss study-plain study-reference-full JOBS=7`` for the ss_n40C_1v28 study and the whole plain study,
+* ``bash .ci/run`` in clean clones with an empty HOME, once with 8 cores and once pinned to 2 cores (``taskset -c 0,1``) for two cells, which gave the chunk times.
 
-Sign-off
---------
+Signed library
+--------------
 
-``signoff run signoff/twindle.toml`` gave SIGNOFF PASS with both corners in the signed library. The liberty, logic, arcs and reference checks passed (42 of 42 arcs items), and signoff notes that the library leaves out setup and hold of D and the RESET_B to Q arc of dfrtp_4, which this release does not characterise.
+The signed library is tt_025C_1v80 with all six cells. ``signoff run signoff/twindle.toml`` gave SIGNOFF OPEN: liberty, logic, arcs (72 of 72 items), reference and the four faults passed, and the only open item is the ss_n40C_1v28 corner, which stands in ``signoff/pending``. signoff notes that the library leaves out setup, hold and pulse width, the RESET_B to Q arc of dfrtp_4 and the clock-gating checks of dlclkp_1, which this release does not characterise.
 
-The plan expected ss_n40C_1v28 to miss the kit median, from a measurement of dfxtp_1 alone. dfxtp_1 is still the furthest cell there (15.8 %), but signoff's median pools both cells and comes to 7.8 %, so the corner is signed.
+The kit median at tt_025C_1v80 is 4.7 % over 1008 entries (bar 10 %), and edfxtp_1 is the furthest cell at 6.4 %. Our own gate takes the median of the absolute error in each class of arc kind and table kind, with a bar of 25 %.
 
-.. list-table:: Kit median, extracted view (signoff, bar 10 %)
+.. list-table:: Kit median per class at tt_025C_1v80 (signed error in brackets)
    :header-rows: 1
 
-   * - Corner
-     - Pooled median
-     - Furthest cell
-   * - tt_025C_1v80
-     - 3.9 %
-     - dfxtp_1, 5.0 %
-   * - ss_n40C_1v28
-     - 7.8 %
-     - dfxtp_1, 15.8 %
-
-Our own gate takes the median of the absolute error in each class of arc kind and table kind, with a bar of 25 %. The signed error is own minus kit over kit, at the kit's index points, 77 points per class.
-
-.. list-table:: Kit median per class, extracted view
-   :header-rows: 1
-
-   * - Class
-     - tt_025C_1v80
-     - ss_n40C_1v28
-   * - CLK to Q cell_rise
-     - 2.6 % (median +1.7 %)
-     - 9.6 % (median -9.6 %)
-   * - CLK to Q cell_fall
-     - 5.5 % (median +5.5 %)
-     - 3.3 % (median -1.2 %)
-   * - CLK to Q rise_transition
-     - 4.2 % (median +4.2 %)
-     - 2.8 % (median -1.6 %)
-   * - CLK to Q fall_transition
-     - 4.8 % (median +1.8 %)
-     - 7.9 % (median -7.9 %)
-
-``make accuracy`` writes the histograms of each class to ``build/reports/kit.CORNER.txt``.
-
-Plain study
------------
-
-The kit's plain netlists carry no diffusion areas and no wiring, and their CLK to Q delays come out 30 to 40 % faster than the kit's tables. The plain library is therefore a study and stands in ``signoff/pending`` as ``study:plain_library``.
-
-.. list-table:: Kit comparison, plain view (both cells)
-   :header-rows: 1
-
-   * - Corner
-     - Pooled median (signoff, bar 25 %)
+   * - Arc
      - cell_rise
      - cell_fall
      - rise_transition
      - fall_transition
-   * - tt_025C_1v80
-     - 24.8 %
-     - 32.5 %
-     - 31.8 %
-     - 13.4 %
-     - 15.5 %
-   * - ss_n40C_1v28
-     - 32.5 %
-     - 39.9 %
-     - 39.8 %
-     - 21.3 %
-     - 31.3 %
+   * - CLK to Q (147 points)
+     - 3.1 % (+2.7)
+     - 4.6 % (+4.6)
+     - 10.9 % (+10.9)
+     - 4.1 % (+1.8)
+   * - D to Q (35 points)
+     - 6.1 % (+6.1)
+     - 6.6 % (+6.6)
+     - 13.6 % (+13.6)
+     - 3.7 % (-1.8)
+   * - GATE to Q (35 points)
+     - 4.4 % (+4.4)
+     - 4.3 % (+4.3)
+     - 13.6 % (+13.6)
+     - 3.9 % (-1.8)
+   * - CLK to GCLK (35 points)
+     - 3.3 % (+3.3)
+     - 0.8 % (+0.2)
+     - 8.6 % (+8.6)
+     - 2.6 % (-2.6)
 
-Every class is biased low (median error -32.5 % and -39.9 % for cell_rise), as the missing parasitic capacitance would make them.
+The rise transition is the largest class at every arc, and always slower than the kit.
 
-Points off the grid
--------------------
+.. list-table:: Worst error off the grid at tt_025C_1v80 (bar 5 % or 2 ps)
+   :header-rows: 1
 
-Each arc is run directly in ngspice at four points the tables never saw: the middle of an inner interval on both axes, and of the last interval of the transition axis, the load axis and both. The written table is looked up bilinearly at the same point.
+   * - Cell
+     - Arc
+     - Worst
+   * - dfxtp_1
+     - CLK to Q
+     - cell_fall -1.62 % (-8.1 ps)
+   * - dfrtp_4
+     - CLK to Q
+     - cell_fall -1.43 % (-12.5 ps)
+   * - sdfxtp_1
+     - CLK to Q
+     - cell_fall -1.63 % (-8.1 ps)
+   * - edfxtp_1
+     - CLK to Q
+     - fall_transition -2.24 % (-3.4 ps)
+   * - dlxtp_1
+     - D to Q
+     - cell_fall -1.36 % (-7.4 ps)
+   * - dlxtp_1
+     - GATE to Q
+     - cell_fall -1.66 % (-7.2 ps)
+   * - dlclkp_1
+     - CLK to GCLK
+     - cell_rise -2.77 % (-7.7 ps)
 
-.. list-table:: Worst error off the grid (bar 5 % or 2 ps)
+Each arc is run directly at four points the tables never saw (the middle of an inner interval on both axes, and of the last interval of either axis and of both), and its slowest side state is compared with a bilinear lookup in the written table. No grid point was added.
+
+The slowest side state of sdfxtp_1 is not the same everywhere. The rise_fall_swap fault uses sdfxtp_1, whose edges differ most at the points signoff samples (fall transition 0.952 ns against a rise transition of 2.361 ns, and fall delay 1.103 ns against 2.006 ns, at 282 ps and 223.6 fF).
+
+The ss_n40C_1v28 study
+----------------------
+
+The plan expected ss_n40C_1v28 to miss the kit median, and with six cells it does: 13.2 % over 1008 entries against 10 %. With dfxtp_1 and dfrtp_4 alone it had passed at 7.8 %, because dfrtp_4 lies at 4.9 %. The corner is a study and stands in ``signoff/pending`` by name.
+
+.. list-table:: Kit median per cell at ss_n40C_1v28
+   :header-rows: 1
+
+   * - dfxtp_1
+     - dfrtp_4
+     - sdfxtp_1
+     - edfxtp_1
+     - dlxtp_1
+     - dlclkp_1
+   * - 15.8 %
+     - 4.9 %
+     - 16.0 %
+     - 17.7 %
+     - 11.1 %
+     - 14.5 %
+
+The transitions carry the error. The rise transition is 22.5 to 25.6 % slower than the kit in every arc kind (CLK to GCLK 25.6 %, over the 25 % class bar), and the fall transition 14.0 to 19.0 % faster. The delay classes lie between 5.9 and 10.7 %. The points off the grid stay within 5 % at ss too, the worst being edfxtp_1 fall_transition at -4.56 %.
+
+Plain study
+-----------
+
+The kit's plain netlists carry no diffusion areas and no wiring. Their delays come out 20 to 40 % faster than the kit's tables, as the missing parasitic capacitance would make them.
+
+.. list-table:: Kit comparison of the plain view, six cells
    :header-rows: 1
 
    * - Corner
-     - dfxtp_1
-     - dfrtp_4
+     - Pooled median (bar 25 %)
+     - Classes over 25 %
    * - tt_025C_1v80
-     - cell_fall -1.62 % (-8.1 ps)
-     - cell_fall -1.43 % (-12.5 ps)
+     - 20.7 %
+     - CLK to Q cell_rise 32.6 %, cell_fall 31.7 %; GATE to Q cell_fall 34.3 %, cell_rise 25.6 %
    * - ss_n40C_1v28
-     - cell_fall -1.00 % (-34.4 ps)
-     - cell_fall -0.99 % (-52.2 ps)
-
-The largest errors lie in the last transition interval, where delay is slightly convex in the input transition. No grid point was added.
+     - 32.1 %
+     - 11 of 16 classes, up to 40.8 % (CLK to Q cell_fall)
 
 Run time
 --------
 
-A chunk is one ngspice process. It loads the models once, runs six loads and a halving rerun of its fastest point. The times below were taken with 8 chunks running at once, so they include the slowdown of a loaded machine.
+A chunk is one ngspice process. It loads the models once and runs six loads and a halving rerun of its fastest point. Its cost is set by the step rule, because at the first input-transition index (10 ps) the step limit is 0.5 ps over the whole transient.
 
-.. list-table::
+.. list-table:: Chunk-seconds of the extracted view
    :header-rows: 1
 
-   * - Item
-     - Measured
-   * - Model load (one process, ``op`` only)
-     - 7.1 s at tt, 7.5 s at ss
-   * - One transient, extracted view
-     - 2.3 s at tt, 6.7 s at ss (mean over 113 transients each)
-   * - Extracted view, 2 cells at 2 corners
-     - 36 chunks, 1277 chunk-seconds, 198 s of wall time on 8 cores
-   * - Plain sample (dfxtp_1 at tt)
-     - 9 chunks, 144 chunk-seconds, 29 s on 8 cores
-   * - Whole plain study (2 cells at 2 corners)
-     - 36 chunks, 193 s on 8 cores
-   * - signoff run
-     - 12 s on 8 cores
-   * - ``.ci/run`` as a whole
-     - 4 min 24 s on 8 cores, 24 min of processor time
+   * - Cell
+     - tt_025C_1v80
+     - ss_n40C_1v28
+   * - dfxtp_1
+     - 235
+     - 434
+   * - dfrtp_4
+     - 225
+     - 498
+   * - sdfxtp_1 (four side states)
+     - 1110
+     - 2426
+   * - edfxtp_1
+     - 274
+     - 636
+   * - dlxtp_1 (two arcs)
+     - 330
+     - 645
+   * - dlclkp_1
+     - 151
+     - 274
 
-On 2 cores the same CI should take about 13 minutes, from its processor time. The step rule sets the cost: at the first input-transition index (10 ps) the step limit is 0.5 ps over the whole transient, and at ss the chunk of that index holds 740,000 time points. The plan's budget of 25 minutes for six cells at two corners on 2 cores does not hold at this rate. Two cells took 1277 chunk-seconds, so six would take about 32 minutes on 2 cores, and the remaining cells need their own decks before the figure is known.
+dfxtp_1 and dfrtp_4 were timed with 2 workers on 2 cores, the other cells with 6 workers on 6 cores. The model library takes 7.1 s to load at tt and 7.5 s at ss, and one transient of the extracted view took 2.3 s at tt and 6.7 s at ss (mean of 113 each, 8 chunks at once). The two smallest input transitions make 55 % of the ss time.
+
+The six cells at both corners add up to about 7240 chunk-seconds, about 60 minutes on 2 cores, which does not fit CI's 60 minutes with the tests. CI therefore builds the signed library whole (2325 chunk-seconds at tt) and fixed samples of the two studies (dfrtp_4 and dlclkp_1 at ss, 772 chunk-seconds, and the plain dfxtp_1 at tt, 210). The whole ``.ci/run`` with two cells took 15 min 15 s on 2 cores.

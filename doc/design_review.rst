@@ -56,7 +56,7 @@ The plan was reviewed once before any design work, by reviewers who were given o
      - The lab report's 10 ps edge runs from 0 to 100 %, which is 6 ps from 20 to 80 %, and 223.6 fF lies beyond the kit's last load index.
      - low
      - The datasheet point is stated as the first shipped input-transition index, and the kit comparison keeps points beyond the kit's grid apart.
-     - signoff compares at the kit's own index points, so 223.6 fF never enters the kit median. The datasheet is not built yet.
+     - signoff compares at the kit's own index points, so 223.6 fF never enters the kit median. ``doc/datasheet.rst`` states its point as the first shipped input-transition index (0.01 ns) and 8.705 fF, and ``tests/datasheet.test`` compares the dfxtp_1 row with a separate 1 ps deck.
 
 Second review
 -------------
@@ -76,9 +76,54 @@ Two cases came from a second reading of the plan and the specification.
      - The kit median pooled over table kinds lets a bad arc pass. With seven arcs of 42 points in cell_rise at tt, the four CLK to Q arcs hold 168 of 294 points, so CLK to GCLK and latch D to Q can each be 40 % off while the pooled median stays under 10 %.
      - high
      - A class is one arc kind (CLK to Q, D to Q, GATE to Q, CLK to GCLK) with one table kind, and the median absolute error is gated in each class.
-     - The per-class gate (``char/accuracy.tcl kit``, run by ``make accuracy``) and ``tests/accuracy.test``. Today only the CLK to Q classes exist.
+     - The per-class gate (``char/accuracy.tcl kit``, run by ``make accuracy``) and ``tests/accuracy.test``. With all six cells there are 16 classes. At ss_n40C_1v28 the class CLK to GCLK rise_transition stands at 25.6 %, which the gate would catch on its own.
    * - SR-2
      - A pin capacitance with the charge divided by half the swing would be written twice too large, and no check compares capacitance with an independent value.
      - medium
      - The CLK pin of dfxtp_1 at tt is driven through a 50 kohm resistor in a second deck, and its charge is taken from the resistor's voltage. The suggested 50 % delay through the resistor gave 1.71 fF rising and 1.56 fF falling against 2.03 fF of charge, because the pin's charge is not linear in its voltage, so it cannot hold 10 %.
      - ``tests/capacitance.test``, within 2 % for rise and fall.
+
+Review of the CI scope
+----------------------
+
+Measured chunk times put the extracted view of six cells at both corners at about 7240 chunk-seconds, about 60 minutes on 2 cores. A change was put to one reviewer, given only the specification, the plan and the change: CI would build a fixed sample of four cells at both corners under a second configuration. The plan was fixed as below, and CI now builds and signs the whole signed library, which is all six cells at tt_025C_1v80.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR-1
+     - ss_n40C_1v28 in the signed sample fails the kit median on every run (the full six cells give 13.2 % against 10 %), and a missed median cannot be pending.
+     - high
+     - Sign tt_025C_1v80 only, with all six cells (2325 chunk-seconds, about 19 minutes on 2 cores), list the ss corner by name with its measured error, and run a sample of the ss study (dfrtp_4 and dlclkp_1) in CI with ``--only reference``.
+     - ``signoff/twindle.toml``, ``signoff/twindle_study.toml`` and the timed CI run in ``doc/bench_report.rst``.
+   * - CR-2
+     - A second configuration that includes ``twindle.limits.toml`` under another name would fail the lock check, and its pending rows would need its own name.
+     - high
+     - None needed. ``signoff run`` of a configuration named ``twindle_sample`` that includes the locked limits passed the lock check, and the change that removed the second signed configuration removes the pending question.
+     - The lock check of every ``.ci/run``.
+   * - CR-3
+     - The rise and fall swap fault can target sdfxtp_1, which the proposed sample did not build, so the fault would change nothing in CI.
+     - medium
+     - Removed with CR-1, because sdfxtp_1 is built and signed in CI. The fault targets sdfxtp_1.
+     - The ``rise_fall_swap`` fault of ``signoff/twindle.toml``.
+   * - CR-4
+     - With one side state per sampled cell, CI would never exercise the slowest-state merge or the scan and enable flip-flops.
+     - medium
+     - Removed with CR-1. The merge also has unit tests with unequal values in both orders.
+     - ``tests/writer.test``, ``tests/cells.test`` and signoff on sdfxtp_1 in CI.
+   * - CR-5
+     - Nothing forces the full run outside CI, so a changed cell description could leave a committed verdict stale.
+     - medium
+     - Only the ss study runs outside CI now. CI reruns its sample on every landing, and the pending row names the run that gave its figures. No digest check was added.
+     - The ss sample of every ``.ci/run``.
+   * - CR-6
+     - The CI total on 2 cores was neither stated nor measured for six cells.
+     - low
+     - The whole ``.ci/run`` is timed on 2 cores and the figure is in the bench report. A time-out in seconds was not added, because limits are counts.
+     - The timed run in ``doc/bench_report.rst``.

@@ -15,7 +15,7 @@ arcs {
         data D
         timing_type rising_edge
         timing_sense non_unate
-        states {reset_released {RESET_B 1}}
+        states {reset_released {hold {RESET_B 1}}}
     }
 }
 capacitance {

@@ -14,7 +14,7 @@ arcs {
         data D
         timing_type rising_edge
         timing_sense non_unate
-        states {plain {}}
+        states {plain {hold {}}}
     }
 }
 capacitance {

@@ -1,0 +1,62 @@
+library ("datasheet_no_table") {
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    capacitive_load_unit (1.0000000000, "pf");
+    input_threshold_pct_rise : 50;
+    input_threshold_pct_fall : 50;
+    output_threshold_pct_rise : 50;
+    output_threshold_pct_fall : 50;
+    slew_lower_threshold_pct_rise : 20;
+    slew_lower_threshold_pct_fall : 20;
+    slew_upper_threshold_pct_rise : 80;
+    slew_upper_threshold_pct_fall : 80;
+    nom_process : 1;
+    nom_voltage : 1.8;
+    nom_temperature : 25;
+    lu_table_template ("delay_2x3") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+    }
+    cell ("sky130_fd_sc_hd__dfxtp_1") {
+        ff ("IQ", "IQ_N") {
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        pin ("CLK") {
+            direction : "input";
+            clock : "true";
+            capacitance : 0.002;
+        }
+        pin ("D") {
+            direction : "input";
+            capacitance : 0.0018;
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "rising_edge";
+                timing_sense : "non_unate";
+                cell_rise ("delay_2x3") {
+                    index_1 ("0.01, 0.0230506");
+                    index_2 ("0.001, 0.002951, 0.008705");
+                    values ("0.27, 0.29, 0.336", \
+                        "0.28, 0.30, 0.341");
+                }
+                cell_fall ("delay_2x3") {
+                    index_1 ("0.01, 0.0230506");
+                    index_2 ("0.001, 0.002951, 0.008705");
+                    values ("0.29, 0.30, 0.325", \
+                        "0.295, 0.306, 0.33");
+                }
+                rise_transition ("delay_2x3") {
+                    index_1 ("0.01, 0.0230506");
+                    index_2 ("0.001, 0.002951, 0.008705");
+                    values ("0.03, 0.049, 0.108", \
+                        "0.03, 0.049, 0.108");
+                }
+            }
+        }
+    }
+}

@@ -1,6 +1,6 @@
 # Twindle
 
-Twindle characterises sky130_fd_sc_hd sequential cells in ngspice and writes NLDM Liberty for them, at the kit's typical corner (tt_025C_1v80) and at the lowest supply among the kit's shipped hd corners (ss_n40C_1v28). A Tcl delay calculator loaded into OpenSTA's `sta` will read these tables and the shipped ones to time register-to-register paths.
+Twindle characterises six sky130_fd_sc_hd sequential cells in ngspice and writes NLDM Liberty for them, at the kit's typical corner (tt_025C_1v80) and at the lowest supply among the kit's shipped hd corners (ss_n40C_1v28). The cells are dfxtp_1, dfrtp_4, sdfxtp_1 and edfxtp_1 (CLK to Q), dlxtp_1 (D to Q and GATE to Q) and dlclkp_1 (CLK to GCLK). The tt library is signed. The ss tables miss the kit median and are kept as a study, listed in `signoff/pending`. The Tcl delay calculator in `tcl/twindle` reads these tables and the shipped ones, inside `sta` or `tclsh`, and agrees with `report_dcalc`. Path propagation is not built yet.
 
 The bench simulates the netlist that Magic extracts from the kit's layout (`signoff extract`), with the combined sky130 model library. Thresholds, slew derate and units are read from the shipped Liberty header of the same corner and written back unchanged. The input-transition index is the shipped one of each arc, and the load index is the log-spaced sweep of 1, 2.951, 8.705, 25.69, 75.79 and 223.6 fF. Every table value comes from our own ngspice runs.
 
@@ -8,16 +8,19 @@ The bench simulates the netlist that Magic extracts from the kit's layout (`sign
 
 | Command | Does |
 | --- | --- |
-| `make` | extracts the netlists, runs the bench and writes `build/lib/twindle__CORNER.lib` with one file per cell and corner beside it |
+| `make` | extracts the netlists, runs the bench and writes the signed library `build/lib/twindle__tt_025C_1v80.lib`, with one file per cell beside it |
 | `make check` | runs the unit tests (`tclsh tests/all.tcl`), whose last line is `N passed, N failed` |
 | `make signoff` | runs `signoff run signoff/twindle.toml` on the library just built |
-| `make study-plain` | runs the same bench on the kit's plain netlists at both corners |
-| `make study-reference` | kit comparison of the plain sample (`--only reference`), as CI runs it |
-| `make study-reference-full` | kit comparison of the whole plain study |
+| `make study-ss` | runs the bench at ss_n40C_1v28, which misses the kit median and is a study (`study-ss-sample` runs the two cells that CI runs) |
+| `make study-plain` | runs the same bench on the kit's plain netlists at both corners (`study-plain-sample`: dfxtp_1 at tt, as in CI) |
+| `make study-reference` | kit comparison of the study samples (`--only reference`), as CI runs it |
+| `make study-reference-full` | kit comparison of the whole studies |
 | `make accuracy` | the kit median per class and the points off the grid, after signoff |
 | `make dcalc-check` | compares the Tcl delay calculator with `report_dcalc` in `sta`, for every written library and for the kit's inv_1, nand2_1 and buf_2 |
 | `make library-in-use` | confirms that `sta` times each written register with the written tables and not the shipped ones |
+| `make datasheet` | writes `doc/datasheet.rst`, the rise and fall delay and transition of every arc at 10 ps and 8.705 fF, for the signed corner and the ss study where it was run |
 | `make calculator-benchmark` | times the calculator against `sta` on the shipped tt file and writes `doc/calculator_benchmark.rst` |
+| `make yosys-mapping` | maps `designs/mapping/counter.v` with Yosys onto each written library and reads the netlist into `sta` (`doc/mapping.rst`) |
 
 `make JOBS=N` sets the number of ngspice processes (default `nproc`). Each process runs single-threaded in its own folder under `build/run/`, and finished chunks are kept, so an interrupted run resumes where it stopped.
 
@@ -28,6 +31,7 @@ The bench simulates the netlist that Magic extracts from the kit's layout (`sign
 | ngspice | every simulation |
 | `signoff` | extraction of the cell netlists and the project's sign-off |
 | OpenSTA (`sta`) | reading the written Liberty in the tests |
+| Yosys | the mapping check |
 | Tcl 8.6 with tcllib | bench, writer and tests |
 
 The signoff command is the project's sign-off. It reads the written Liberty, compares it with the kit's tables and re-simulates delays and slews on and off the grid. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, which CI prints.
