@@ -19,7 +19,8 @@ DCALC_LIBS   = $(SIGNED:%=$(BUILD)/lib/twindle__%.lib) $(wildcard $(STUDY:%=$(BU
                $(wildcard $(CORNERS:%=$(BUILD)/lib/plain/twindle_plain__%.lib))
 
 .PHONY: all extract bench liberty check signoff accuracy study-ss study-ss-sample study-plain study-plain-sample \
-	study-reference study-reference-full dcalc-check library-in-use calculator-benchmark yosys-mapping clean
+	study-reference study-reference-full dcalc-check library-in-use calculator-benchmark yosys-mapping \
+	timed-paths clean
 
 all: liberty
 
@@ -146,6 +147,19 @@ yosys-mapping:
 	  $(TCLSH) designs/mapping/map.tcl -design $(MAPPING_DESIGN) -top $(MAPPING_TOP) -written $$library \
 	    -shipped $(KIT_LIB_DIR)/sky130_fd_sc_hd__$$corner.lib -netlist $(BUILD)/mapping/$$corner.v \
 	    -expect "$(MAPPING_CELLS)" || status=1; \
+	done; \
+	exit $$status
+
+# TIMED PATHS
+# Every cell of a deck is simulated from its extracted netlist, the kit's combinational
+# cells included, while the calculator times those with the shipped tables.
+PATHS_DESIGNS := reset_launch gated_clock latch_cone
+PATHS_CELLS   := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_2
+
+timed-paths: $(CELLS:%=$(BUILD)/extracted/%.spice) $(PATHS_CELLS:%=$(BUILD)/extracted/%.spice)
+	@status=0; \
+	for corner in $(SIGNED); do \
+	  $(TCLSH) tests/paths/flow.tcl -corner $$corner -designs "$(PATHS_DESIGNS)" -build $(BUILD) -j $(JOBS) || status=1; \
 	done; \
 	exit $$status
 

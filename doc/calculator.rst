@@ -113,6 +113,11 @@ Commands
    * - ``twindle::when_value EXPR STATE``
      - 1, 0 or unknown, for a condition under a dict of pin values
 
+Paths
+-----
+
+``tcl/twindle/paths.tcl`` walks the register-to-register paths of a design inside ``sta`` and times every arc on them with ``arc_delay``, from the clock port to the capture pin. Its commands and the comparison with ngspice are in ``doc/timed_paths.rst``.
+
 Limits
 ------
 

@@ -1,0 +1,185 @@
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root tcl]
+package require twindle
+if {[info commands ::twindle::sta::net_load] eq ""} {
+    source [file join $root tcl twindle sta.tcl]
+}
+if {[info commands ::twindle::sta::register_paths] eq ""} {
+    source [file join $root tcl twindle paths.tcl]
+}
+source [file join $root char bench.tcl]
+source [file join $root tests paths repair.tcl]
+
+# The written cells carry no setup, hold or width groups and fewer internal pins than
+# the shipped ones, and linking them against the shipped cells warns for each.
+suppress_msg 1110 1111
+
+# SETTINGS
+foreach {name key} {design PATHS_DESIGN corner PATHS_CORNER written PATHS_LIBRARY out PATHS_OUT
+    models PATHS_MODELS netlists PATHS_NETLISTS} {
+    if {![info exists env($key)] || $env($key) eq ""} {
+        puts "paths: $key is not set"
+        exit 1
+    }
+    set $name $env($key)
+}
+
+proc shipped_path {corner} {
+    global env
+    set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
+    return [file join $env(PDK_ROOT) $pdk libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__$corner.lib]
+}
+
+# The option list of write_path_spice that selects exactly this path.
+proc path_args {path} {
+    set delay [dict get {late max early min} [dict get $path analysis]]
+    set launch [dict get $path launch]
+    set arguments [list -from $launch]
+    set launched 0
+    foreach arc [dict get $path arcs] {
+        if {$launched} {
+            lappend arguments -through [dict get $arc instance]/[dict get $arc to]
+        }
+        if {[dict get $arc instance] eq $launch} {
+            set launched 1
+        }
+    }
+    lappend arguments -[dict get $path edge]_to [dict get $path capture] -path_delay $delay
+    return $arguments
+}
+
+proc run {} {
+    global root design corner written out models netlists
+
+    # LIBRARIES
+    # The shipped library is read first and the written one last, so sta and the
+    # calculator both time every written cell with the written tables.
+    set shipped [shipped_path $corner]
+    foreach path [list $shipped $written $models] {
+        if {![file readable $path]} {
+            error "$path is missing"
+        }
+    }
+    read_liberty $shipped
+    ::twindle::read_liberty $shipped
+    read_liberty $written
+    set library [::twindle::read_liberty $written]
+
+    # DESIGN
+    set source [file join $root designs paths $design]
+    read_verilog $source.v
+    link_design $design
+    read_sdc $source.sdc
+    foreach clock [all_clocks] {
+        if {![get_property $clock is_propagated]} {
+            error "clock [get_name $clock] is ideal, the calculator walks propagated clocks only"
+        }
+    }
+
+    # CALCULATOR
+    set paths [::twindle::sta::register_paths -written $library]
+    if {$paths eq ""} {
+        error "$design has no register-to-register path"
+    }
+    set arrivals [::twindle::sta::extremes $paths]
+    file mkdir $out
+    set channel [open [file join $out calculator.txt] w]
+    puts $channel [::twindle::sta::report_paths $arrivals]
+    close $channel
+
+    # Fastest edge of the design, for the step limit of every deck.
+    set fastest Inf
+    foreach path $paths {
+        set fastest [expr {min($fastest, [dict get [lindex [dict get $path arcs] 0] input_transition])}]
+        foreach arc [dict get $path arcs] {
+            set fastest [expr {min($fastest, [dict get $arc transition])}]
+        }
+    }
+
+    # SHELLS
+    set cells [lsort -unique [lmap instance [get_cells *] {get_property $instance ref_name}]]
+    set shells [file join $out shells.spice]
+    set channel [open $shells w]
+    puts -nonewline $channel [::twindle::paths::shells $cells $netlists]
+    close $channel
+
+    # DECKS
+    # One deck per distinct path. The worst and least path of an edge are often the same
+    # path, and then one deck answers both.
+    set decks {}
+    dict for {capture byEdge} $arrivals {
+        dict for {edge byBound} $byEdge {
+            dict for {bound path} $byBound {
+                set key [dict get $path pins]
+                if {![dict exists $decks $key]} {
+                    dict set decks $key [dict create name ${edge}_$bound path $path compare {}]
+                }
+                set compare [dict get $decks $key compare]
+                lappend compare [dict create capture $capture edge $edge bound $bound arrival [dict get $path arrival]]
+                dict set decks $key compare $compare
+            }
+        }
+    }
+
+    set plans {}
+    foreach {key deck} $decks {
+        set path [dict get $deck path]
+        set base [file join $out [dict get $deck name]]
+        foreach stale [glob -nocomplain $base\_*.sp $base\_*.subckt] {
+            file delete $stale
+        }
+        write_path_spice -path_args [path_args $path] -spice_file $base -lib_subckt_file $shells \
+            -model_file $models -power VPWR -ground VGND -simulator ngspice
+        set files [glob -nocomplain $base\_*.sp]
+        if {[llength $files] != 1 || [file size [lindex $files 0]] == 0} {
+            error "write_path_spice wrote [llength $files] decks for [dict get $deck name], one is needed"
+        }
+
+        # The set_load part of each net on the path, at the pin that drives it.
+        set loads {}
+        foreach arc [dict get $path arcs] {
+            set pin [get_pins [dict get $arc instance]/[dict get $arc to]]
+            set net [get_full_name [$pin net]]
+            set extra [expr {[::twindle::sta::net_load $net rise] - [::twindle::sta::net_load $net rise 0.0]}]
+            if {$extra > 0} {
+                lappend loads [get_full_name $pin] [expr {$extra * 1e-12}]
+            }
+        }
+
+        set captureInstance [get_cells -of_objects [get_pins [dict get $path capture]]]
+        set captureCell [get_property $captureInstance ref_name]
+        set outputs {}
+        dict for {pin attributes} [::twindle::cell_pins $captureCell] {
+            if {[dict get $attributes direction] eq "output"} {
+                lappend outputs $pin
+            }
+        }
+        set launchPins [::twindle::cell_pins [dict get $path launch_cell]]
+        if {![dict exists $launchPins D]} {
+            error "launch register [dict get $path launch] ([dict get $path launch_cell]) has no D pin"
+        }
+
+        lappend plans [dict create design $design name [dict get $deck name] \
+            deck [file normalize [lindex $files 0]] subckt [file normalize [file rootname [lindex $files 0]].subckt] \
+            clock [dict create port [dict get $path clock] edge [dict get $path clock_edge]] \
+            launch [dict create instance [dict get $path launch] data [dict get $path launch]/D] \
+            capture [dict create instance [get_full_name $captureInstance] cell $captureCell \
+                pin [get_property [get_pins [dict get $path capture]] lib_pin_name] outputs $outputs] \
+            loads $loads pins [dict get $path pins] \
+            pin_arrivals [concat {*}[lmap arc [dict get $path arcs] {
+                list [dict get $arc instance]/[dict get $arc to] [dict get $arc arrival]
+            }]] fastest [expr {$fastest * 1e-9}] \
+            compare [dict get $deck compare]]
+    }
+
+    set channel [open [file join $out plans.tcl] w]
+    puts $channel $plans
+    close $channel
+    puts "paths: $design, [llength $paths] paths timed, [llength $plans] decks written to $out"
+}
+
+if {[catch run message]} {
+    puts "paths: $design: $message"
+    exit 1
+}
+exit 0

@@ -1,6 +1,6 @@
 # Twindle
 
-Twindle characterises six sky130_fd_sc_hd sequential cells in ngspice and writes NLDM Liberty for them, at the kit's typical corner (tt_025C_1v80) and at the lowest supply among the kit's shipped hd corners (ss_n40C_1v28). The cells are dfxtp_1, dfrtp_4, sdfxtp_1 and edfxtp_1 (CLK to Q), dlxtp_1 (D to Q and GATE to Q) and dlclkp_1 (CLK to GCLK). The tt library is signed. The ss tables miss the kit median and are kept as a study, listed in `signoff/pending`. The Tcl delay calculator in `tcl/twindle` reads these tables and the shipped ones, inside `sta` or `tclsh`, and agrees with `report_dcalc`. Path propagation is not built yet.
+Twindle characterises six sky130_fd_sc_hd sequential cells in ngspice and writes NLDM Liberty for them, at the kit's typical corner (tt_025C_1v80) and at the lowest supply among the kit's shipped hd corners (ss_n40C_1v28). The cells are dfxtp_1, dfrtp_4, sdfxtp_1 and edfxtp_1 (CLK to Q), dlxtp_1 (D to Q and GATE to Q) and dlclkp_1 (CLK to GCLK). The tt library is signed. The ss tables miss the kit median and are kept as a study, listed in `signoff/pending`. The Tcl delay calculator in `tcl/twindle` reads these tables and the shipped ones, inside `sta` or `tclsh`, agrees with `report_dcalc`, and times register-to-register paths, which agree with ngspice within 10 % (`doc/timed_paths.rst`).
 
 The bench simulates the netlist that Magic extracts from the kit's layout (`signoff extract`), with the combined sky130 model library. Thresholds, slew derate and units are read from the shipped Liberty header of the same corner and written back unchanged. The input-transition index is the shipped one of each arc, and the load index is the log-spaced sweep of 1, 2.951, 8.705, 25.69, 75.79 and 223.6 fF. Every table value comes from our own ngspice runs.
 
@@ -21,6 +21,7 @@ The bench simulates the netlist that Magic extracts from the kit's layout (`sign
 | `make datasheet` | writes `doc/datasheet.rst`, the rise and fall delay and transition of every arc at 10 ps and 8.705 fF, for the signed corner and the ss study where it was run |
 | `make calculator-benchmark` | times the calculator against `sta` on the shipped tt file and writes `doc/calculator_benchmark.rst` |
 | `make yosys-mapping` | maps `designs/mapping/counter.v` with Yosys onto each written library and reads the netlist into `sta` (`doc/mapping.rst`) |
+| `make timed-paths` | times the three paths of `designs/paths/` with the calculator, runs them in ngspice from `write_path_spice` decks and holds every arrival to 10 % (`doc/timed_paths.rst`) |
 
 `make JOBS=N` sets the number of ngspice processes (default `nproc`). Each process runs single-threaded in its own folder under `build/run/`, and finished chunks are kept, so an interrupted run resumes where it stopped.
 
