@@ -170,10 +170,10 @@ test measures-1.5 {a deck of another path fails} -body {
 } -returnCodes error -match glob -result {deck path * is not the calculator's path *}
 
 # LAUNCH SWITCHING
-# measures.log is the ngspice output of the canned deck repaired with the extracted netlists.
+# measures.out is the ngspice output of the canned deck repaired with the extracted netlists.
 proc measured {{map {}}} {
     global cases
-    set output [string map $map [slurp [file join $cases measures.log]]]
+    set output [string map $map [slurp [file join $cases measures.out]]]
     set deck [::twindle::paths::parse_deck [written]]
     ::twindle::paths::measured_arrival [::twindle::char::method::parse_measures $output] $deck 1.8
 }
