@@ -11,7 +11,7 @@ Every command lives in the namespace ``::twindle``. The package needs Tcl 8.6 an
 Reading a library
 -----------------
 
-A shipped file holds about 430 cells in 13 MB, and a timing run needs a handful of them. ``read_liberty`` therefore makes one pass over the braces, quoted strings and comments of the file and notes where every top-level ``cell`` group starts and ends, and on which line. The header (units, thresholds, ``lu_table_template`` and ``operating_conditions`` groups) is parsed at once. A cell is parsed the first time it is asked for, from its own bytes in the file, and its tables are checked and kept in memory from then on. Reading the shipped tt_025C_1v80 file takes 0.6 to 0.8 s, and the first use of a cell 5 to 30 ms.
+A shipped file holds about 430 cells in 13 MB, and a timing run needs a handful of them. ``read_liberty`` therefore makes one pass over the braces, quoted strings and comments of the file and notes where every top-level ``cell`` group starts and ends, and on which line. The header (units, thresholds, ``lu_table_template`` and ``operating_conditions`` groups) is parsed at once. A cell is parsed the first time it is asked for, from its own bytes in the file, and its tables are checked and kept in memory from then on. Reading the shipped tt_025C_1v80 file took 0.6 to 0.8 s in the runs of ``tests/calculator.test`` on 2026-12-20, and the first use of a cell 5 to 30 ms.
 
 Errors name the file and the line, as ``PATH:LINE: message``. A truncated file, a stray closing brace or a garbled header stops ``read_liberty``. A garbled cell, a table whose values do not match its indices, or a table whose template is not defined stops the first command that asks for that cell, with the line in the whole file. A file that cannot be read has no line, so its message carries the path alone.
 

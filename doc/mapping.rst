@@ -101,7 +101,7 @@ For dlclkp_1 sta also prints Warning 1110 three times. The shipped cell describe
 Results
 -------
 
-``make yosys-mapping`` on the merged libraries of six cells gave the same netlist at both corners, and both corners passed. sta printed no error, the 28 Warning 1111 lines and the three Warning 1110 lines of dlclkp_1 described above.
+``make yosys-mapping`` on the merged libraries of six cells (2026-12-20, both corners, before the ss corner became a study) gave the same netlist at both corners, and both corners passed. sta printed no error, the 28 Warning 1111 lines and the three Warning 1110 lines of dlclkp_1 described above.
 
 .. list-table:: Cells of ``build/mapping/CORNER.v``
    :header-rows: 1

@@ -138,6 +138,27 @@ foreach {number cell} {1 sky130_fd_sc_hd__dfxtp_1 2 sky130_fd_sc_hd__dfrtp_4} {
     } -result {1 1 1}
 }
 
+# A table that is not a plane, with four different corners. In the last interval of both
+# axes (u = v = 0.5) the value is (5 + 9 + 11 + 20) / 4 = 11.25, and in the first interval
+# (0.055 ns, 0.0055 pF) it is (1 + 2 + 3 + 5) / 4 = 2.75.
+set bent [dict create axes {input_net_transition {0.01 0.1 1.0} total_output_net_capacitance {0.001 0.01 0.1}} \
+    values {{1 2 4} {3 5 9} {6 11 20}}]
+set turned [dict create axes {total_output_net_capacitance {0.001 0.01 0.1} input_net_transition {0.01 0.1 1.0}} \
+    values {{1 3 6} {2 5 11} {4 9 20}}]
+
+test header-6.1 {estimate off the grid in both axes and in the last interval} -body {
+    list [near [estimate $bent 0.55 0.055] 11.25] [near [estimate $bent 0.055 0.0055] 2.75]
+} -result {1 1}
+
+test header-6.2 {estimate with the load as the first axis} -body {
+    list [near [estimate $turned 0.55 0.055] 11.25] [near [estimate $turned 0.055 0.0055] 2.75]
+} -result {1 1}
+
+test header-6.3 {estimate beyond the last index on both axes} -body {
+    # u = v = 1.5 from the last interval: 5 * 0.25 - 9 * 0.75 - 11 * 0.75 + 20 * 2.25 = 31.25
+    near [estimate $bent 1.45 0.145] 31.25
+} -result 1
+
 set failures $::tcltest::numTests(Failed)
 cleanupTests
 if {$failures > 0} {
