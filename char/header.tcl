@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl twindle lookup.tcl]
+
 namespace eval ::twindle::char::header {}
 
 proc ::twindle::char::header::shipped_path {corner} {
@@ -205,31 +207,12 @@ proc ::twindle::char::header::arc_tables {text cell pin related source} {
     return $result
 }
 
-# A rough value at one transition and load, linear beyond the grid. It only sizes the stimulus.
+# A rough value at one transition and load, with the calculator's lookup. It only sizes the stimulus.
 proc ::twindle::char::header::estimate {table transition load} {
-    set point [dict create input_net_transition $transition total_output_net_capacitance $load]
     set axes [dict get $table axes]
-    set values [dict get $table values]
-    lassign [dict keys $axes] first second
-    lassign [Bracket [dict get $axes $first] [dict get $point $first]] i0 i1 fraction1
-    lassign [Bracket [dict get $axes $second] [dict get $point $second]] j0 j1 fraction2
-    set v00 [lindex $values $i0 $j0]
-    set v01 [lindex $values $i0 $j1]
-    set v10 [lindex $values $i1 $j0]
-    set v11 [lindex $values $i1 $j1]
-    set low [expr {$v00 + ($v01 - $v00) * $fraction2}]
-    set high [expr {$v10 + ($v11 - $v10) * $fraction2}]
-    return [expr {$low + ($high - $low) * $fraction1}]
-}
-
-proc ::twindle::char::header::Bracket {index value} {
-    set last [expr {[llength $index] - 1}]
-    set lower 0
-    while {$lower < $last - 1 && $value > [lindex $index [expr {$lower + 1}]]} {
-        incr lower
+    set lookupTable [dict create variables [dict keys $axes] values [dict get $table values]]
+    foreach key {index_1 index_2} index [dict values $axes] {
+        dict set lookupTable $key $index
     }
-    set upper [expr {$lower + 1}]
-    set x0 [lindex $index $lower]
-    set x1 [lindex $index $upper]
-    return [list $lower $upper [expr {($value - $x0) / ($x1 - $x0)}]]
+    return [::twindle::lookup $lookupTable $transition $load]
 }

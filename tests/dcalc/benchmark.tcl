@@ -1,10 +1,4 @@
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root tcl]
-package require twindle
-if {[info commands ::twindle::sta::net_load] eq ""} {
-    source [file join $root tcl twindle sta.tcl]
-}
-source [file join $root tests dcalc common.tcl]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set corner tt_025C_1v80
 set cells {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_2}

@@ -1,3 +1,7 @@
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root tcl]
+package require twindle
+
 set receiverCell sky130_fd_sc_hd__inv_1
 set delayRoles {combinational {Reg Clk to Q} {Reg Set/Clr} {Latch D to Q} {Latch En to Q}}
 

@@ -1,10 +1,4 @@
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root tcl]
-package require twindle
-if {[info commands ::twindle::sta::net_load] eq ""} {
-    source [file join $root tcl twindle sta.tcl]
-}
-source [file join $root tests dcalc common.tcl]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # The written cells carry no setup, hold or width groups, and linking them against the
 # shipped cells warns once for each of those arcs.
