@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, by reviewers who were given only the specification and the plan. Each finding below was shown with a failing case. The covering test or run is named where it exists. Where it belongs to a part that is not built yet, the row says so and the part stands in ``signoff/pending``.
+The plan was reviewed once before any design work, by reviewers who were given only the specification and the plan. Each finding below was shown with a failing case, and the figures of DR-1 to DR-9 are those of the reviewers' short runs, as the review's findings record them. The covering test or run is named where it exists. Where it belongs to a part that is not built yet, the row says so and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -76,17 +76,17 @@ Two cases came from a second reading of the plan and the specification.
      - The kit median pooled over table kinds lets a bad arc pass. With seven arcs of 42 points in cell_rise at tt, the four CLK to Q arcs hold 168 of 294 points, so CLK to GCLK and latch D to Q can each be 40 % off while the pooled median stays under 10 %.
      - high
      - A class is one arc kind (CLK to Q, D to Q, GATE to Q, CLK to GCLK) with one table kind, and the median absolute error is gated in each class.
-     - The per-class gate (``char/accuracy.tcl kit``, run by ``make accuracy``) and ``tests/accuracy.test``. With all six cells there are 16 classes. At ss_n40C_1v28 the class CLK to GCLK rise_transition stands at 25.6 %, which the gate would catch on its own.
+     - The per-class gate (``char/accuracy.tcl kit``, run by ``make accuracy``) and ``tests/accuracy.test``. With all six cells there are 16 classes. At ss_n40C_1v28 the class CLK to GCLK rise_transition stood at 25.6 % in ``make study-reference-full`` (2026-12-20), which the gate would catch on its own.
    * - SR-2
      - A pin capacitance with the charge divided by half the swing would be written twice too large, and no check compares capacitance with an independent value.
      - medium
-     - The CLK pin of dfxtp_1 at tt is driven through a 50 kohm resistor in a second deck, and its charge is taken from the resistor's voltage. The suggested 50 % delay through the resistor gave 1.71 fF rising and 1.56 fF falling against 2.03 fF of charge, because the pin's charge is not linear in its voltage, so it cannot hold 10 %.
+     - The CLK pin of dfxtp_1 at tt is driven through a 50 kohm resistor in a second deck, and its charge is taken from the resistor's voltage. The suggested 50 % delay through the resistor gave 1.71 fF rising and 1.56 fF falling against 2.03 fF of charge (``tests/cases/pin_capacitance_rc.sp`` in ngspice, 2026-12-20), because the pin's charge is not linear in its voltage, so it cannot hold 10 %.
      - ``tests/capacitance.test``, within 2 % for rise and fall.
 
 Review of the CI scope
 ----------------------
 
-Measured chunk times put the extracted view of six cells at both corners at about 7240 chunk-seconds, about 60 minutes on 2 cores. A change was put to one reviewer, given only the specification, the plan and the change: CI would build a fixed sample of four cells at both corners under a second configuration. The plan was fixed as below, and CI now builds and signs the whole signed library, which is all six cells at tt_025C_1v80.
+Measured chunk times put the extracted view of six cells at both corners at about 7240 chunk-seconds, about 60 minutes on 2 cores (the runs of the bench report, 2026-12-20). A change was put to one reviewer, given only the specification, the plan and the change: CI would build a fixed sample of four cells at both corners under a second configuration. The plan was fixed as below, and CI now builds and signs the whole signed library, which is all six cells at tt_025C_1v80.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +98,7 @@ Measured chunk times put the extracted view of six cells at both corners at abou
      - Fix
      - Covered by
    * - CR-1
-     - ss_n40C_1v28 in the signed sample fails the kit median on every run (the full six cells give 13.2 % against 10 %), and a missed median cannot be pending.
+     - ss_n40C_1v28 in the signed sample fails the kit median on every run (the full six cells gave 13.2 % against 10 % in ``make study-ss study-reference-full`` on 2026-12-20), and a missed median cannot be pending.
      - high
      - Sign tt_025C_1v80 only, with all six cells (2325 chunk-seconds, about 19 minutes on 2 cores), list the ss corner by name with its measured error, and run a sample of the ss study (dfrtp_4 and dlclkp_1) in CI with ``--only reference``.
      - ``signoff/twindle.toml``, ``signoff/twindle_study.toml`` and the timed CI run in ``doc/bench_report.rst``.
