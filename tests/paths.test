@@ -323,6 +323,34 @@ test walk-1.1 {early arrivals of reset_launch agree with sta} -setup {
     removeFile walk.tcl
 } -result {{capture/D fall 4 1} {capture/D rise 4 1}}
 
+# LIBRARY OF EACH ARC
+proc timed {gateLibrary registerLibrary} {
+    list [dict create arcs [list \
+        [dict create instance launch cell sky130_fd_sc_hd__dfxtp_1 from CLK to Q library $registerLibrary] \
+        [dict create instance u1 cell sky130_fd_sc_hd__inv_1 from A to Y library $gateLibrary]]]
+}
+set registerCells {sky130_fd_sc_hd__dfxtp_1}
+
+test libraries-1.1 {registers from the written file and gates from the shipped one} -body {
+    ::twindle::paths::check_libraries [timed shipped written] written shipped $registerCells
+} -result {}
+
+test libraries-1.2 {a gate timed from the registers' file fails} -body {
+    ::twindle::paths::check_libraries [timed written written] written shipped $registerCells
+} -returnCodes error -result {u1 (sky130_fd_sc_hd__inv_1) A to Y is timed from written, not from shipped}
+
+test libraries-1.3 {a register timed from the shipped file fails} -body {
+    ::twindle::paths::check_libraries [timed shipped shipped] written shipped $registerCells
+} -returnCodes error -result {launch (sky130_fd_sc_hd__dfxtp_1) CLK to Q is timed from shipped, not from written}
+
+test libraries-1.4 {in the second run a gate from the shipped file fails} -body {
+    ::twindle::paths::check_libraries [timed shipped written] written combinational $registerCells
+} -returnCodes error -result {u1 (sky130_fd_sc_hd__inv_1) A to Y is timed from shipped, not from combinational}
+
+test libraries-1.5 {in the second run gates from the combinational file pass} -body {
+    ::twindle::paths::check_libraries [timed combinational written] written combinational $registerCells
+} -result {}
+
 # FLOW
 # make check runs make timed-paths first and keeps its log. A missing log fails, and so
 # does a flow that stopped before its summary.

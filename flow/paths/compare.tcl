@@ -47,3 +47,20 @@ proc ::twindle::paths::judge {ngspice calculator {bound ""}} {
     set error [expr {($calculator - $ngspice) / $ngspice * 100.0}]
     return [dict create error $error pass [expr {abs($error) <= $bound}]]
 }
+
+# LIBRARY OF EACH ARC
+# A register must be timed from the written file and every gate between the registers
+# from one other library, the shipped one or, in the study's second run, the bench's own
+# combinational file. Any third library, or a gate timed from the registers' file, fails.
+proc ::twindle::paths::check_libraries {paths written gates registers} {
+    foreach path $paths {
+        foreach arc [dict get $path arcs] {
+            set library [dict get $arc library]
+            set cell [dict get $arc cell]
+            set expected [expr {$cell in $registers ? $written : $gates}]
+            if {$library ne $expected} {
+                error "[dict get $arc instance] ($cell) [dict get $arc from] to [dict get $arc to] is timed from $library, not from $expected"
+            }
+        }
+    }
+}

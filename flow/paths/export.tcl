@@ -9,6 +9,7 @@ if {[info commands ::twindle::sta::register_paths] eq ""} {
 }
 source [file join $root char netlists.tcl]
 source [file join $root flow paths repair.tcl]
+source [file join $root flow paths compare.tcl]
 
 # The written cells carry no setup, hold or width groups and fewer internal pins than
 # the shipped ones, and linking them against the shipped cells warns for each.
@@ -23,6 +24,7 @@ foreach {name key} {design PATHS_DESIGN corner PATHS_CORNER written PATHS_LIBRAR
     }
     set $name $env($key)
 }
+set combinational [expr {[info exists env(PATHS_COMBINATIONAL)] ? $env(PATHS_COMBINATIONAL) : ""}]
 
 # write_path_spice options for one path
 proc path_args {path} {
@@ -43,21 +45,28 @@ proc path_args {path} {
 }
 
 proc run {} {
-    global root design corner written out models netlists
+    global root design corner written out models netlists combinational
 
     # LIBRARIES
     # The shipped library is read first and the written one last, so sta and the
     # calculator both time every written cell with the written tables.
     set shipped [::twindle::kit_path liberty $corner]
-    foreach path [list $shipped $written $models] {
+    foreach path [list $shipped $written $models {*}$combinational] {
         if {![file readable $path]} {
             error "$path is missing"
         }
     }
     read_liberty $shipped
-    ::twindle::read_liberty $shipped
+    set gates [::twindle::read_liberty $shipped]
     read_liberty $written
     set library [::twindle::read_liberty $written]
+
+    # The study's second run reads the bench's own combinational file last, so that it
+    # times the gates between the registers instead of the shipped tables.
+    if {$combinational ne ""} {
+        read_liberty $combinational
+        set gates [::twindle::read_liberty $combinational]
+    }
 
     # DESIGN
     set source [file join $root designs paths $design]
@@ -75,6 +84,8 @@ proc run {} {
     if {$paths eq ""} {
         error "$design has no register-to-register path"
     }
+    set registers [lmap cell [get_lib_cells -quiet $library/*] {get_name $cell}]
+    ::twindle::paths::check_libraries $paths $library $gates $registers
     set arrivals [::twindle::sta::extremes $paths]
     file mkdir $out
     set channel [open [file join $out calculator.txt] w]

@@ -5,16 +5,21 @@ source [file join $root char load.tcl]
 source [file join $here repair.tcl]
 source [file join $here compare.tcl]
 
-set defaults {-corner {} -designs {reset_launch gated_clock latch_cone} -build build -j 2}
+set defaults {-corner {} -designs {reset_launch gated_clock latch_cone} -build build -j 2 -combinational {}}
 if {[catch {::twindle::options $argv $defaults -corner} options]} {
     puts stderr "flow.tcl: $options"
-    puts stderr "usage: flow.tcl -corner NAME \[-designs LIST\] \[-build DIR\] \[-j N\]"
+    puts stderr "usage: flow.tcl -corner NAME \[-designs LIST\] \[-build DIR\] \[-j N\] \[-combinational LIBRARY\]"
     exit 2
 }
 
 set cornerName [dict get $options -corner]
 set build [file normalize [dict get $options -build]]
+set combinational [dict get $options -combinational]
 set out [file join $build paths $cornerName]
+if {$combinational ne ""} {
+    set combinational [file normalize $combinational]
+    set out [file join $build paths $cornerName.combinational]
+}
 set failures {}
 set results {}
 
@@ -54,7 +59,7 @@ foreach design [dict get $options -designs] {
     set folder [file join $out $design]
     file delete -force $folder
     set environment [list PATHS_DESIGN=$design PATHS_CORNER=$cornerName PATHS_LIBRARY=$written \
-        PATHS_OUT=$folder PATHS_MODELS=$models PATHS_NETLISTS=$netlists]
+        PATHS_OUT=$folder PATHS_MODELS=$models PATHS_NETLISTS=$netlists PATHS_COMBINATIONAL=$combinational]
     if {[catch {exec env {*}$environment sta -no_init -no_splash -exit [file join $here export.tcl] 2>@1} output]} {
         fail $design "export: [string trim $output]"
         continue
