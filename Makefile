@@ -181,3 +181,32 @@ timed-paths: $(CELLS:%=$(BUILD)/extracted/%.spice) $(PATHS_CELLS:%=$(BUILD)/extr
 
 clean:
 	rm -rf $(BUILD)
+
+# USERS' CORNER STUDY
+# Runs outside CI, apart from the fixed samples that .ci/run names. The trend corners
+# are the shipped -40 C ss supplies above the users' own, with the three registers
+# that set the users' margins.
+TREND_CORNERS := ss_n40C_1v35 ss_n40C_1v40 ss_n40C_1v44 ss_n40C_1v60 ss_n40C_1v76
+TREND_CELLS   := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_1
+
+.PHONY: study-trend study-paths-ss probe-pull-up
+
+study-trend: extract
+	$(TCLSH) char/run.tcl -view extracted -corners "$(TREND_CORNERS)" -cells "$(TREND_CELLS)" -j $(JOBS) -build $(BUILD)
+	$(TCLSH) char/write.tcl -view extracted -corners "$(TREND_CORNERS)" -cells "$(TREND_CELLS)" -build $(BUILD)
+
+# The timed paths at ss, a study that gates nothing: once with the shipped tables of the
+# gates between the registers and once with the bench's own.
+STUDY_PATHS_DESIGNS ?= $(PATHS_DESIGNS)
+
+study-paths-ss: $(CELLS:%=$(BUILD)/extracted/%.spice) $(PATHS_CELLS:%=$(BUILD)/extracted/%.spice)
+	@mkdir -p $(LOGS)
+	-$(TCLSH) flow/paths/flow.tcl -corner $(STUDY) -designs "$(STUDY_PATHS_DESIGNS)" -build $(BUILD) -j $(JOBS) \
+	  2>&1 | tee $(LOGS)/paths.$(STUDY).log
+	-$(TCLSH) flow/paths/flow.tcl -corner $(STUDY) -designs "$(STUDY_PATHS_DESIGNS)" -build $(BUILD) -j $(JOBS) \
+	  -combinational $(BUILD)/lib/twindle_comb__$(STUDY).lib 2>&1 | tee $(LOGS)/paths.$(STUDY).combinational.log
+
+# dfxtp_1 with its Q pull-up as extracted, 15 % wider, and in the standard-threshold flavour
+probe-pull-up: $(BUILD)/extracted/sky130_fd_sc_hd__dfxtp_1.spice
+	$(TCLSH) char/probe.tcl -corners "$(SIGNED) $(STUDY)" -cell sky130_fd_sc_hd__dfxtp_1 \
+	  -report $(BUILD)/reports/probe.dfxtp_1.txt -j $(JOBS)
