@@ -72,7 +72,12 @@ proc run {} {
     set source [file join $root designs paths $design]
     read_verilog $source.v
     link_design $design
-    read_sdc $source.sdc
+    # A corner whose paths outlast the design's period has constraints of its own.
+    set constraints $source.sdc
+    if {[file exists $source.$corner.sdc]} {
+        set constraints $source.$corner.sdc
+    }
+    read_sdc $constraints
     foreach clock [all_clocks] {
         if {![get_property $clock is_propagated]} {
             error "clock [get_name $clock] is ideal, the calculator walks propagated clocks only"
@@ -180,7 +185,7 @@ proc run {} {
     set channel [open [file join $out plans.tcl] w]
     puts $channel $plans
     close $channel
-    puts "paths: $design, [llength $paths] paths timed, [llength $plans] decks written to $out"
+    puts "paths: $design, [llength $paths] paths timed with [file tail $constraints], [llength $plans] decks written to $out"
 }
 
 if {[catch run message]} {

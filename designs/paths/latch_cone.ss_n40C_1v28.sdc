@@ -1,0 +1,5 @@
+create_clock -name clk -period 12 [get_ports clk]
+set_propagated_clock [get_clocks clk]
+set_input_transition 0.15 [get_ports clk]
+set_input_transition 0.1 [get_ports {latch_d side_d enable}]
+set_load 0.01 [get_nets n5]

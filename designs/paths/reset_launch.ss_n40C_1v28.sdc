@@ -1,0 +1,5 @@
+create_clock -name clk -period 12 [get_ports clk]
+set_propagated_clock [get_clocks clk]
+set_input_transition 0.08 [get_ports clk]
+set_input_transition 0.1 [get_ports {rst_n d enable}]
+set_load 0.02 [get_nets n3]
