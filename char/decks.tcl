@@ -43,7 +43,7 @@ proc ::twindle::char::decks::inputs {chunk build} {
         models [::twindle::kit_path models]]
 }
 
-# REGISTER DECK
+# REGISTER AND COMBINATIONAL DECKS
 proc ::twindle::char::decks::register {chunk corner build} {
     set arc [dict get [::twindle::char::cells::load [dict get $chunk cell]] arcs [dict get $chunk arc]]
     set vdd [dict get $corner vdd]
@@ -64,18 +64,36 @@ proc ::twindle::char::decks::register {chunk corner build} {
     }
 
     # The clock rises for both measured edges of a register. A positive-unate input
-    # falls for the falling output and rises for the rising one.
+    # falls for the falling output and rises for the rising one, a negative-unate input
+    # the other way round.
     set thresholds [::twindle::char::corner::thresholds [dict get $corner header] $vdd]
     set q "v([string tolower $pin])"
     set input "v([string tolower $related])"
-    if {$deck eq "clk_to_q"} {
-        set keys {rise0 rise1 rise2 fall0 fall1 data0 data1}
-        set fallTrigger "val=[dict get $thresholds in_rise] rise=1"
-    } else {
-        set keys {rise0 fall1 rise2}
-        set fallTrigger "val=[dict get $thresholds in_fall] fall=1"
+    set rising "val=[dict get $thresholds in_rise] rise=1"
+    set falling "val=[dict get $thresholds in_fall] fall=1"
+    switch -- $deck {
+        clk_to_q {
+            set keys {rise0 rise1 rise2 fall0 fall1 data0 data1}
+            set fallTrigger $rising
+            set riseTrigger $rising
+        }
+        follow {
+            set keys {rise0 fall1 rise2}
+            set fallTrigger $falling
+            set riseTrigger $rising
+        }
+        combinational {
+            set keys {edge0 edge1 edge2}
+            switch -- [dict get $arc timing_sense] {
+                positive_unate {lassign [list $falling $rising 0 "{vdd}" "rising then falling then rising"] fallTrigger riseTrigger first second edges}
+                negative_unate {lassign [list $rising $falling "{vdd}" 0 "falling then rising then falling"] fallTrigger riseTrigger first second edges}
+                default {error "[dict get $chunk cell] [dict get $chunk arc]: a combinational deck needs a unate arc, not [dict get $arc timing_sense]"}
+            }
+        }
+        default {
+            error "[dict get $chunk cell] [dict get $chunk arc]: unknown deck '$deck'"
+        }
     }
-    set riseTrigger "val=[dict get $thresholds in_rise] rise=1"
 
     # points, then the fastest again at half its step limit
     set points [dict get $chunk points]
@@ -124,6 +142,11 @@ proc ::twindle::char::decks::register {chunk corner build} {
         dict set fields DATA_RAMP [number [dict get $chunk data_ramp]]
         dict set fields DATA [string toupper $data]
         dict set fields DATA_NODE [string tolower $data]
+    }
+    if {$deck eq "combinational"} {
+        dict set fields FIRST_LEVEL $first
+        dict set fields SECOND_LEVEL $second
+        dict set fields EDGES $edges
     }
     return [fill $deck $fields]
 }

@@ -6,20 +6,45 @@ namespace eval ::twindle::char::writer {
 }
 
 # PATHS
-proc ::twindle::char::writer::library_name {view corner} {
-    switch -- $view {
-        extracted {return twindle__$corner}
-        plain     {return twindle_plain__$corner}
+# Registers and combinational cells go to separate libraries, because sta times an
+# instance with the last library read that holds its cell, and the timed paths read
+# the registers' library last but must keep the shipped combinational tables.
+proc ::twindle::char::writer::library_name {view corner {family register}} {
+    switch -- $view/$family {
+        extracted/register      {return twindle__$corner}
+        extracted/combinational {return twindle_comb__$corner}
+        plain/register          {return twindle_plain__$corner}
+        plain/combinational     {error "combinational cells are not written in the plain view"}
     }
-    error "unknown view '$view'"
+    error "unknown view '$view' or family '$family'"
 }
 
-proc ::twindle::char::writer::merged_path {view corner build} {
-    set name [library_name $view $corner]
+proc ::twindle::char::writer::merged_path {view corner build {family register}} {
+    set name [library_name $view $corner $family]
     if {$view eq "extracted"} {
         return [file join $build lib $name.lib]
     }
     return [file join $build lib $view $name.lib]
+}
+
+# The merged file of a cell's own family. A cell without a readable description may
+# belong to either, so both are returned.
+proc ::twindle::char::writer::merged_paths {view corner cells build} {
+    set families {}
+    foreach cell $cells {
+        if {[catch {::twindle::char::cells::family [::twindle::char::cells::load $cell]} family]} {
+            lappend families register combinational
+        } else {
+            lappend families $family
+        }
+    }
+    set paths {}
+    foreach family [lsort -unique $families] {
+        if {![catch {merged_path $view $corner $build $family} path]} {
+            lappend paths $path
+        }
+    }
+    return $paths
 }
 
 proc ::twindle::char::writer::cell_path {view corner cell build} {
@@ -506,7 +531,8 @@ proc ::twindle::char::writer::write_cell {view corner cell build {description ""
         foreach name $names {
             dict set templates $name [template_text $name]
         }
-        set library [library_text [library_name $view $cornerName]__$cell $corner $templates [list $text]]
+        set family [::twindle::char::cells::family $description]
+        set library [library_text [library_name $view $cornerName $family]__$cell $corner $templates [list $text]]
     } problem options]} {
         file delete $target $sidecar
         return -options $options $problem
@@ -534,13 +560,15 @@ proc ::twindle::char::writer::write_cell {view corner cell build {description ""
 }
 
 # MERGE
-# One library of the per-cell files of the cells given. Where any is missing the
-# merged file is deleted, to leave no library with a hole behind.
+# One library of the per-cell files of the cells given, all of one family. Where any
+# is missing the merged file is deleted, to leave no library with a hole behind.
 proc ::twindle::char::writer::merge {view corner cells build} {
     set cornerName [dict get $corner name]
-    set target [merged_path $view $cornerName $build]
     set header [dict get $corner header]
+    set stale [merged_paths $view $cornerName $cells $build]
     if {[catch {
+        set family [::twindle::char::cells::family_of $cells]
+        set target [merged_path $view $cornerName $build $family]
         set missing {}
         foreach cell $cells {
             if {![file exists [cell_path $view $cornerName $cell $build]]} {
@@ -571,9 +599,9 @@ proc ::twindle::char::writer::merge {view corner cells build} {
             }
             lappend groups [::twindle::cell_source $cell $library]
         }
-        Save $target [library_text [library_name $view $cornerName] $corner $templates $groups]
+        Save $target [library_text [library_name $view $cornerName $family] $corner $templates $groups]
     } problem options]} {
-        file delete $target
+        file delete {*}$stale
         return -options $options $problem
     }
     return $target

@@ -68,17 +68,23 @@ proc ::twindle::char::method::register_timeline {ramp data_ramp delay transition
 }
 
 # A positive-unate input rises once to set the output high, falls (output falls) and
-# rises again (output rises). Each phase is sized as the register's high phase.
-proc ::twindle::char::method::follow_timeline {ramp delay transition} {
+# rises again (output rises). Each phase is sized as the register's high phase. The
+# three input edges take the names given, so that a negative-unate input, which falls,
+# rises and falls at the same times, can name them after neither direction.
+proc ::twindle::char::method::follow_timeline {ramp delay transition {names {rise0 fall1 rise2}}} {
+    if {[llength $names] != 3} {
+        error "a follow timeline has three edges, not the names '$names'"
+    }
+    lassign $names first second third
     set settle [expr {1.3 * ($ramp / 2.0 + $delay + 2.3 * $transition) + $ramp}]
     set start [expr {0.1 * $settle}]
-    set timeline [dict create ramp $ramp high $settle rise0 $start]
-    dict set timeline fall1 [expr {$start + $settle}]
-    dict set timeline rise2 [expr {$start + 2 * $settle}]
+    set timeline [dict create ramp $ramp high $settle $first $start]
+    dict set timeline $second [expr {$start + $settle}]
+    dict set timeline $third [expr {$start + 2 * $settle}]
     dict set timeline stop [expr {$start + 3 * $settle}]
-    dict set timeline fall_open [dict get $timeline fall1]
-    dict set timeline fall_close [dict get $timeline rise2]
-    dict set timeline rise_open [dict get $timeline rise2]
+    dict set timeline fall_open [dict get $timeline $second]
+    dict set timeline fall_close [dict get $timeline $third]
+    dict set timeline rise_open [dict get $timeline $third]
     dict set timeline rise_close [dict get $timeline stop]
     return $timeline
 }

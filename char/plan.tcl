@@ -77,6 +77,7 @@ proc ::twindle::char::plan::Points {context cell corner view arcName stateName p
         switch -- [dict get $context arc deck] {
             clk_to_q {set timeline [${method}::register_timeline $ramp $dataRamp $delay $slowest $intrinsic]}
             follow   {set timeline [${method}::follow_timeline $ramp $delay $slowest]}
+            combinational {set timeline [${method}::follow_timeline $ramp $delay $slowest {edge0 edge1 edge2}]}
             default  {error "$cell $arcName: unknown deck '[dict get $context arc deck]'"}
         }
         ${method}::point_count [dict get $timeline stop] $step

@@ -28,20 +28,23 @@ set cells [dict get $options -cells]
 set cornerNames [dict get $options -corners]
 
 # CHUNKS
-# A deck or plan that cannot be built fails the run before anything is simulated.
+# A deck or plan that cannot be built fails the run before anything is simulated. So
+# does a list that mixes registers and combinational cells, which are merged apart.
 proc remove_libraries {view cornerNames cells build} {
     foreach cornerName $cornerNames {
         foreach cell $cells {
             file delete [::twindle::char::writer::cell_path $view $cornerName $cell $build] \
                 [::twindle::char::writer::states_path $view $cornerName $cell $build]
         }
-        file delete [::twindle::char::writer::merged_path $view $cornerName $build]
+        file delete {*}[::twindle::char::writer::merged_paths $view $cornerName $cells $build]
     }
 }
 
 set jobs {}
 set finished 0
 if {[catch {
+    ::twindle::char::writer::library_name $view "" [::twindle::char::cells::family_of $cells]
+
     if {$view eq "plain"} {
         foreach cell $cells {
             ::twindle::char::netlists::write_plain $cell [::twindle::kit_path spice] [::twindle::char::netlists::path plain $cell $build]

@@ -18,6 +18,28 @@ if {$view ni {extracted plain}} {
 set build [dict get $options -build]
 set writer ::twindle::char::writer
 
+proc remove_libraries {view cornerName cells build} {
+    set writer ::twindle::char::writer
+    foreach cell $cells {
+        file delete [${writer}::cell_path $view $cornerName $cell $build] [${writer}::states_path $view $cornerName $cell $build]
+    }
+    file delete {*}[${writer}::merged_paths $view $cornerName $cells $build]
+}
+
+# FAMILY
+# Registers and combinational cells are merged into separate libraries, so a list that
+# mixes them writes nothing. A cell without a description fails later, on its own.
+set described [lmap cell [dict get $options -cells] {
+    expr {[catch {::twindle::char::cells::load $cell}] ? [continue] : $cell}
+}]
+if {[llength $described] > 0 && [catch {::twindle::char::cells::family_of $described} problem]} {
+    puts stderr "write: FAILED: $problem"
+    foreach cornerName [dict get $options -corners] {
+        remove_libraries $view $cornerName [dict get $options -cells] $build
+    }
+    exit 1
+}
+
 # LIBRARIES
 # Every cell that can be written is written before the failures are counted.
 set failures 0
@@ -25,10 +47,7 @@ foreach cornerName [dict get $options -corners] {
     if {[catch {::twindle::char::corner::load $cornerName} corner]} {
         puts stderr "write: FAILED $cornerName: $corner"
         incr failures
-        foreach cell [dict get $options -cells] {
-            file delete [${writer}::cell_path $view $cornerName $cell $build] [${writer}::states_path $view $cornerName $cell $build]
-        }
-        file delete [${writer}::merged_path $view $cornerName $build]
+        remove_libraries $view $cornerName [dict get $options -cells] $build
         continue
     }
     foreach cell [dict get $options -cells] {
