@@ -114,6 +114,17 @@ proc instance_arcs {name} {
 }
 
 # TABLES
+# A value that sta reports is taken as the table's when it lies within 0.5 % or 0.1 ps
+# of the lookup, the bound of the report_dcalc comparison (ns).
+proc same_value {reported table} {
+    foreach value [list $reported $table] {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    expr {abs($reported - $table) <= max(0.005 * abs($table), 1e-4)}
+}
+
 proc arc_table {cell from to kind library} {
     set options {}
     foreach arc [::twindle::arcs $cell -library $library] {
