@@ -9,6 +9,9 @@ TCLSH   := tclsh
 # bash for pipefail in the logged flows
 SHELL   := bash
 
+# control cells of the corner study, written to a library of their own
+COMB_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_2
+
 # fixed samples of the studies that CI runs
 STUDY_SAMPLE_CELLS   := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_1
 PLAIN_SAMPLE_CELLS   := sky130_fd_sc_hd__dfxtp_1
@@ -17,12 +20,13 @@ PLAIN_SAMPLE_CORNERS := tt_025C_1v80
 STA         := sta -no_init -no_splash -exit
 DCALC_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_2
 # The signed libraries must exist, the study ones are taken where present.
-DCALC_LIBS   = $(SIGNED:%=$(BUILD)/lib/twindle__%.lib) $(wildcard $(STUDY:%=$(BUILD)/lib/twindle__%.lib)) \
-               $(wildcard $(CORNERS:%=$(BUILD)/lib/plain/twindle_plain__%.lib))
+REGISTER_LIBS = $(SIGNED:%=$(BUILD)/lib/twindle__%.lib) $(wildcard $(STUDY:%=$(BUILD)/lib/twindle__%.lib)) \
+                $(wildcard $(CORNERS:%=$(BUILD)/lib/plain/twindle_plain__%.lib))
+DCALC_LIBS    = $(REGISTER_LIBS) $(wildcard $(CORNERS:%=$(BUILD)/lib/twindle_comb__%.lib))
 
 .PHONY: all extract bench liberty check signoff accuracy study-ss study-ss-sample study-plain study-plain-sample \
-	study-reference study-reference-full dcalc-check library-in-use calculator-benchmark yosys-mapping \
-	timed-paths clean
+	study-reference study-reference-full study-comb study-comb-reference dcalc-check library-in-use \
+	calculator-benchmark yosys-mapping timed-paths clean
 
 all: liberty
 
@@ -94,6 +98,21 @@ study-reference-full:
 	    -report $(BUILD)/reports/kit.plain.$$corner.txt || exit 1; \
 	done
 
+# The control cells at both corners, merged apart from the registers. Their kit
+# comparison is a study whose verdicts gate nothing.
+study-comb: $(COMB_CELLS:%=$(BUILD)/extracted/%.spice)
+	$(TCLSH) char/run.tcl -view extracted -corners "$(CORNERS)" -cells "$(COMB_CELLS)" -j $(JOBS) -build $(BUILD)
+	$(TCLSH) char/write.tcl -view extracted -corners "$(CORNERS)" -cells "$(COMB_CELLS)" -build $(BUILD)
+
+study-comb-reference:
+	-signoff run signoff/twindle_comb.toml --only reference
+	for corner in $(CORNERS); do \
+	  $(TCLSH) char/accuracy.tcl kit -corner $$corner -csv $(BUILD)/signoff/twindle_comb/models/reference.$$corner.csv \
+	    -report $(BUILD)/reports/kit.comb.$$corner.txt || exit 1; \
+	  $(TCLSH) char/accuracy.tcl unseen -view extracted -corner $$corner -cells "$(COMB_CELLS)" \
+	    -report $(BUILD)/reports/unseen.comb.$$corner.txt || exit 1; \
+	done
+
 # TESTS
 # The tests read the signed library and the logs of the gated flows. A missed gate fails
 # its own target, but under make check it is left to the tests, so that it is counted in
@@ -126,11 +145,19 @@ dcalc-check:
 	echo "dcalc-check: $$runs runs, $$failed failed"; \
 	[ $$failed -eq 0 ]; } 2>&1 | tee $(LOGS)/dcalc-check.log || $(GATE_MISSED)
 
+# Registers must be timed with the written tables, and every other cell of the timed
+# paths with the shipped ones, read as the path flow reads them.
+PATHS_LIBS = $(SIGNED:%=$(BUILD)/lib/twindle__%.lib) $(wildcard $(STUDY:%=$(BUILD)/lib/twindle__%.lib))
+
 library-in-use:
 	@status=0; \
-	for library in $(DCALC_LIBS); do \
+	for library in $(REGISTER_LIBS); do \
 	  corner=$$(basename $$library .lib | sed 's/.*__//'); \
 	  DCALC_CORNER=$$corner DCALC_LIBRARY=$$library DCALC_BUILD=$(BUILD) $(STA) flow/sta/library_in_use.tcl || status=1; \
+	done; \
+	for library in $(PATHS_LIBS); do \
+	  corner=$$(basename $$library .lib | sed 's/.*__//'); \
+	  IN_USE_CORNER=$$corner IN_USE_LIBRARIES=$$library IN_USE_DESIGNS="$(PATHS_DESIGNS)" $(STA) flow/sta/combinational_in_use.tcl || status=1; \
 	done; \
 	exit $$status
 
