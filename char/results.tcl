@@ -28,18 +28,25 @@ proc ::twindle::char::results::check_run {output status} {
     }
 }
 
-# REGISTER AND FOLLOW CHUNKS
+# REGISTER, FOLLOW AND COMBINATIONAL CHUNKS
 proc ::twindle::char::results::register {chunk corner output} {
     set measures [::twindle::char::method::parse_measures $output]
     set vdd [dict get $corner vdd]
     set derate [dict get $corner header slew_derate_from_library]
+
+    # A combinational output can pass its midpoint before a slow input does (inv_1 at
+    # 1.5 ns and 1 fF), so its delays may be negative. The windows still hold both
+    # ends of the measure after the input edge starts.
+    set deck [dict get [::twindle::char::cells::load [dict get $chunk cell]] arcs [dict get $chunk arc] deck]
+    set signed [expr {$deck eq "combinational" ? {cell_fall cell_rise} : {}}]
+
     set rows {}
     set points [dict get $chunk points]
     set number -1
     foreach point $points {
         incr number
         set timeline [dict get $point timeline]
-        if {[catch {PointValues p$number $measures $timeline $vdd $derate} values]} {
+        if {[catch {PointValues p$number $measures $timeline $vdd $derate $signed} values]} {
             error "point [format %.4g [expr {[dict get $point slew] * 1e12}]] ps, [format %.4g [expr {[dict get $point load] * 1e15}]] fF: $values"
         }
         lappend rows [dict merge $values [dict create slew [dict get $point slew] load [dict get $point load] step [dict get $point step]]]
@@ -48,7 +55,7 @@ proc ::twindle::char::results::register {chunk corner output} {
     # halving rerun
     set fastest [::twindle::char::plan::fastest_point $points]
     set timeline [dict get [lindex $points $fastest] timeline]
-    if {[catch {PointValues h$fastest $measures $timeline $vdd $derate} halved]} {
+    if {[catch {PointValues h$fastest $measures $timeline $vdd $derate $signed} halved]} {
         error "halving rerun: $halved"
     }
     foreach name {cell_rise cell_fall rise_transition fall_transition} {
@@ -57,7 +64,7 @@ proc ::twindle::char::results::register {chunk corner output} {
     return $rows
 }
 
-proc ::twindle::char::results::PointValues {prefix measures timeline vdd derate} {
+proc ::twindle::char::results::PointValues {prefix measures timeline vdd derate {signed {}}} {
     set method ::twindle::char::method
     set values {}
     ${method}::check_settled "Q before the falling edge" [dict get [${method}::measure $measures ${prefix}_q_set] value] $vdd $vdd
@@ -69,7 +76,7 @@ proc ::twindle::char::results::PointValues {prefix measures timeline vdd derate}
         set entry [${method}::measure $measures ${prefix}_$name]
         ${method}::check_window $name $entry [dict get $timeline $open] [dict get $timeline $close]
         set value [dict get $entry value]
-        if {!($value > 0)} {
+        if {!($value > 0) && $name ni $signed} {
             error "measure ${prefix}_$name is [format %.4g $value] s, not positive"
         }
         dict set values $name [expr {$value / $scale}]

@@ -15,7 +15,7 @@ Files
    * - File
      - Holds
    * - ``char/cells.tcl``
-     - cell descriptions (``char/cells/``) and side states
+     - cell descriptions (``char/cells/``), their field checks, families and side states
    * - ``char/netlists.tcl``
      - netlist paths, subcircuit ports and the plain view cut from the kit's SPICE
    * - ``char/corner.tcl``
@@ -27,7 +27,7 @@ Files
    * - ``char/plan.tcl``
      - chunks, their points and first estimates, and their cost
    * - ``char/decks.tcl``
-     - deck text from the templates in ``char/decks/``
+     - deck text from the templates in ``char/decks/`` (``clk_to_q``, ``follow``, ``combinational`` and ``pin_capacitance``)
    * - ``char/results.tcl``
      - ngspice output to result rows
    * - ``char/rows.tcl`` and ``char/stamp.tcl``
@@ -40,6 +40,35 @@ Files
      - the kit median per arc class and the points off the grid
    * - ``char/run.tcl``, ``write.tcl``, ``accuracy.tcl``, ``datasheet.tcl``
      - command lines, each loading the rest through ``char/load.tcl``
+
+Combinational cells
+-------------------
+
+The control cells inv_1, nand2_1 (A to Y and B to Y) and buf_2 run on ``char/decks/combinational.sp``. One input is driven with the ramp, and every other input is held at the level that lets the output follow it, so nand2_1 holds B at 1 while A switches. The input makes three edges at the times of the follow deck, and the first only sets the output high. A positive-unate input rises, falls and rises, and a negative-unate input falls, rises and falls, so in both senses the output falls on the second edge and rises on the third. Each delay is triggered on the input edge that causes its output edge. The step rule, the settle checks, the windows and the halving rerun are those of the register decks.
+
+A description is checked when it is loaded. Every arc needs a deck, pins that exist, a timing_type, a sense and its side states. An arc of a combinational cell must use the combinational deck with timing_type ``combinational`` and a unate sense, and its output must have a ``function``. That function is evaluated at the held levels with the driven input at 0 and at 1, and it must follow the input in the sense of the arc. A held level that blocks the output, an input left free or a sense that contradicts the function is therefore an error before anything runs.
+
+A cell with an ``ff``, ``latch`` or ``statetable`` group is a register, and any other cell is combinational. The two families share the per-cell files but are merged apart:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Family
+     - Per-cell file
+     - Merged file
+     - Library name
+   * - register
+     - ``build/lib/extracted/CORNER/CELL.lib``
+     - ``build/lib/twindle__CORNER.lib``
+     - ``twindle__CORNER``
+   * - combinational
+     - ``build/lib/extracted/CORNER/CELL.lib``
+     - ``build/lib/twindle_comb__CORNER.lib``
+     - ``twindle_comb__CORNER``
+
+OpenSTA times an instance with the last library read that holds its cell, and the timed paths read the registers' file last. A combinational cell in that file would replace the shipped tables of the gated paths, which must keep them. ``make library-in-use`` therefore also reads each path design as the path flow does and fails unless ``report_dcalc`` and the calculator return the shipped table value for every instance that is not a register of the written file. The plain view writes registers only (``twindle_plain__CORNER``), and a combinational cell is refused there.
+
+``make study-comb`` runs the three cells at both corners and writes the comb libraries. ``make study-comb-reference`` then runs ``signoff run signoff/twindle_comb.toml --only reference``, whose verdicts gate nothing, and writes the kit comparison and the points off the grid to ``build/reports/kit.comb.CORNER.txt`` and ``build/reports/unseen.comb.CORNER.txt``. ``make dcalc-check`` compares the calculator with ``report_dcalc`` on every comb library that is present.
 
 Finished chunks
 ---------------
@@ -55,4 +84,5 @@ Failures
 
 - A chunk whose ngspice run exits with an error names the first line of the output that holds ``error``, because the log is left in a worker folder that the next chunk reuses.
 - A deck template must hold every field that the bench fills, and every field must be filled. A template with ``.temp 27`` in place of ``{{TEMP}}`` is an error before anything runs.
-- A failed bench deletes the per-cell libraries of the cells that failed and the merged library of their corner, and a bench that fails before running deletes those of every cell and corner it was asked for. Later steps (``make dcalc-check``, the datasheet, the Yosys mapping) then find no library rather than a stale one.
+- A failed bench deletes the per-cell libraries of the cells that failed and the merged library of their family and corner, and a bench that fails before running deletes those of every cell and corner it was asked for. Later steps (``make dcalc-check``, the datasheet, the Yosys mapping) then find no library rather than a stale one.
+- A bench, ``write.tcl`` or merge given registers and combinational cells together fails before writing and names the cells of each family. It deletes the merged files of both families at the corners asked for, and a cell without a description counts for both.

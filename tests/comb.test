@@ -169,6 +169,20 @@ test results-1.2 {the canned run fails when the output is still low at the falli
     results::register $chunk $tt $output
 } -returnCodes error -match glob -result {point * 8.705 fF: Q before the falling edge: output at 1.2 V has not settled*}
 
+# The inv_1 deck at the last input transition of tt (1.5 ns), where the output passes
+# its midpoint 3.4 ps before the input at 1 fF.
+test results-1.3 {a negative delay of a combinational deck is kept} -body {
+    set chunk [plan::register $inv $tt extracted A_Y plain 6 $scratch]
+    set rows [results::register $chunk $tt [read_text [file join $cases inv_1_tt_s6.out]]]
+    list [llength $rows] [near [dict get [lindex $rows 0] cell_fall] -3.376926e-12] [near [dict get [lindex $rows 1] cell_fall] 5.571735e-11]
+} -result {6 1 1}
+
+test results-1.4 {a negative transition of a combinational deck still fails} -body {
+    set chunk [plan::register $inv $tt extracted A_Y plain 6 $scratch]
+    set output [regsub -line {^p0_fall_transition\s+=\s+\S+} [read_text [file join $cases inv_1_tt_s6.out]] {p0_fall_transition = -1.538607e-10}]
+    results::register $chunk $tt $output
+} -returnCodes error -match glob -result {point * 1 fF: measure p0_fall_transition is -1.539e-10 s, not positive}
+
 # DESCRIPTIONS
 # Edited copies of a description in a folder of their own.
 set shippedCells $::twindle::char::cells::root

@@ -15,9 +15,11 @@ The bench simulates the netlist that Magic extracts from the kit's layout (`sign
 | `make study-plain` | runs the same bench on the kit's plain netlists at both corners (`study-plain-sample`: dfxtp_1 at tt, as in CI) |
 | `make study-reference` | kit comparison of the study samples (`--only reference`), as CI runs it |
 | `make study-reference-full` | kit comparison of the whole studies |
+| `make study-comb` | runs the bench on the control cells inv_1, nand2_1 and buf_2 at both corners and writes their own library, `build/lib/twindle_comb__CORNER.lib` |
+| `make study-comb-reference` | kit comparison (`--only reference`) and points off the grid of the control cells, as a study |
 | `make accuracy` | the kit median per class and the points off the grid, after signoff |
 | `make dcalc-check` | compares the Tcl delay calculator with `report_dcalc` in `sta`, for every written library and for the kit's inv_1, nand2_1 and buf_2 |
-| `make library-in-use` | confirms that `sta` times each written register with the written tables and not the shipped ones |
+| `make library-in-use` | confirms that `sta` times each written register with the written tables and not the shipped ones, and every combinational instance of the timed paths with the shipped tables |
 | `make datasheet` | writes `doc/datasheet.rst`, the rise and fall delay and transition of every arc at 10 ps and 8.705 fF, for the signed corner and the ss study where it was run |
 | `make calculator-benchmark` | times the calculator against `sta` on the shipped tt file and writes `doc/calculator_benchmark.rst` |
 | `make yosys-mapping` | maps `designs/mapping/counter.v` with Yosys onto each written library and reads the netlist into `sta` (note Yosys mapping check) |
