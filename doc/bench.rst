@@ -44,7 +44,7 @@ Files
 Combinational cells
 -------------------
 
-The control cells inv_1, nand2_1 (A to Y and B to Y) and buf_2 run on ``char/decks/combinational.sp``. One input is driven with the ramp, and every other input is held at the level that lets the output follow it, so nand2_1 holds B at 1 while A switches. The input makes three edges at the times of the follow deck, and the first only sets the output high. A positive-unate input rises, falls and rises, and a negative-unate input falls, rises and falls, so in both senses the output falls on the second edge and rises on the third. Each delay is triggered on the input edge that causes its output edge. The step rule, the settle checks, the windows and the halving rerun are those of the register decks.
+The control cells inv_1, nand2_1 (A to Y and B to Y) and buf_2 run on ``char/decks/combinational.sp``. One input is driven with the ramp, and every other input is held at the level that lets the output follow it, so nand2_1 holds B at 1 while A switches. The input makes three edges at the times of the follow deck, and the first only sets the output high. A positive-unate input rises, falls and rises, and a negative-unate input falls, rises and falls, so in both senses the output falls on the second edge and rises on the third. Each delay is triggered on the input edge that causes its output edge. The step rule, the settle checks, the windows and the halving rerun are those of the register decks. A combinational output can pass its midpoint before a slow input does (inv_1 at tt, 1.5 ns and 1 fF, by 3.4 ps), so a negative delay is kept on this deck. Transitions must still be positive, and the register decks still require positive delays.
 
 A description is checked when it is loaded. Every arc needs a deck, pins that exist, a timing_type, a sense and its side states. An arc of a combinational cell must use the combinational deck with timing_type ``combinational`` and a unate sense, and its output must have a ``function``. That function is evaluated at the held levels with the driven input at 0 and at 1, and it must follow the input in the sense of the arc. A held level that blocks the output, an input left free or a sense that contradicts the function is therefore an error before anything runs.
 

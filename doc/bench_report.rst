@@ -118,6 +118,84 @@ The kit's plain netlists carry no diffusion areas and no wiring. Their delays co
      - 32.1 %
      - 11 of 16 classes, up to 40.8 % (CLK to Q cell_fall)
 
+Control cells
+-------------
+
+inv_1, nand2_1 (A to Y with B at 1, B to Y with A at 1) and buf_2 were run on the combinational deck at both corners with ``make study-comb JOBS=2`` and compared with the kit by ``make study-comb-reference`` on 2026-12-20. They are a study and are not signed. ``signoff run signoff/twindle_comb.toml --only reference`` gave a kit median of 8.3 % over 588 entries at tt_025C_1v80 (nand2_1 furthest at 8.8 %) and 23.2 % over 560 entries at ss_n40C_1v28 (inv_1 furthest at 32.5 %), against the 10 % bar of a signed corner.
+
+.. list-table:: Kit median per class of the control cells (signed error in brackets, classes over 25 % marked)
+   :header-rows: 1
+
+   * - Class
+     - tt_025C_1v80
+     - ss_n40C_1v28
+   * - A to Y cell_rise (inv_1 and nand2_1)
+     - 19.4 % (+19.4)
+     - 27.8 % (+27.8), over
+   * - A to Y cell_fall
+     - 5.1 % (-2.8)
+     - 25.4 % (-25.4), over
+   * - A to Y rise_transition
+     - 19.9 % (+19.9)
+     - 35.4 % (+35.4), over
+   * - A to Y fall_transition
+     - 4.4 % (+3.5)
+     - 29.1 % (-29.1), over
+   * - B to Y cell_rise (nand2_1)
+     - 17.8 % (+17.8)
+     - 26.4 % (+26.4), over
+   * - B to Y cell_fall
+     - 2.5 % (+1.5)
+     - 24.6 % (-24.6)
+   * - B to Y rise_transition
+     - 20.9 % (+20.9)
+     - 30.0 % (+30.0), over
+   * - B to Y fall_transition
+     - 7.1 % (+7.1)
+     - 28.5 % (-28.5), over
+   * - A to X cell_rise (buf_2)
+     - 3.9 % (+1.5)
+     - 6.6 % (-2.5)
+   * - A to X cell_fall
+     - 9.2 % (+9.2)
+     - 7.1 % (+7.1)
+   * - A to X rise_transition
+     - 10.1 % (+10.1)
+     - 16.6 % (+16.6)
+   * - A to X fall_transition
+     - 3.4 % (+3.4)
+     - 16.1 % (+6.5)
+
+At tt the output rise of inv_1 and nand2_1 is 18 to 21 % slower than the kit in delay and transition, while their fall lies within 8 %. At ss the classes of inv_1 and nand2_1 miss the 25 % class bar in seven of eight, with rises slower and falls faster than the kit. buf_2, whose output is driven by a second stage, stays within 17 % at both corners. The class A to Y pools inv_1 and nand2_1, as the classes of the registers pool the four flip-flops.
+
+.. list-table:: Worst error off the grid of the control cells (a study, bar 5 % or 2 ps)
+   :header-rows: 1
+
+   * - Cell
+     - Arc
+     - tt_025C_1v80
+     - ss_n40C_1v28
+   * - inv_1
+     - A to Y
+     - cell_fall -8.66 % (-10.8 ps), miss
+     - rise_transition +6.27 % (+37.8 ps), miss
+   * - nand2_1
+     - A to Y
+     - cell_fall -6.83 % (-12.0 ps), miss
+     - rise_transition +6.40 % (+39.5 ps), miss
+   * - nand2_1
+     - B to Y
+     - cell_fall -6.61 % (-11.6 ps), miss
+     - rise_transition +6.41 % (+39.7 ps), miss
+   * - buf_2
+     - A to X
+     - cell_rise -3.41 % (-8.6 ps)
+     - fall_transition +2.63 % (+3.6 ps)
+
+Every miss lies at the middle of the last input-transition interval (1075 ps at tt, 3387 ps at ss), where the delay of a single-stage cell bends with the input slope. Six of the seven are at 5.83 fF, and the seventh is the fall transition of inv_1 at ss at 149.7 fF. No grid point was added, because the cells are a study here. At tt, 1.5 ns and 1 fF, the output of inv_1 passes its midpoint 3.4 ps before its input does, so a combinational deck keeps a negative delay. The first bench run failed that chunk under the register rule of positive delays, and the rerun after the change wrote it.
+
+The bench ran 70 chunks in 296 s with 2 workers while other bench runs shared the machine, 595 chunk-seconds in all (264 at tt and 331 at ss, the failed chunk and its rerun included). ``make dcalc-check`` compared the calculator with ``report_dcalc`` on both comb libraries (528 values each, no failure), and ``make library-in-use`` found the shipped value on all 11 combinational instances of the three path designs at tt (135 values, largest difference 0.002 ps).
+
 Run time
 --------
 

@@ -83,6 +83,26 @@ Two cases came from a second reading of the plan and the specification.
      - The CLK pin of dfxtp_1 at tt is driven through a 50 kohm resistor in a second deck, and its charge is taken from the resistor's voltage. The suggested 50 % delay through the resistor gave 1.71 fF rising and 1.56 fF falling against 2.03 fF of charge (``tests/cases/pin_capacitance_rc.sp`` in ngspice, 2026-12-20), because the pin's charge is not linear in its voltage, so it cannot hold 10 %.
      - ``tests/capacitance.test``, within 2 % for rise and fall.
 
+Review of the next parts
+------------------------
+
+A later review worked through the parts on the users' corner, combinational cells, SPEF loads and constraints. Its findings DR-10 to DR-12 and DR-14 belong to the constraint and CI parts, which are not built yet. DR-13 is fixed with the control cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-13
+     - Once inv_1 is written it would sit in ``twindle__tt_025C_1v80.lib``, which the path flow reads last, so OpenSTA and the calculator would time the combinational cells of the gated paths with our tables, where the specification keeps the shipped ones.
+     - medium
+     - Combinational cells are merged into ``twindle_comb__CORNER.lib``, which only the control-cell study and ``make dcalc-check`` read. The family comes from the cell description, and a bench or merge given both families fails.
+     - ``make library-in-use``, which reads each design of ``designs/paths/`` as the path flow does and requires the shipped table value from ``report_dcalc`` and the calculator on every instance that is not a register of the written file. ``tests/in_use.test`` shows it failing with the comb file read last and with an inverter inside the registers' file, and ``tests/comb.test`` covers the families.
+
 Review of the CI scope
 ----------------------
 
