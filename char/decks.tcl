@@ -85,9 +85,23 @@ proc ::twindle::char::decks::register {chunk corner build} {
         combinational {
             set keys {edge0 edge1 edge2}
             switch -- [dict get $arc timing_sense] {
-                positive_unate {lassign [list $falling $rising 0 "{vdd}" "rising then falling then rising"] fallTrigger riseTrigger first second edges}
-                negative_unate {lassign [list $rising $falling "{vdd}" 0 "falling then rising then falling"] fallTrigger riseTrigger first second edges}
-                default {error "[dict get $chunk cell] [dict get $chunk arc]: a combinational deck needs a unate arc, not [dict get $arc timing_sense]"}
+                positive_unate {
+                    set fallTrigger $falling
+                    set riseTrigger $rising
+                    set first 0
+                    set second "{vdd}"
+                    set edges "rising then falling then rising"
+                }
+                negative_unate {
+                    set fallTrigger $rising
+                    set riseTrigger $falling
+                    set first "{vdd}"
+                    set second 0
+                    set edges "falling then rising then falling"
+                }
+                default {
+                    error "[dict get $chunk cell] [dict get $chunk arc]: a combinational deck needs a unate arc, not [dict get $arc timing_sense]"
+                }
             }
         }
         default {

@@ -43,6 +43,7 @@ proc remove_libraries {view cornerNames cells build} {
 set jobs {}
 set finished 0
 if {[catch {
+    # one family, and one that the view writes
     ::twindle::char::writer::library_name $view "" [::twindle::char::cells::family_of $cells]
 
     if {$view eq "plain"} {
