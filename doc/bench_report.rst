@@ -194,7 +194,7 @@ At tt the output rise of inv_1 and nand2_1 is 18 to 21 % slower than the kit in 
 
 Every miss lies at the middle of the last input-transition interval (1075 ps at tt, 3387 ps at ss), where the delay of a single-stage cell bends with the input slope. Six of the seven are at 5.83 fF, and the seventh is the fall transition of inv_1 at ss at 149.7 fF. No grid point was added, because the cells are a study here. At tt, 1.5 ns and 1 fF, the output of inv_1 passes its midpoint 3.4 ps before its input does, so a combinational deck keeps a negative delay. The first bench run failed that chunk under the register rule of positive delays, and the rerun after the change wrote it.
 
-The bench ran 70 chunks in 296 s with 2 workers while other bench runs shared the machine, 595 chunk-seconds in all (264 at tt and 331 at ss, the failed chunk and its rerun included). ``make dcalc-check`` compared the calculator with ``report_dcalc`` on both comb libraries (528 values each, no failure), and ``make library-in-use`` found the shipped value on all 11 combinational instances of the three path designs at tt (135 values, largest difference 0.002 ps).
+The bench ran 70 chunks in 296 s with 2 workers while other bench runs shared the machine, 595 chunk-seconds in all (264 at tt and 331 at ss, the failed chunk and its rerun included). ``make dcalc-check`` compared the calculator with ``report_dcalc`` on both comb libraries (528 values each, no failure), and ``make library-in-use`` found the shipped value on all 11 combinational instances of the three path designs at both corners (135 values at each, largest difference 0.002 ps at tt and 0.016 ps at ss).
 
 Run time
 --------
