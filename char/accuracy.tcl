@@ -4,6 +4,7 @@ source [file join [file dirname [file normalize [info script]]] load.tcl]
 proc usage {} {
     puts stderr "usage: accuracy.tcl kit -corner NAME -csv FILE -report FILE \[-gate 1\]"
     puts stderr "       accuracy.tcl unseen -view VIEW -corner NAME -cells LIST -report FILE \[-gate 1\] \[-build DIR\]"
+    puts stderr "       accuracy.tcl split -view VIEW -corner NAME -cells LIST -report FILE -table FILE.tsv \[-build DIR\] \[-kit FILE\]"
     exit 2
 }
 
@@ -116,11 +117,53 @@ proc unseen {arguments} {
     }
 }
 
+# DRIVE AND PARASITIC SPLIT
+# Named apart from its subcommand, because a global proc split would replace Tcl's own.
+proc drive_split {arguments} {
+    set options [options {-view "" -corner "" -cells "" -report "" -table "" -build build -kit ""} $arguments {-view -corner -cells -report -table}]
+    set view [dict get $options -view]
+    set cornerName [dict get $options -corner]
+    set corner [::twindle::char::corner::load $cornerName [dict get $options -kit]]
+    set kitUnits [dict filter [dict get $corner header] key time_scale cap_scale]
+    set lines [list "Drive and parasitic split at $cornerName, $view view, written by char/accuracy.tcl" \
+        "Least-squares line of each table against load over the last three loads of our sweep inside both grids," \
+        "at the first and last shipped input transition, both tables looked up by the calculator." \
+        "Slope in ps/fF (kohm) is the drive resistance, intercept in ps the intrinsic part." \
+        "Differences are (own - kit) / |kit|. Own tables from [file join [dict get $options -build] lib $view $cornerName], kit tables from [dict get $corner source]." \
+        "Each line: cell, arc, table kind, input transition, the three loads, then own and kit figures." ""]
+    set rows [list [join [::twindle::char::split::columns] \t]]
+    foreach cell [dict get $options -cells] {
+        set description [::twindle::char::cells::load $cell]
+        set library [::twindle::char::writer::cell_path $view $cornerName $cell [dict get $options -build]]
+        set ownUnits [::twindle::units [::twindle::read_liberty $library]]
+        dict for {arcName arc} [dict get $description arcs] {
+            set pin [dict get $arc pin]
+            set related [dict get $arc related]
+            set ownTables [::twindle::char::accuracy::liberty_arc $library $cell $pin $related]
+            set kitTables [::twindle::char::corner::arc_tables $corner $cell $pin $related]
+            set index [::twindle::char::corner::transition_index $corner $cell $pin $related]
+            set transitions [lmap value [list [lindex $index 0] [lindex $index end]] {expr {$value * [dict get $kitUnits time_scale]}}]
+            if {[catch {::twindle::char::split::arc $ownTables $ownUnits $kitTables $kitUnits $transitions} entries]} {
+                error "$cell $arcName: $entries"
+            }
+            foreach entry $entries {
+                set line [::twindle::char::split::line $cornerName $cell $arcName $entry]
+                puts $line
+                lappend lines $line
+                lappend rows [join [::twindle::char::split::row $cornerName $cell $arcName $entry] \t]
+            }
+        }
+    }
+    save [dict get $options -report] $lines
+    save [dict get $options -table] $rows
+}
+
+set commands {kit kit unseen unseen split drive_split}
 set command [lindex $argv 0]
-if {$command ni {kit unseen}} {
+if {![dict exists $commands $command]} {
     usage
 }
-if {[catch {$command [lrange $argv 1 end]} problem]} {
+if {[catch {[dict get $commands $command] [lrange $argv 1 end]} problem]} {
     puts stderr "$command: FAILED: $problem"
     exit 1
 }
