@@ -5,6 +5,8 @@ proc usage {} {
     puts stderr "usage: accuracy.tcl kit -corner NAME -csv FILE -report FILE \[-gate 1\]"
     puts stderr "       accuracy.tcl unseen -view VIEW -corner NAME -cells LIST -report FILE \[-gate 1\] \[-build DIR\]"
     puts stderr "       accuracy.tcl split -view VIEW -corner NAME -cells LIST -report FILE -table FILE.tsv \[-build DIR\] \[-kit FILE\]"
+    puts stderr "       accuracy.tcl trend -pairs \"CORNER=CSV ...\" -report FILE -table FILE.tsv -data FILE.dat \[-cells LIST\] \[-line ss\]"
+    puts stderr "       accuracy.tcl histogram -corner NAME -csv FILE -data FILE.dat"
     exit 2
 }
 
@@ -158,7 +160,37 @@ proc drive_split {arguments} {
     save [dict get $options -table] $rows
 }
 
-set commands {kit kit unseen unseen split drive_split}
+# SUPPLY TREND
+proc trend {arguments} {
+    set options [options {-pairs "" -report "" -table "" -data "" -cells "" -line ss} $arguments {-pairs -report -table -data}]
+    set pairs [::twindle::char::trend::pairs [dict get $options -pairs]]
+    set line [dict get $options -line]
+    set entries [::twindle::char::trend::collect $pairs [dict get $options -cells] $line]
+    set lines [::twindle::char::trend::text $entries $line]
+    puts [join $lines "\n"]
+    save [dict get $options -report] $lines
+    save [dict get $options -table] [::twindle::char::trend::table $entries]
+    save [dict get $options -data] [::twindle::char::trend::plot_data $entries [join [lmap pair $pairs {join $pair =}] " "]]
+}
+
+# HISTOGRAM DATA
+proc histogram {arguments} {
+    set options [options {-corner "" -csv "" -data ""} $arguments {-corner -csv -data}]
+    set classes [::twindle::char::accuracy::kit_classes [::twindle::char::accuracy::kit_rows [dict get $options -csv]]]
+    set ordered {}
+    foreach class [::twindle::char::trend::classes [list $classes]] {
+        dict set ordered $class [dict get $classes $class]
+    }
+    set rows [::twindle::char::accuracy::histogram_table $ordered]
+    set lines [list "# written by char/accuracy.tcl histogram from [dict get $options -csv] at [dict get $options -corner], signed kit error in 5 % bins"]
+    foreach row $rows {
+        lappend lines [join $row \t]
+    }
+    save [dict get $options -data] $lines
+    puts "histogram: [dict size $classes] classes at [dict get $options -corner] in [dict get $options -data]"
+}
+
+set commands {kit kit unseen unseen split drive_split trend trend histogram histogram}
 set command [lindex $argv 0]
 if {![dict exists $commands $command]} {
     usage

@@ -84,19 +84,50 @@ proc ::twindle::char::accuracy::median {values} {
     return [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
 }
 
-# A text histogram of signed percentage errors in 5 % bins.
-proc ::twindle::char::accuracy::histogram {values {width 5.0}} {
+# Counts of signed percentage errors in bins of width %, keyed by the bin's number
+# (bin n holds n * width up to (n + 1) * width).
+proc ::twindle::char::accuracy::bins {values {width 5.0}} {
     set bins {}
     foreach value $values {
         set bin [expr {int(floor($value / $width))}]
         dict incr bins $bin
     }
+    return $bins
+}
+
+# A text histogram of signed percentage errors in 5 % bins.
+proc ::twindle::char::accuracy::histogram {values {width 5.0}} {
+    set bins [bins $values $width]
     set lines {}
     foreach bin [lsort -integer [dict keys $bins]] {
         set low [expr {$bin * $width}]
         lappend lines [format "%+6.0f to %+4.0f %% | %s %d" $low [expr {$low + $width}] [string repeat # [dict get $bins $bin]] [dict get $bins $bin]]
     }
     return $lines
+}
+
+# Counts of every class in the same bins, one row per bin from the lowest to the highest
+# that any class reaches, for a plot. The first column is the bin's lower edge in %.
+proc ::twindle::char::accuracy::histogram_table {classes {width 5.0}} {
+    if {[dict size $classes] == 0} {
+        error "no classes to count"
+    }
+    set counts {}
+    set every {}
+    dict for {class errors} $classes {
+        dict set counts $class [bins $errors $width]
+        lappend every {*}[dict keys [dict get $counts $class]]
+    }
+    set every [lsort -integer $every]
+    set rows [list [list low_pct {*}[dict keys $classes]]]
+    for {set bin [lindex $every 0]} {$bin <= [lindex $every end]} {incr bin} {
+        set row [list [format %g [expr {$bin * $width}]]]
+        dict for {class binCounts} $counts {
+            lappend row [expr {[dict exists $binCounts $bin] ? [dict get $binCounts $bin] : 0}]
+        }
+        lappend rows $row
+    }
+    return $rows
 }
 
 # KIT COMPARISON
