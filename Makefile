@@ -21,8 +21,8 @@ DCALC_LIBS   = $(SIGNED:%=$(BUILD)/lib/twindle__%.lib) $(wildcard $(STUDY:%=$(BU
                $(wildcard $(CORNERS:%=$(BUILD)/lib/plain/twindle_plain__%.lib))
 
 .PHONY: all extract bench liberty check signoff accuracy study-ss study-ss-sample study-plain study-plain-sample \
-	study-reference study-reference-full dcalc-check library-in-use calculator-benchmark yosys-mapping \
-	timed-paths clean
+	study-reference study-reference-full study-split plots dcalc-check library-in-use calculator-benchmark \
+	yosys-mapping timed-paths clean
 
 all: liberty
 
@@ -93,6 +93,35 @@ study-reference-full:
 	  $(TCLSH) char/accuracy.tcl kit -corner $$corner -csv $(BUILD)/signoff/twindle_plain_full/models/reference.$$corner.csv \
 	    -report $(BUILD)/reports/kit.plain.$$corner.txt || exit 1; \
 	done
+
+# DRIVE AND PARASITIC SPLIT
+# Reads the per-cell libraries of every corner, so the ss ones must be built first.
+study-split:
+	for corner in $(CORNERS); do \
+	  $(TCLSH) char/accuracy.tcl split -view extracted -corner $$corner -cells "$(CELLS)" -build $(BUILD) \
+	    -report $(BUILD)/reports/split.$$corner.txt -table $(BUILD)/reports/split.$$corner.tsv || exit 1; \
+	done
+
+# PLOTS
+# Each plot is redrawn from the reference CSVs in build, and its data file and SVG are
+# committed in doc/plots. A missing CSV or a missing gnuplot fails the target.
+PLOTS            := doc/plots
+GNUPLOT          := gnuplot
+TREND_CORNERS    := tt_025C_1v80 ss_n40C_1v28 ss_n40C_1v35 ss_n40C_1v40 ss_n40C_1v44 ss_n40C_1v60 ss_n40C_1v76
+TREND_CELLS      := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__dfrtp_4
+TREND_MODELS     := $(BUILD)/signoff/twindle_trend/models
+TREND_PAIRS       = $(foreach corner,$(TREND_CORNERS),$(corner)=$(TREND_MODELS)/reference.$(corner).csv)
+HISTOGRAM_CORNER := tt_025C_1v80
+HISTOGRAM_CSV     = $(BUILD)/signoff/twindle/models/reference.$(HISTOGRAM_CORNER).csv
+
+plots:
+	$(TCLSH) char/accuracy.tcl trend -pairs "$(TREND_PAIRS)" -cells "$(TREND_CELLS)" \
+	  -report $(BUILD)/reports/trend.txt -table $(BUILD)/reports/trend.tsv -data $(PLOTS)/trend.dat
+	$(GNUPLOT) -e "data='$(PLOTS)/trend.dat'; output='$(PLOTS)/trend.svg'" $(PLOTS)/trend.gp
+	$(TCLSH) char/accuracy.tcl histogram -corner $(HISTOGRAM_CORNER) -csv $(HISTOGRAM_CSV) \
+	  -data $(PLOTS)/kit_histogram.$(HISTOGRAM_CORNER).dat
+	$(GNUPLOT) -e "data='$(PLOTS)/kit_histogram.$(HISTOGRAM_CORNER).dat'; output='$(PLOTS)/kit_histogram.$(HISTOGRAM_CORNER).svg'" \
+	  $(PLOTS)/kit_histogram.gp
 
 # TESTS
 # The tests read the signed library and the logs of the gated flows. A missed gate fails

@@ -1,0 +1,50 @@
+# gnuplot -e "data='kit_histogram.CORNER.dat'; output='kit_histogram.CORNER.svg'" kit_histogram.gp
+
+if (!exists("data") || !exists("output")) {
+    print "kit_histogram.gp: give data='FILE' and output='FILE.svg'"
+    exit status 2
+}
+
+# DATA
+# stats leaves STATS_records undefined when the file is missing, where plot would only warn.
+set datafile separator tab
+undefine STATS_*
+stats data using 1 nooutput
+if (!exists("STATS_records") || STATS_records < 1) {
+    print sprintf("kit_histogram.gp: no data in %s", data)
+    exit status 1
+}
+low = STATS_min
+high = STATS_max + 5
+stats data using 0 nooutput
+classes = STATS_columns - 1
+across = 4
+rows = (classes + across - 1) / across
+
+# LAYOUT
+# One panel per class, so one row per arc when every arc has its four table kinds.
+set terminal svg size 1200,(260 * rows + 60) dynamic font "sans,10" background "white"
+set termoption noenhanced
+set output output
+set multiplot layout rows,across title "Signed kit error (own - kit) / kit per class, 5 % bins, points per bin"
+set style fill solid 0.6 border -1
+set boxwidth 5 absolute
+set xrange [low:high]
+set yrange [0:*]
+set xtics 10
+set grid ytics
+set key outside top center samplen 1
+set xlabel "error (%)"
+
+do for [column_number=2:classes + 1] {
+    plot data using ($1 + 2.5):(column(column_number)) with boxes linetype ((column_number - 2) % across + 1) title columnheader(column_number)
+}
+unset multiplot
+unset output
+
+# The generator goes into a comment after the XML declaration.
+system(sprintf("sed -i '1a <!-- drawn by gnuplot with doc/plots/kit_histogram.gp from %s -->' '%s'", data, output))
+if (GPVAL_SYSTEM_ERRNO != 0) {
+    print sprintf("kit_histogram.gp: cannot mark %s", output)
+    exit status 1
+}
