@@ -37,7 +37,11 @@ Files
    * - ``char/liberty_writer.tcl``
      - the Liberty of one cell, and the merged library of a corner
    * - ``char/accuracy_gates.tcl``
-     - the kit median per arc class and the points off the grid
+     - the kit median per arc class, its histogram counts and the points off the grid
+   * - ``char/split.tcl``
+     - the straight line of each table against load at the heaviest loads, ours against the kit's
+   * - ``char/trend.tcl``
+     - the kit error per class and per cell against the supply of each corner
    * - ``char/run.tcl``, ``write.tcl``, ``accuracy.tcl``, ``datasheet.tcl``
      - command lines, each loading the rest through ``char/load.tcl``
 
