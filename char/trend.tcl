@@ -181,9 +181,7 @@ proc ::twindle::char::trend::text {entries line} {
         "Supply and temperature are the operating conditions of each corner's shipped Liberty." \
         [apart_note $entries $line] "" "Reference CSVs:"]
     foreach entry $entries {
-        foreach source [dict get $entry sources] {
-            lappend lines "  [dict get $entry corner] $source ([dict get $entry count] points in all)"
-        }
+        lappend lines "  [dict get $entry corner], [dict get $entry count] points: [join [dict get $entry sources] {, }]"
     }
     lappend lines "" {*}[block "Every cell" $entries classes]
     set cells [lsort -unique [concat {*}[lmap entry $entries {dict keys [dict get $entry cells]}]]]
