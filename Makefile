@@ -25,8 +25,8 @@ REGISTER_LIBS = $(SIGNED:%=$(BUILD)/lib/twindle__%.lib) $(wildcard $(STUDY:%=$(B
 DCALC_LIBS    = $(REGISTER_LIBS) $(wildcard $(CORNERS:%=$(BUILD)/lib/twindle_comb__%.lib))
 
 .PHONY: all extract bench liberty check signoff accuracy study-ss study-ss-sample study-plain study-plain-sample \
-	study-reference study-reference-full study-comb study-comb-reference dcalc-check library-in-use \
-	calculator-benchmark yosys-mapping timed-paths clean
+	study-reference study-reference-full study-comb study-comb-reference study-split plots dcalc-check \
+	library-in-use calculator-benchmark yosys-mapping timed-paths clean
 
 all: liberty
 
@@ -112,6 +112,34 @@ study-comb-reference:
 	  $(TCLSH) char/accuracy.tcl unseen -view extracted -corner $$corner -cells "$(COMB_CELLS)" \
 	    -report $(BUILD)/reports/unseen.comb.$$corner.txt || exit 1; \
 	done
+
+# DRIVE AND PARASITIC SPLIT
+# Reads the per-cell libraries of every corner, so the ss ones must be built first.
+study-split:
+	for corner in $(CORNERS); do \
+	  $(TCLSH) char/accuracy.tcl split -view extracted -corner $$corner -cells "$(CELLS)" -build $(BUILD) \
+	    -report $(BUILD)/reports/split.$$corner.txt -table $(BUILD)/reports/split.$$corner.tsv || exit 1; \
+	done
+
+# PLOTS
+# Each plot is redrawn from the reference CSVs in build, and its data file and SVG are
+# committed in doc/plots. A missing CSV or a missing gnuplot fails the target.
+PLOTS            := doc/plots
+GNUPLOT          := gnuplot
+TREND_CORNERS     = $(CORNERS) $(TREND_SUPPLIES)
+TREND_MODELS     := $(BUILD)/signoff/twindle_trend/models
+TREND_PAIRS       = $(foreach corner,$(TREND_CORNERS),$(corner)=$(TREND_MODELS)/reference.$(corner).csv)
+HISTOGRAM_CORNER := tt_025C_1v80
+HISTOGRAM_CSV     = $(BUILD)/signoff/twindle/models/reference.$(HISTOGRAM_CORNER).csv
+
+plots:
+	$(TCLSH) char/accuracy.tcl trend -pairs "$(TREND_PAIRS)" -cells "$(TREND_CELLS)" \
+	  -report $(BUILD)/reports/trend.txt -table $(BUILD)/reports/trend.tsv -data $(PLOTS)/trend.dat
+	$(GNUPLOT) -e "data='$(PLOTS)/trend.dat'; output='$(PLOTS)/trend.svg'" $(PLOTS)/trend.gp
+	$(TCLSH) char/accuracy.tcl histogram -corner $(HISTOGRAM_CORNER) -csv $(HISTOGRAM_CSV) \
+	  -data $(PLOTS)/kit_histogram.$(HISTOGRAM_CORNER).dat
+	$(GNUPLOT) -e "data='$(PLOTS)/kit_histogram.$(HISTOGRAM_CORNER).dat'; output='$(PLOTS)/kit_histogram.$(HISTOGRAM_CORNER).svg'" \
+	  $(PLOTS)/kit_histogram.gp
 
 # TESTS
 # The tests read the signed library and the logs of the gated flows. A missed gate fails
@@ -213,14 +241,14 @@ clean:
 # Runs outside CI, apart from the fixed samples that .ci/run names. The trend corners
 # are the shipped -40 C ss supplies above the users' own, with the three registers
 # that set the users' margins.
-TREND_CORNERS := ss_n40C_1v35 ss_n40C_1v40 ss_n40C_1v44 ss_n40C_1v60 ss_n40C_1v76
-TREND_CELLS   := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_1
+TREND_SUPPLIES := ss_n40C_1v35 ss_n40C_1v40 ss_n40C_1v44 ss_n40C_1v60 ss_n40C_1v76
+TREND_CELLS    := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_1
 
 .PHONY: study-trend study-paths-ss probe-pull-up
 
 study-trend: extract
-	$(TCLSH) char/run.tcl -view extracted -corners "$(TREND_CORNERS)" -cells "$(TREND_CELLS)" -j $(JOBS) -build $(BUILD)
-	$(TCLSH) char/write.tcl -view extracted -corners "$(TREND_CORNERS)" -cells "$(TREND_CELLS)" -build $(BUILD)
+	$(TCLSH) char/run.tcl -view extracted -corners "$(TREND_SUPPLIES)" -cells "$(TREND_CELLS)" -j $(JOBS) -build $(BUILD)
+	$(TCLSH) char/write.tcl -view extracted -corners "$(TREND_SUPPLIES)" -cells "$(TREND_CELLS)" -build $(BUILD)
 
 # The timed paths at ss, a study that gates nothing: once with the shipped tables of the
 # gates between the registers and once with the bench's own.

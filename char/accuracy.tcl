@@ -4,6 +4,9 @@ source [file join [file dirname [file normalize [info script]]] load.tcl]
 proc usage {} {
     puts stderr "usage: accuracy.tcl kit -corner NAME -csv FILE -report FILE \[-gate 1\]"
     puts stderr "       accuracy.tcl unseen -view VIEW -corner NAME -cells LIST -report FILE \[-gate 1\] \[-build DIR\]"
+    puts stderr "       accuracy.tcl split -view VIEW -corner NAME -cells LIST -report FILE -table FILE.tsv \[-build DIR\] \[-kit FILE\]"
+    puts stderr "       accuracy.tcl trend -pairs \"CORNER=CSV ...\" -report FILE -table FILE.tsv -data FILE.dat \[-cells LIST\] \[-line ss\]"
+    puts stderr "       accuracy.tcl histogram -corner NAME -csv FILE -data FILE.dat"
     exit 2
 }
 
@@ -116,11 +119,83 @@ proc unseen {arguments} {
     }
 }
 
+# DRIVE AND PARASITIC SPLIT
+# Named apart from its subcommand, because a global proc split would replace Tcl's own.
+proc drive_split {arguments} {
+    set options [options {-view "" -corner "" -cells "" -report "" -table "" -build build -kit ""} $arguments {-view -corner -cells -report -table}]
+    set view [dict get $options -view]
+    set cornerName [dict get $options -corner]
+    set corner [::twindle::char::corner::load $cornerName [dict get $options -kit]]
+    set kitUnits [dict filter [dict get $corner header] key time_scale cap_scale]
+    set lines [list "Drive and parasitic split at $cornerName, $view view, written by char/accuracy.tcl" \
+        "Least-squares line of each table against load over the last three loads of our sweep inside both grids," \
+        "at the first and last shipped input transition, both tables looked up by the calculator." \
+        "Slope in ps/fF (kohm) is the drive resistance, intercept in ps the intrinsic part." \
+        "Differences are (own - kit) / |kit|. Own tables from [file join [dict get $options -build] lib $view $cornerName], kit tables from [dict get $corner source]." \
+        "Each line: cell, arc, table kind, input transition, the three loads, then own and kit figures." ""]
+    set rows [list [join [::twindle::char::split::columns] \t]]
+    foreach cell [dict get $options -cells] {
+        set description [::twindle::char::cells::load $cell]
+        set library [::twindle::char::writer::cell_path $view $cornerName $cell [dict get $options -build]]
+        set ownUnits [::twindle::units [::twindle::read_liberty $library]]
+        dict for {arcName arc} [dict get $description arcs] {
+            set pin [dict get $arc pin]
+            set related [dict get $arc related]
+            set ownTables [::twindle::char::accuracy::liberty_arc $library $cell $pin $related]
+            set kitTables [::twindle::char::corner::arc_tables $corner $cell $pin $related]
+            set index [::twindle::char::corner::transition_index $corner $cell $pin $related]
+            set transitions [lmap value [list [lindex $index 0] [lindex $index end]] {expr {$value * [dict get $kitUnits time_scale]}}]
+            if {[catch {::twindle::char::split::arc $ownTables $ownUnits $kitTables $kitUnits $transitions} entries]} {
+                error "$cell $arcName: $entries"
+            }
+            foreach entry $entries {
+                set line [::twindle::char::split::line $cornerName $cell $arcName $entry]
+                puts $line
+                lappend lines $line
+                lappend rows [join [::twindle::char::split::row $cornerName $cell $arcName $entry] \t]
+            }
+        }
+    }
+    save [dict get $options -report] $lines
+    save [dict get $options -table] $rows
+}
+
+# SUPPLY TREND
+proc trend {arguments} {
+    set options [options {-pairs "" -report "" -table "" -data "" -cells "" -line ss} $arguments {-pairs -report -table -data}]
+    set pairs [::twindle::char::trend::pairs [dict get $options -pairs]]
+    set line [dict get $options -line]
+    set entries [::twindle::char::trend::collect $pairs [dict get $options -cells] $line]
+    set lines [::twindle::char::trend::text $entries $line]
+    puts [join $lines "\n"]
+    save [dict get $options -report] $lines
+    save [dict get $options -table] [::twindle::char::trend::table $entries]
+    save [dict get $options -data] [::twindle::char::trend::plot_data $entries [join [lmap pair $pairs {join $pair =}] " "]]
+}
+
+# HISTOGRAM DATA
+proc histogram {arguments} {
+    set options [options {-corner "" -csv "" -data ""} $arguments {-corner -csv -data}]
+    set classes [::twindle::char::accuracy::kit_classes [::twindle::char::accuracy::kit_rows [dict get $options -csv]]]
+    set ordered {}
+    foreach class [::twindle::char::trend::classes [list $classes]] {
+        dict set ordered $class [dict get $classes $class]
+    }
+    set rows [::twindle::char::accuracy::histogram_table $ordered]
+    set lines [list "# written by char/accuracy.tcl histogram from [dict get $options -csv] at [dict get $options -corner], signed kit error in 5 % bins"]
+    foreach row $rows {
+        lappend lines [join $row \t]
+    }
+    save [dict get $options -data] $lines
+    puts "histogram: [dict size $classes] classes at [dict get $options -corner] in [dict get $options -data]"
+}
+
+set commands {kit kit unseen unseen split drive_split trend trend histogram histogram}
 set command [lindex $argv 0]
-if {$command ni {kit unseen}} {
+if {![dict exists $commands $command]} {
     usage
 }
-if {[catch {$command [lrange $argv 1 end]} problem]} {
+if {[catch {[dict get $commands $command] [lrange $argv 1 end]} problem]} {
     puts stderr "$command: FAILED: $problem"
     exit 1
 }
