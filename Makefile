@@ -13,7 +13,7 @@ SHELL   := bash
 COMB_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_2
 
 # fixed samples of the studies that CI runs
-STUDY_SAMPLE_CELLS   := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_1
+STUDY_SAMPLE_CELLS   := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_1
 PLAIN_SAMPLE_CELLS   := sky130_fd_sc_hd__dfxtp_1
 PLAIN_SAMPLE_CORNERS := tt_025C_1v80
 
@@ -121,26 +121,6 @@ study-split:
 	    -report $(BUILD)/reports/split.$$corner.txt -table $(BUILD)/reports/split.$$corner.tsv || exit 1; \
 	done
 
-# PLOTS
-# Each plot is redrawn from the reference CSVs in build, and its data file and SVG are
-# committed in doc/plots. A missing CSV or a missing gnuplot fails the target.
-PLOTS            := doc/plots
-GNUPLOT          := gnuplot
-TREND_CORNERS     = $(CORNERS) $(TREND_SUPPLIES)
-TREND_MODELS     := $(BUILD)/signoff/twindle_trend/models
-TREND_PAIRS       = $(foreach corner,$(TREND_CORNERS),$(corner)=$(TREND_MODELS)/reference.$(corner).csv)
-HISTOGRAM_CORNER := tt_025C_1v80
-HISTOGRAM_CSV     = $(BUILD)/signoff/twindle/models/reference.$(HISTOGRAM_CORNER).csv
-
-plots:
-	$(TCLSH) char/accuracy.tcl trend -pairs "$(TREND_PAIRS)" -cells "$(TREND_CELLS)" \
-	  -report $(BUILD)/reports/trend.txt -table $(BUILD)/reports/trend.tsv -data $(PLOTS)/trend.dat
-	$(GNUPLOT) -e "data='$(PLOTS)/trend.dat'; output='$(PLOTS)/trend.svg'" $(PLOTS)/trend.gp
-	$(TCLSH) char/accuracy.tcl histogram -corner $(HISTOGRAM_CORNER) -csv $(HISTOGRAM_CSV) \
-	  -data $(PLOTS)/kit_histogram.$(HISTOGRAM_CORNER).dat
-	$(GNUPLOT) -e "data='$(PLOTS)/kit_histogram.$(HISTOGRAM_CORNER).dat'; output='$(PLOTS)/kit_histogram.$(HISTOGRAM_CORNER).svg'" \
-	  $(PLOTS)/kit_histogram.gp
-
 # TESTS
 # The tests read the signed library and the logs of the gated flows. A missed gate fails
 # its own target, but under make check it is left to the tests, so that it is counted in
@@ -244,11 +224,17 @@ clean:
 TREND_SUPPLIES := ss_n40C_1v35 ss_n40C_1v40 ss_n40C_1v44 ss_n40C_1v60 ss_n40C_1v76
 TREND_CELLS    := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_1
 
-.PHONY: study-trend study-paths-ss probe-pull-up
+.PHONY: study-trend study-trend-reference study-paths-ss probe-pull-up
 
-study-trend: extract
+study-trend: extract $(COMB_CELLS:%=$(BUILD)/extracted/%.spice)
 	$(TCLSH) char/run.tcl -view extracted -corners "$(TREND_SUPPLIES)" -cells "$(TREND_CELLS)" -j $(JOBS) -build $(BUILD)
 	$(TCLSH) char/write.tcl -view extracted -corners "$(TREND_SUPPLIES)" -cells "$(TREND_CELLS)" -build $(BUILD)
+	$(TCLSH) char/run.tcl -view extracted -corners "$(TREND_SUPPLIES)" -cells "$(COMB_CELLS)" -j $(JOBS) -build $(BUILD)
+	$(TCLSH) char/write.tcl -view extracted -corners "$(TREND_SUPPLIES)" -cells "$(COMB_CELLS)" -build $(BUILD)
+
+# Needs the tt and ss libraries of make liberty, study-ss and study-comb as well.
+study-trend-reference:
+	-signoff run signoff/twindle_trend.toml --only reference
 
 # The timed paths at ss, a study that gates nothing: once with the shipped tables of the
 # gates between the registers and once with the bench's own.
@@ -265,3 +251,31 @@ study-paths-ss: $(CELLS:%=$(BUILD)/extracted/%.spice) $(PATHS_CELLS:%=$(BUILD)/e
 probe-pull-up: $(BUILD)/extracted/sky130_fd_sc_hd__dfxtp_1.spice
 	$(TCLSH) char/probe.tcl -corners "$(SIGNED) $(STUDY)" -cell sky130_fd_sc_hd__dfxtp_1 \
 	  -report $(BUILD)/reports/probe.dfxtp_1.txt -j $(JOBS)
+
+# PLOTS
+# Each plot is redrawn from the reference CSVs in build, and its data file and SVG are
+# committed in doc/plots. A missing CSV or a missing gnuplot fails the target.
+PLOTS         := doc/plots
+GNUPLOT       := gnuplot
+TREND_CORNERS  = $(CORNERS) $(TREND_SUPPLIES)
+TREND_MODELS   = $(BUILD)/signoff/twindle_trend/models
+TREND_PAIRS    = $(foreach corner,$(TREND_CORNERS),$(corner)=$(TREND_MODELS)/reference.$(corner).csv)
+HISTOGRAMS     = tt_025C_1v80=$(BUILD)/signoff/twindle/models/reference.tt_025C_1v80.csv \
+                 ss_n40C_1v28=$(BUILD)/signoff/twindle_study_full/models/reference.ss_n40C_1v28.csv \
+                 $(foreach corner,$(CORNERS),comb.$(corner)=$(BUILD)/signoff/twindle_comb/models/reference.$(corner).csv)
+
+plots:
+	$(TCLSH) char/accuracy.tcl trend -pairs "$(TREND_PAIRS)" -cells "$(TREND_CELLS) $(COMB_CELLS)" \
+	  -report $(BUILD)/reports/trend.txt -table $(BUILD)/reports/trend.tsv -data $(PLOTS)/trend.dat -cell-data $(PLOTS)/trend
+	$(GNUPLOT) -e "data='$(PLOTS)/trend.dat'; output='$(PLOTS)/trend.svg'" $(PLOTS)/trend.gp
+	for cell in $(TREND_CELLS:sky130_fd_sc_hd__%=%) $(COMB_CELLS:sky130_fd_sc_hd__%=%); do \
+	  $(GNUPLOT) -e "data='$(PLOTS)/trend.$$cell.dat'; output='$(PLOTS)/trend.$$cell.svg'; name='$$cell'" \
+	    $(PLOTS)/trend.gp || exit 1; \
+	done
+	for pair in $(HISTOGRAMS); do \
+	  label=$${pair%%=*}; \
+	  $(TCLSH) char/accuracy.tcl histogram -corner $${label#comb.} -csv $${pair#*=} \
+	    -data $(PLOTS)/kit_histogram.$$label.dat || exit 1; \
+	  $(GNUPLOT) -e "data='$(PLOTS)/kit_histogram.$$label.dat'; output='$(PLOTS)/kit_histogram.$$label.svg'" \
+	    $(PLOTS)/kit_histogram.gp || exit 1; \
+	done

@@ -5,7 +5,7 @@ proc usage {} {
     puts stderr "usage: accuracy.tcl kit -corner NAME -csv FILE -report FILE \[-gate 1\]"
     puts stderr "       accuracy.tcl unseen -view VIEW -corner NAME -cells LIST -report FILE \[-gate 1\] \[-build DIR\]"
     puts stderr "       accuracy.tcl split -view VIEW -corner NAME -cells LIST -report FILE -table FILE.tsv \[-build DIR\] \[-kit FILE\]"
-    puts stderr "       accuracy.tcl trend -pairs \"CORNER=CSV ...\" -report FILE -table FILE.tsv -data FILE.dat \[-cells LIST\] \[-line ss\]"
+    puts stderr "       accuracy.tcl trend -pairs \"CORNER=CSV ...\" -report FILE -table FILE.tsv -data FILE.dat \[-cell-data PREFIX\] \[-cells LIST\] \[-line ss\]"
     puts stderr "       accuracy.tcl histogram -corner NAME -csv FILE -data FILE.dat"
     exit 2
 }
@@ -162,7 +162,7 @@ proc drive_split {arguments} {
 
 # SUPPLY TREND
 proc trend {arguments} {
-    set options [options {-pairs "" -report "" -table "" -data "" -cells "" -line ss} $arguments {-pairs -report -table -data}]
+    set options [options {-pairs "" -report "" -table "" -data "" -cell-data "" -cells "" -line ss} $arguments {-pairs -report -table -data}]
     set pairs [::twindle::char::trend::pairs [dict get $options -pairs]]
     set line [dict get $options -line]
     set entries [::twindle::char::trend::collect $pairs [dict get $options -cells] $line]
@@ -170,7 +170,17 @@ proc trend {arguments} {
     puts [join $lines "\n"]
     save [dict get $options -report] $lines
     save [dict get $options -table] [::twindle::char::trend::table $entries]
-    save [dict get $options -data] [::twindle::char::trend::plot_data $entries [join [lmap pair $pairs {join $pair =}] " "]]
+    set sources [join [lmap pair $pairs {join $pair =}] " "]
+    save [dict get $options -data] [::twindle::char::trend::plot_data $entries $sources]
+
+    # one file per cell, named by the cell without the library prefix
+    if {[dict get $options -cell-data] ne ""} {
+        set cells [lsort -unique [concat {*}[lmap entry $entries {dict keys [dict get $entry cells]}]]]
+        foreach cell $cells {
+            set name [regsub {^sky130_fd_sc_hd__} $cell ""]
+            save [dict get $options -cell-data].$name.dat [::twindle::char::trend::plot_data $entries $sources $cell]
+        }
+    }
 }
 
 # HISTOGRAM DATA

@@ -214,17 +214,24 @@ proc ::twindle::char::trend::table {entries} {
 }
 
 # PLOT DATA
-# Supply down the rows and the signed median of every class across, for gnuplot. A class
-# that a corner does not hold is NaN, which gnuplot leaves out of the line.
-proc ::twindle::char::trend::plot_data {entries sources} {
-    set classes [classes [lmap entry $entries {dict get $entry classes}]]
-    set rows [list "# written by char/accuracy.tcl trend from $sources" \
+# Supply down the rows and the signed median of every class across, for gnuplot, pooled
+# over the cells or of one cell. A class that a corner does not hold is NaN, which
+# gnuplot leaves out of the line.
+proc ::twindle::char::trend::plot_data {entries sources {cell ""}} {
+    set key [expr {$cell eq "" ? "classes" : [list cells $cell]}]
+    set holding [lmap entry $entries {expr {[GetPath $entry $key] ne "" ? $entry : [continue]}}]
+    if {$holding eq ""} {
+        error "no corner holds $cell"
+    }
+    set classes [classes [lmap entry $holding {GetPath $entry $key}]]
+    set which [expr {$cell eq "" ? "" : ", $cell only"}]
+    set rows [list "# written by char/accuracy.tcl trend from $sources$which" \
         [join [list corner supply_v on_line {*}$classes] \t]]
-    foreach entry $entries {
+    foreach entry $holding {
         set row [list [dict get $entry corner] [format %g [dict get $entry supply]] [dict get $entry line]]
         foreach class $classes {
-            if {[dict exists $entry classes $class]} {
-                lappend row [format %.2f [dict get $entry classes $class signed]]
+            if {[dict exists [GetPath $entry $key] $class]} {
+                lappend row [format %.2f [dict get [GetPath $entry $key] $class signed]]
             } else {
                 lappend row NaN
             }

@@ -148,6 +148,16 @@ test table-1.3 {the plot data has NaN for a class a corner lacks} -body {
     [join {ss_n40C_1v35 1.37 1 NaN 10.00 10.00} \t] \
     [join {tt_025C_1v80 1.8 0 -5.00 3.00 NaN} \t]]
 
+test table-1.4 {the plot data of one cell, from the corners that hold it} -body {
+    lrange [plot_data [collect $three {} ss $liberties] {the three cases} sky130_fd_sc_hd__dlclkp_1] 0 end
+} -result [list {# written by char/accuracy.tcl trend from the three cases, sky130_fd_sc_hd__dlclkp_1 only} \
+    [join {corner supply_v on_line {CLK-GCLK cell_rise}} \t] \
+    [join {tt_025C_1v80 1.8 0 -5.00} \t]]
+
+test table-1.5 {the plot data of a cell that no corner holds fails} -body {
+    plot_data [collect $three {} ss $liberties] {the three cases} sky130_fd_sc_hd__nocell
+} -returnCodes error -result {no corner holds sky130_fd_sc_hd__nocell}
+
 # COMMAND
 # The command reads the supply from the shipped Liberty of each corner.
 test command-1.1 {the trend command writes its report, TSV and plot data} -body {

@@ -1,4 +1,4 @@
-# gnuplot -e "data='trend.dat'; output='trend.svg'" trend.gp
+# gnuplot -e "data='trend.dat'; output='trend.svg'; name='dfxtp_1'" trend.gp (name is optional)
 
 if (!exists("data") || !exists("output")) {
     print "trend.gp: give data='FILE' and output='FILE.svg'"
@@ -22,7 +22,7 @@ last = STATS_columns
 set terminal svg size 1000,600 dynamic font "sans,11" background "white"
 set termoption noenhanced
 set output output
-set title "Signed median kit error per class against supply (open points lie off the line)"
+set title (exists("name") ? name . ", s" : "S") . "igned median kit error per class against supply (open points lie off the line)"
 set xlabel "supply (V)"
 set ylabel "median of (own - kit) / kit (%)"
 set x2tics rotate by 90 left font ",9"
