@@ -1,4 +1,44 @@
-namespace eval ::twindle::char::plan {}
+namespace eval ::twindle::char::plan {
+    variable inner_interval 2    ;# of either axis, between the third and fourth index values
+}
+
+# CHUNKS OF A CELL
+# The grid run takes every input-transition index, the points off the grid and the pin
+# capacitance. The users' run takes one chunk of users' points per side state.
+proc ::twindle::char::plan::chunks {points cell corner view build} {
+    if {$points ni {grid users}} {
+        error "unknown points '$points', expected grid or users"
+    }
+    set description [::twindle::char::cells::load $cell]
+    set chunks {}
+    dict for {arcName arc} [dict get $description arcs] {
+        set count [llength [::twindle::char::corner::transition_index $corner $cell [dict get $arc pin] [dict get $arc related]]]
+        foreach stateName [dict keys [dict get $arc states]] {
+            if {$points eq "users"} {
+                lappend chunks [users $cell $corner $view $arcName $stateName $build]
+                continue
+            }
+            for {set index 0} {$index < $count} {incr index} {
+                lappend chunks [register $cell $corner $view $arcName $stateName $index $build]
+            }
+            lappend chunks [unseen $cell $corner $view $arcName $stateName $build]
+        }
+    }
+    if {$points eq "grid"} {
+        lappend chunks [capacitance $cell $corner $view $build]
+    }
+    return $chunks
+}
+
+# Assembled result files of a cell, each with the pattern of the chunk results it gathers.
+proc ::twindle::char::plan::assembled {points cell cornerName view build} {
+    set folder [file join $build char $view $cornerName]
+    switch -- $points {
+        grid  {return [list [file join $folder $cell.tsv] {*.s[0-9]*.tsv} [file join $folder $cell.unseen.tsv] *.unseen.tsv]}
+        users {return [list [file join $folder $cell.users.tsv] *.users.tsv]}
+    }
+    error "unknown points '$points', expected grid or users"
+}
 
 # REGISTER CHUNKS
 # One chunk: a cell, corner, view, arc, side state and input transition, over every load.
@@ -19,8 +59,9 @@ proc ::twindle::char::plan::register {cell corner view arcName stateName index b
 # Points between the grid lines, which the tables never saw: the middle of an inner
 # interval on both axes, and of the last interval on either axis and on both.
 proc ::twindle::char::plan::unseen_pairs {slews loads} {
+    variable inner_interval
     set pairs {}
-    foreach {slewInterval loadInterval} {2 2 end 1 1 end end end} {
+    foreach {slewInterval loadInterval} [list $inner_interval $inner_interval end 1 1 end end end] {
         foreach {axis interval name} [list $slews $slewInterval slew $loads $loadInterval load] {
             if {$interval eq "end"} {
                 set interval [expr {[llength $axis] - 2}]
@@ -39,6 +80,34 @@ proc ::twindle::char::plan::unseen {cell corner view arcName stateName build} {
     set result [file join $build char $view [dict get $corner name] $cell "$arcName.$stateName.unseen.tsv"]
     return [Points $context $cell $corner $view $arcName $stateName \
         [unseen_pairs $slews [::twindle::char::grid::loads]] $result "points off the grid"]
+}
+
+# USERS' POINTS
+# Every load of the sweep at the first and last input-transition index and at the
+# middle of the inner interval that the points off the grid use.
+proc ::twindle::char::plan::users_pairs {slews loads} {
+    variable inner_interval
+    set need [expr {$inner_interval + 2}]
+    if {[llength $slews] < $need} {
+        error "an input-transition index of [llength $slews] values has no interval between its values [expr {$inner_interval + 1}] and $need"
+    }
+    set middle [expr {([lindex $slews $inner_interval] + [lindex $slews [expr {$inner_interval + 1}]]) / 2.0}]
+    set pairs {}
+    foreach slew [list [lindex $slews 0] $middle [lindex $slews end]] {
+        foreach load $loads {
+            lappend pairs $slew $load
+        }
+    }
+    return $pairs
+}
+
+proc ::twindle::char::plan::users {cell corner view arcName stateName build} {
+    set context [ArcContext $cell $corner $arcName]
+    set timeScale [dict get $corner header time_scale]
+    set slews [lmap slew [dict get $context slews] {expr {$slew * $timeScale}}]
+    set result [file join $build char $view [dict get $corner name] $cell "$arcName.$stateName.users.tsv"]
+    return [Points $context $cell $corner $view $arcName $stateName \
+        [users_pairs $slews [::twindle::char::grid::loads]] $result "users' points"]
 }
 
 proc ::twindle::char::plan::ArcContext {cell corner arcName} {

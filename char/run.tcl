@@ -3,7 +3,7 @@ source [file join [file dirname [file normalize [info script]]] load.tcl]
 
 proc usage {problem} {
     puts stderr "run.tcl: $problem"
-    puts stderr "usage: run.tcl -view extracted|plain -corners LIST -cells LIST \[-j N\] \[-build DIR\]"
+    puts stderr "usage: run.tcl -view extracted|plain -corners LIST -cells LIST \[-points grid|users\] \[-j N\] \[-build DIR\]"
     exit 2
 }
 
@@ -15,13 +15,17 @@ proc processor_count {} {
 }
 
 # OPTIONS
-if {[catch {::twindle::options $argv [dict create -view extracted -corners {} -cells {} -j [processor_count] -build build] \
-        {-corners -cells}} options]} {
+if {[catch {::twindle::options $argv [dict create -view extracted -corners {} -cells {} -points grid \
+        -j [processor_count] -build build] {-corners -cells}} options]} {
     usage $options
 }
 set view [dict get $options -view]
 if {$view ni {extracted plain}} {
     usage "unknown view '$view'"
+}
+set points [dict get $options -points]
+if {$points ni {grid users}} {
+    usage "unknown points '$points'"
 }
 set build [dict get $options -build]
 set cells [dict get $options -cells]
@@ -29,7 +33,11 @@ set cornerNames [dict get $options -corners]
 
 # CHUNKS
 # A deck or plan that cannot be built fails the run before anything is simulated.
-proc remove_libraries {view cornerNames cells build} {
+# The users' points write no library, so their run leaves every library in place.
+proc remove_libraries {points view cornerNames cells build} {
+    if {$points ne "grid"} {
+        return
+    }
     foreach cornerName $cornerNames {
         foreach cell $cells {
             file delete [::twindle::char::writer::cell_path $view $cornerName $cell $build] \
@@ -51,20 +59,7 @@ if {[catch {
     foreach cornerName $cornerNames {
         set corner [::twindle::char::corner::load $cornerName]
         foreach cell $cells {
-            set description [::twindle::char::cells::load $cell]
-            set chunks {}
-            dict for {arcName arc} [dict get $description arcs] {
-                set count [llength [::twindle::char::corner::transition_index $corner $cell [dict get $arc pin] [dict get $arc related]]]
-                foreach stateName [dict keys [dict get $arc states]] {
-                    for {set index 0} {$index < $count} {incr index} {
-                        lappend chunks [::twindle::char::plan::register $cell $corner $view $arcName $stateName $index $build]
-                    }
-                    lappend chunks [::twindle::char::plan::unseen $cell $corner $view $arcName $stateName $build]
-                }
-            }
-            lappend chunks [::twindle::char::plan::capacitance $cell $corner $view $build]
-
-            foreach chunk $chunks {
+            foreach chunk [::twindle::char::plan::chunks $points $cell $corner $view $build] {
                 set deck [::twindle::char::decks::chunk_deck $chunk $corner $build]
                 set stamp [::twindle::char::stamp::make $deck $build [::twindle::char::decks::inputs $chunk $build]]
                 set id "$view.$cornerName.$cell.[file rootname [file tail [dict get $chunk result]]]"
@@ -83,13 +78,13 @@ if {[catch {
     }
 } problem]} {
     puts stderr "bench: FAILED before running: $problem"
-    remove_libraries $view $cornerNames $cells $build
+    remove_libraries $points $view $cornerNames $cells $build
     exit 1
 }
 
 # RUN
 set started [clock milliseconds]
-puts "bench: $view view, [llength $jobs] chunks to run, $finished finished before, [dict get $options -j] workers"
+puts "bench: $view view, [expr {$points eq "users" ? "users' points, " : ""}][llength $jobs] chunks to run, $finished finished before, [dict get $options -j] workers"
 set failed [::twindle::char::schedule::run $jobs [dict get $options -j] [file join $build run $view]]
 puts "bench: ran [llength $jobs] chunks in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
 
@@ -105,15 +100,17 @@ foreach item $failed {
 foreach cornerName $cornerNames {
     foreach cell $cells {
         set folder [file join $build char $view $cornerName $cell]
-        set target [file join $build char $view $cornerName $cell.tsv]
-        set unseen [file join $build char $view $cornerName $cell.unseen.tsv]
+        set gathered [::twindle::char::plan::assembled $points $cell $cornerName $view $build]
         set capacitance [file join $build char $view $cornerName $cell.capacitance.tsv]
-        file delete $target $unseen $capacitance
+        file delete {*}[dict keys $gathered]
+        if {$points eq "grid"} {
+            file delete $capacitance
+        }
         if {[dict exists $broken "$cornerName $cell"]} {
             continue
         }
         set inputs [::twindle::char::decks::inputs [dict create view $view cell $cell] $build]
-        foreach {pattern path} [list {*.s[0-9]*.tsv} $target *.unseen.tsv $unseen] {
+        dict for {path pattern} $gathered {
             set rows {}
             foreach chunkPath [lsort [glob -nocomplain -directory $folder $pattern]] {
                 lappend rows {*}[::twindle::char::rows::read $chunkPath]
@@ -121,16 +118,18 @@ foreach cornerName $cornerNames {
             ::twindle::char::rows::write $path $::twindle::char::results::columns $rows \
                 [::twindle::char::stamp::digests $inputs]
         }
-        file copy -force [file join $folder capacitance.tsv] $capacitance
+        if {$points eq "grid"} {
+            file copy -force [file join $folder capacitance.tsv] $capacitance
+        }
     }
 }
 
 # FAILURES
-# A failed bench removes the libraries it would have rewritten. Later steps then find
+# A failed grid run removes the libraries it would have rewritten. Later steps then find
 # no library rather than a stale one.
 if {[llength $failed] > 0} {
     dict for {key -} $broken {
-        remove_libraries $view {*}$key $build
+        remove_libraries $points $view {*}$key $build
     }
     puts stderr "bench: [llength $failed] chunks failed"
     exit 1

@@ -135,6 +135,40 @@ test run-3.2 {an unknown view gives the usage} -body {
     list [dict get $run status] [string match "run.tcl: unknown view 'nokit'\nusage: run.tcl *" [dict get $run stderr]]
 } -result {2 1}
 
+test run-3.3 {unknown points give the usage} -body {
+    set run [bench $root -points nokit -view extracted -corners tt_025C_1v80 -cells $dfxtp -build [file join $scratch usage]]
+    list [dict get $run status] [string match "run.tcl: unknown points 'nokit'\nusage: run.tcl *" [dict get $run stderr]]
+} -result {2 1}
+
+# USERS' POINTS
+# A users' run plans one chunk per side state and leaves every library in place,
+# whether it fails before running or in ngspice.
+test run-4.1 {a failed users' run keeps the libraries} -setup {
+    set build [template_build users_build]
+} -body {
+    set run [bench $root -points users -view extracted -corners tt_025C_1v80 -cells $dfxtp -j 1 -build $build]
+    list [dict get $run status] [regexp -line {^bench: extracted view, users' points, 1 chunks to run, 0 finished before} [dict get $run stdout]] \
+        [regexp -line {^bench: FAILED extracted\.tt_025C_1v80\.sky130_fd_sc_hd__dfxtp_1\.CLK_Q\.plain\.users: ngspice exited with status 1: stub ngspice, nothing simulated$} [dict get $run stderr]] \
+        [libraries $build $dfxtp] [file exists [file join $build char extracted tt_025C_1v80 $dfxtp.users.tsv]] \
+        [file exists [file join $build char extracted tt_025C_1v80 $dfxtp.tsv]]
+} -result {1 1 1 {1 1 1} 0 0}
+
+test run-4.2 {a users' run that fails before running keeps the libraries} -setup {
+    set build [earlier_build users_nokit $nokit]
+} -body {
+    set run [bench $root -points users -view extracted -corners tt_025C_1v80 -cells $nokit -j 1 -build $build]
+    list [dict get $run status] [string match "bench: FAILED before running: *" [dict get $run stderr]] [libraries $build $nokit]
+} -result {1 1 {1 1 1}}
+
+test run-4.3 {a users' run leaves the grid results alone} -setup {
+    set build [template_build users_grid]
+    set grid [write_text [file join $build char extracted tt_025C_1v80 $dfxtp.tsv] "earlier grid rows\n"]
+    set unseen [write_text [file join $build char extracted tt_025C_1v80 $dfxtp.unseen.tsv] "earlier unseen rows\n"]
+} -body {
+    bench $root -points users -view extracted -corners tt_025C_1v80 -cells $dfxtp -j 1 -build $build
+    list [read_text $grid] [read_text $unseen]
+} -result [list "earlier grid rows\n" "earlier unseen rows\n"]
+
 set failures $::tcltest::numTests(Failed)
 cleanupTests
 file delete -force $scratch
