@@ -70,25 +70,8 @@ proc unseen {arguments} {
         set library [::twindle::char::writer::cell_path $view $cornerName $cell $build]
         dict for {arcName arc} [dict get $description arcs] {
             set tables [::twindle::char::accuracy::liberty_arc $library $cell [dict get $arc pin] [dict get $arc related]]
-            set arcRows [lmap row $rows {expr {[dict get $row arc] eq $arcName ? $row : [continue]}}]
-            if {$arcRows eq ""} {
-                error "$cell $arcName has no point off the grid"
-            }
-            # the table holds the slowest side state at every point, and so must the direct run
-            set states [lsort -unique [lmap row $arcRows {dict get $row state}]]
-            if {$states ne [lsort [dict keys [dict get $arc states]]]} {
-                error "$cell $arcName has points off the grid for the states '$states', not for every state"
-            }
-            set perPoint {}
-            foreach row $arcRows {
-                dict lappend perPoint [list [dict get $row slew] [dict get $row load]] [dict get $row state]
-            }
-            dict for {point pointStates} $perPoint {
-                if {[lsort $pointStates] ne $states} {
-                    error "$cell $arcName point $point has the states '[lsort $pointStates]', not every state once"
-                }
-            }
-            set arcRows [::twindle::char::method::slowest $arcRows {cell_rise cell_fall rise_transition fall_transition}]
+            set arcRows [::twindle::char::accuracy::slowest_points $rows $cell $arcName \
+                [dict keys [dict get $arc states]] "points off the grid"]
             set entries [::twindle::char::accuracy::unseen_errors $tables $arcRows $timeScale $capScale]
             foreach entry $entries {
                 set word [expr {[dict get $entry pass] ? "pass" : "MISS"}]

@@ -56,6 +56,30 @@ proc ::twindle::char::accuracy::unseen_errors {tables rows timeScale capScale} {
     return $result
 }
 
+# SLOWEST SIDE STATE
+# Direct runs of one arc to the slowest state at each point, as the written table holds
+# it. Every state must be there at every point, or the slowest could be missing.
+proc ::twindle::char::accuracy::slowest_points {rows cell arcName states what} {
+    set arcRows [lmap row $rows {expr {[dict get $row arc] eq $arcName ? $row : [continue]}}]
+    if {$arcRows eq ""} {
+        error "$cell $arcName has no $what"
+    }
+    set found [lsort -unique [lmap row $arcRows {dict get $row state}]]
+    if {$found ne [lsort $states]} {
+        error "$cell $arcName has $what for the states '$found', not for every state"
+    }
+    set perPoint {}
+    foreach row $arcRows {
+        dict lappend perPoint [list [dict get $row slew] [dict get $row load]] [dict get $row state]
+    }
+    dict for {point pointStates} $perPoint {
+        if {[lsort $pointStates] ne $found} {
+            error "$cell $arcName point $point has the states '[lsort $pointStates]', not every state once"
+        }
+    }
+    return [::twindle::char::method::slowest $arcRows {cell_rise cell_fall rise_transition fall_transition}]
+}
+
 # The entry whose error uses most of its allowance.
 proc ::twindle::char::accuracy::worst {entries} {
     if {[llength $entries] == 0} {
