@@ -4,6 +4,7 @@ source [file join [file dirname [file normalize [info script]]] load.tcl]
 proc usage {} {
     puts stderr "usage: accuracy.tcl kit -corner NAME -csv FILE -report FILE \[-gate 1\]"
     puts stderr "       accuracy.tcl unseen -view VIEW -corner NAME -cells LIST -report FILE \[-gate 1\] \[-build DIR\]"
+    puts stderr "       accuracy.tcl users -view VIEW -corner NAME -cells LIST -report FILE -table FILE \[-build DIR\]"
     exit 2
 }
 
@@ -99,8 +100,48 @@ proc unseen {arguments} {
     }
 }
 
+# USERS' POINTS
+# Study figures, with no bar and no gate.
+proc users {arguments} {
+    set options [options {-view "" -corner "" -cells "" -report "" -table "" -build build} $arguments \
+        {-view -corner -cells -report -table}]
+    set view [dict get $options -view]
+    set build [dict get $options -build]
+    set cornerName [dict get $options -corner]
+    set corner [::twindle::char::corner::load $cornerName]
+    file delete [dict get $options -report] [dict get $options -table]
+
+    set entries {}
+    set inputs {}
+    set transients 0
+    foreach cell [dict get $options -cells] {
+        set usersPath [::twindle::char::users::path $view $cornerName $cell $build]
+        set library [::twindle::char::writer::cell_path $view $cornerName $cell $build]
+        lappend entries {*}[::twindle::char::users::cell_entries $corner $cell $usersPath $library]
+        set rows [::twindle::char::rows::read $usersPath]
+        incr transients [llength $rows]
+        lappend inputs "  $cell: $usersPath ([llength $rows] rows), $library"
+    }
+    set slews [lsort -real -unique [lmap entry $entries {dict get $entry slew}]]
+    set loads [lsort -real -unique [lmap entry $entries {dict get $entry load}]]
+
+    set lines [list "Shipped tables at the users' points, $cornerName, $view view, written by char/accuracy.tcl" "" \
+        "Shipped library: [dict get $corner source]" \
+        "Users' points and written library of each cell:" {*}$inputs "" \
+        "The points are $transients direct ngspice transients of the $view netlists, run by char/run.tcl -points users" \
+        "for every side state at the input transitions [join [lmap slew $slews {format %.4g [expr {$slew * 1e12}]}] {, }] ps" \
+        "and the loads [join [lmap load $loads {format %.4g [expr {$load * 1e15}]}] {, }] fF. The slowest state is kept at each point." \
+        "Both tables are looked up by the calculator. Error is (table - ngspice) / ngspice, so a positive error" \
+        "is a table slower than ngspice. Points beyond the shipped table's last load index are extrapolated" \
+        "from its last interval and kept apart from those inside it."]
+    lappend lines {*}[::twindle::char::users::report_lines [::twindle::char::users::summary $entries]]
+    save [dict get $options -report] $lines
+    ::twindle::char::users::write_table [dict get $options -table] $entries
+    puts "users: $cornerName, [llength [dict get $options -cells]] cells, $transients transients, [dict get $options -report]"
+}
+
 set command [lindex $argv 0]
-if {$command ni {kit unseen}} {
+if {$command ni {kit unseen users}} {
     usage
 }
 if {[catch {$command [lrange $argv 1 end]} problem]} {
