@@ -13,6 +13,7 @@ SHELL   := bash
 STUDY_SAMPLE_CELLS   := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_1
 PLAIN_SAMPLE_CELLS   := sky130_fd_sc_hd__dfxtp_1
 PLAIN_SAMPLE_CORNERS := tt_025C_1v80
+USERS_SAMPLE_CELLS   := sky130_fd_sc_hd__dlclkp_1
 
 STA         := sta -no_init -no_splash -exit
 DCALC_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_2
@@ -21,7 +22,7 @@ DCALC_LIBS   = $(SIGNED:%=$(BUILD)/lib/twindle__%.lib) $(wildcard $(STUDY:%=$(BU
                $(wildcard $(CORNERS:%=$(BUILD)/lib/plain/twindle_plain__%.lib))
 
 .PHONY: all extract bench liberty check signoff accuracy study-ss study-ss-sample study-plain study-plain-sample \
-	study-reference study-reference-full dcalc-check library-in-use calculator-benchmark yosys-mapping \
+	study-reference study-reference-full study-users study-users-sample dcalc-check library-in-use calculator-benchmark yosys-mapping \
 	timed-paths clean
 
 all: liberty
@@ -93,6 +94,27 @@ study-reference-full:
 	  $(TCLSH) char/accuracy.tcl kit -corner $$corner -csv $(BUILD)/signoff/twindle_plain_full/models/reference.$$corner.csv \
 	    -report $(BUILD)/reports/kit.plain.$$corner.txt || exit 1; \
 	done
+
+# USERS' POINTS
+# Direct runs at the users' light and heavy loads, compared with the shipped and the
+# written tables of the same corner, so the written libraries are built first. The
+# users' run itself writes no library.
+REPORTS = $(BUILD)/reports
+
+study-users: liberty study-ss
+	$(TCLSH) char/run.tcl -points users -view extracted -corners "$(CORNERS)" -cells "$(CELLS)" -j $(JOBS) -build $(BUILD)
+	for corner in $(CORNERS); do \
+	  $(TCLSH) char/accuracy.tcl users -view extracted -corner $$corner -cells "$(CELLS)" \
+	    -report $(REPORTS)/users.$$corner.txt -table $(REPORTS)/users.$$corner.tsv -build $(BUILD) || exit 1; \
+	done
+
+study-users-sample: liberty study-ss-sample
+	$(TCLSH) char/run.tcl -points users -view extracted -corners "$(STUDY)" -cells "$(STUDY_SAMPLE_CELLS)" -j $(JOBS) -build $(BUILD)
+	$(TCLSH) char/run.tcl -points users -view extracted -corners "$(SIGNED)" -cells "$(USERS_SAMPLE_CELLS)" -j $(JOBS) -build $(BUILD)
+	$(TCLSH) char/accuracy.tcl users -view extracted -corner $(STUDY) -cells "$(STUDY_SAMPLE_CELLS)" \
+	  -report $(REPORTS)/users.$(STUDY).txt -table $(REPORTS)/users.$(STUDY).tsv -build $(BUILD)
+	$(TCLSH) char/accuracy.tcl users -view extracted -corner $(SIGNED) -cells "$(USERS_SAMPLE_CELLS)" \
+	  -report $(REPORTS)/users.$(SIGNED).txt -table $(REPORTS)/users.$(SIGNED).tsv -build $(BUILD)
 
 # TESTS
 # The tests read the signed library and the logs of the gated flows. A missed gate fails
