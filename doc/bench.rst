@@ -25,7 +25,7 @@ Files
    * - ``char/method.tcl``
      - the measurement rules: input ramp, step limit, timelines, measure parsing, the settle, window and halving checks, and the slowest side state
    * - ``char/plan.tcl``
-     - chunks, their points and first estimates, and their cost
+     - chunks of the grid and of the users' points, their points and first estimates, and their cost
    * - ``char/decks.tcl``
      - deck text from the templates in ``char/decks/``
    * - ``char/results.tcl``
@@ -38,6 +38,8 @@ Files
      - the Liberty of one cell, and the merged library of a corner
    * - ``char/accuracy_gates.tcl``
      - the kit median per arc class and the points off the grid
+   * - ``char/users.tcl``
+     - the shipped and written tables against ngspice at the users' points
    * - ``char/run.tcl``, ``write.tcl``, ``accuracy.tcl``, ``datasheet.tcl``
      - command lines, each loading the rest through ``char/load.tcl``
 
@@ -49,6 +51,19 @@ Every result file starts with one stamp line, for example::
     # stamp deck=... netlist=... cell=... models=... rows=...
 
 The fields are the MD5 digests of the deck text (with the build folder taken out), of the netlist the deck includes, of the cell description, of the model library file named in ``.lib``, and of the lines below the stamp. A chunk is finished only when every field matches. Otherwise it runs again, and the bench prints which field changed, so a changed netlist, description or model file is simulated afresh and a chunk cut mid-row is simply rerun. A result edited by hand no longer matches its own digest and is rerun as well. The per-cell files that ``run.tcl`` assembles carry the digests of the netlist, the description and the model file as well as that of their rows. The writer refuses a file whose rows do not match, or whose inputs have changed since the bench ran, naming the file, and deletes the cell library it would have rewritten. ``make liberty`` always runs the bench first, so there a changed input is simulated again rather than refused.
+
+Users' points
+-------------
+
+``run.tcl -points users`` runs the users' points in place of the grid. Each arc and side state is one chunk of 18 points, the six loads of the sweep at three input transitions: the first and the last shipped index, and the middle of the third interval, which the points off the grid use too. An index of fewer than four values has no third interval and is refused. Chunk results are named ``CELL/ARC.STATE.users.tsv`` and are gathered into ``CELL.users.tsv``, with the stamps, resume and failure reports of the grid run. A users' run writes no library and removes none, even when a chunk fails.
+
+``accuracy.tcl users`` takes the slowest side state at each point, as the tables do, and looks up the shipped table of the same corner and the written per-cell table with the calculator. The error is (table - ngspice) / ngspice, so a positive error is a table slower than ngspice. Points beyond the last load index of the shipped table are extrapolated by the lookup from its last interval, and they are counted apart from the points inside it. The report gives, for each cell, arc, edge and table kind:
+
+- the error of the shipped table at the lightest and heaviest load (1 and 223.6 fF) and at the last load of the sweep inside the shipped grid, at each of the three transitions,
+- the error of the written table at 1 and 223.6 fF,
+- the median error of both tables over the points inside the shipped grid and over those beyond it, with their counts.
+
+The TSV beside the report holds one row per point and table kind with every figure, in ps, fF and %. ``make study-users`` runs both corners for the six cells, and ``make study-users-sample`` runs the cells of the ss sample and dlclkp_1 at tt, as CI does.
 
 Failures
 --------

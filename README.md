@@ -13,6 +13,7 @@ The bench simulates the netlist that Magic extracts from the kit's layout (`sign
 | `make signoff` | runs `signoff run signoff/twindle.toml` on the library just built |
 | `make study-ss` | runs the bench at ss_n40C_1v28, which misses the kit median and is a study (`study-ss-sample` runs the two cells that CI runs) |
 | `make study-plain` | runs the same bench on the kit's plain netlists at both corners (`study-plain-sample`: dfxtp_1 at tt, as in CI) |
+| `make study-users` | runs every arc in ngspice at the six loads of the sweep and three input transitions at both corners, and compares the shipped and written tables with it in `build/reports/users.CORNER.txt` and `.tsv` (`study-users-sample`: the ss sample cells and dlclkp_1 at tt, as in CI) |
 | `make study-reference` | kit comparison of the study samples (`--only reference`), as CI runs it |
 | `make study-reference-full` | kit comparison of the whole studies |
 | `make accuracy` | the kit median per class and the points off the grid, after signoff |
