@@ -19,7 +19,7 @@ proc ::twindle::char::users::last_load {table} {
 }
 
 # A point at the last load index is still inside the grid. The index is read in pF and
-# the point is stored in farads, so equality is taken within 1e-9 of the index.
+# the point is stored in farads, so equality is taken within a part in 1e9 of the index.
 proc ::twindle::char::users::region {load lastLoad capScale} {
     return [expr {$load <= $lastLoad * $capScale * (1 + 1e-9) ? "inside" : "beyond"}]
 }
