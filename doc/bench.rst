@@ -63,7 +63,7 @@ Users' points
 - the error of the written table at 1 and 223.6 fF,
 - the median error of both tables over the points inside the shipped grid and over those beyond it, with their counts.
 
-The TSV beside the report holds one row per point and table kind with every figure, in ps, fF and %. ``make study-users`` runs both corners for the six cells, and ``make study-users-sample`` runs the cells of the ss sample and dlclkp_1 at tt, as CI does.
+The TSV beside the report holds one row per point and table kind with every figure, in ps, fF and %. ``make study-users`` runs both corners for the six cells, and ``make study-users-sample`` runs the cells of the ss sample and dlclkp_1 at tt, as CI does. The measured figures are in the note Users' corner study.
 
 Failures
 --------
