@@ -16,6 +16,7 @@ COMB_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__b
 STUDY_SAMPLE_CELLS   := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_1
 PLAIN_SAMPLE_CELLS   := sky130_fd_sc_hd__dfxtp_1
 PLAIN_SAMPLE_CORNERS := tt_025C_1v80
+USERS_SAMPLE_CELLS   := sky130_fd_sc_hd__dlclkp_1
 
 STA         := sta -no_init -no_splash -exit
 DCALC_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_2
@@ -25,8 +26,8 @@ REGISTER_LIBS = $(SIGNED:%=$(BUILD)/lib/twindle__%.lib) $(wildcard $(STUDY:%=$(B
 DCALC_LIBS    = $(REGISTER_LIBS) $(wildcard $(CORNERS:%=$(BUILD)/lib/twindle_comb__%.lib))
 
 .PHONY: all extract bench liberty check signoff accuracy study-ss study-ss-sample study-plain study-plain-sample \
-	study-reference study-reference-full study-comb study-comb-reference study-split plots dcalc-check \
-	library-in-use calculator-benchmark yosys-mapping timed-paths clean
+	study-reference study-reference-full study-comb study-comb-reference study-split study-users study-users-sample \
+	plots dcalc-check library-in-use calculator-benchmark yosys-mapping timed-paths clean
 
 all: liberty
 
@@ -120,6 +121,27 @@ study-split:
 	  $(TCLSH) char/accuracy.tcl split -view extracted -corner $$corner -cells "$(CELLS)" -build $(BUILD) \
 	    -report $(BUILD)/reports/split.$$corner.txt -table $(BUILD)/reports/split.$$corner.tsv || exit 1; \
 	done
+
+# USERS' POINTS
+# Direct runs at the users' light and heavy loads, compared with the shipped and the
+# written tables of the same corner, so the written libraries are built first. The
+# users' run itself writes no library.
+REPORTS = $(BUILD)/reports
+
+study-users: liberty study-ss
+	$(TCLSH) char/run.tcl -points users -view extracted -corners "$(CORNERS)" -cells "$(CELLS)" -j $(JOBS) -build $(BUILD)
+	for corner in $(CORNERS); do \
+	  $(TCLSH) char/accuracy.tcl users -view extracted -corner $$corner -cells "$(CELLS)" \
+	    -report $(REPORTS)/users.$$corner.txt -table $(REPORTS)/users.$$corner.tsv -build $(BUILD) || exit 1; \
+	done
+
+study-users-sample: liberty study-ss-sample
+	$(TCLSH) char/run.tcl -points users -view extracted -corners "$(STUDY)" -cells "$(STUDY_SAMPLE_CELLS)" -j $(JOBS) -build $(BUILD)
+	$(TCLSH) char/run.tcl -points users -view extracted -corners "$(SIGNED)" -cells "$(USERS_SAMPLE_CELLS)" -j $(JOBS) -build $(BUILD)
+	$(TCLSH) char/accuracy.tcl users -view extracted -corner $(STUDY) -cells "$(STUDY_SAMPLE_CELLS)" \
+	  -report $(REPORTS)/users.$(STUDY).txt -table $(REPORTS)/users.$(STUDY).tsv -build $(BUILD)
+	$(TCLSH) char/accuracy.tcl users -view extracted -corner $(SIGNED) -cells "$(USERS_SAMPLE_CELLS)" \
+	  -report $(REPORTS)/users.$(SIGNED).txt -table $(REPORTS)/users.$(SIGNED).tsv -build $(BUILD)
 
 # TESTS
 # The tests read the signed library and the logs of the gated flows. A missed gate fails

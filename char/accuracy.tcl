@@ -7,6 +7,7 @@ proc usage {} {
     puts stderr "       accuracy.tcl split -view VIEW -corner NAME -cells LIST -report FILE -table FILE.tsv \[-build DIR\] \[-kit FILE\]"
     puts stderr "       accuracy.tcl trend -pairs \"CORNER=CSV ...\" -report FILE -table FILE.tsv -data FILE.dat \[-cell-data PREFIX\] \[-cells LIST\] \[-line ss\]"
     puts stderr "       accuracy.tcl histogram -corner NAME -csv FILE -data FILE.dat"
+    puts stderr "       accuracy.tcl users -view VIEW -corner NAME -cells LIST -report FILE -table FILE \[-build DIR\]"
     exit 2
 }
 
@@ -73,25 +74,8 @@ proc unseen {arguments} {
         set library [::twindle::char::writer::cell_path $view $cornerName $cell $build]
         dict for {arcName arc} [dict get $description arcs] {
             set tables [::twindle::char::accuracy::liberty_arc $library $cell [dict get $arc pin] [dict get $arc related]]
-            set arcRows [lmap row $rows {expr {[dict get $row arc] eq $arcName ? $row : [continue]}}]
-            if {$arcRows eq ""} {
-                error "$cell $arcName has no point off the grid"
-            }
-            # the table holds the slowest side state at every point, and so must the direct run
-            set states [lsort -unique [lmap row $arcRows {dict get $row state}]]
-            if {$states ne [lsort [dict keys [dict get $arc states]]]} {
-                error "$cell $arcName has points off the grid for the states '$states', not for every state"
-            }
-            set perPoint {}
-            foreach row $arcRows {
-                dict lappend perPoint [list [dict get $row slew] [dict get $row load]] [dict get $row state]
-            }
-            dict for {point pointStates} $perPoint {
-                if {[lsort $pointStates] ne $states} {
-                    error "$cell $arcName point $point has the states '[lsort $pointStates]', not every state once"
-                }
-            }
-            set arcRows [::twindle::char::method::slowest $arcRows {cell_rise cell_fall rise_transition fall_transition}]
+            set arcRows [::twindle::char::accuracy::slowest_points $rows $cell $arcName \
+                [dict keys [dict get $arc states]] "points off the grid"]
             set entries [::twindle::char::accuracy::unseen_errors $tables $arcRows $timeScale $capScale]
             foreach entry $entries {
                 set word [expr {[dict get $entry pass] ? "pass" : "MISS"}]
@@ -200,7 +184,47 @@ proc histogram {arguments} {
     puts "histogram: [dict size $classes] classes at [dict get $options -corner] in [dict get $options -data]"
 }
 
-set commands {kit kit unseen unseen split drive_split trend trend histogram histogram}
+# USERS' POINTS
+# Study figures, with no bar and no gate.
+proc users {arguments} {
+    set options [options {-view "" -corner "" -cells "" -report "" -table "" -build build} $arguments \
+        {-view -corner -cells -report -table}]
+    set view [dict get $options -view]
+    set build [dict get $options -build]
+    set cornerName [dict get $options -corner]
+    set corner [::twindle::char::corner::load $cornerName]
+    file delete [dict get $options -report] [dict get $options -table]
+
+    set entries {}
+    set inputs {}
+    set transients 0
+    foreach cell [dict get $options -cells] {
+        set usersPath [::twindle::char::users::path $view $cornerName $cell $build]
+        set library [::twindle::char::writer::cell_path $view $cornerName $cell $build]
+        lappend entries {*}[::twindle::char::users::cell_entries $corner $cell $usersPath $library]
+        set rows [::twindle::char::rows::read $usersPath]
+        incr transients [llength $rows]
+        lappend inputs "  $cell: $usersPath ([llength $rows] rows), $library"
+    }
+    set slews [lsort -real -unique [lmap entry $entries {dict get $entry slew}]]
+    set loads [lsort -real -unique [lmap entry $entries {dict get $entry load}]]
+
+    set lines [list "Shipped tables at the users' points, $cornerName, $view view, written by char/accuracy.tcl" "" \
+        "Shipped library: [dict get $corner source]" \
+        "Users' points and written library of each cell:" {*}$inputs "" \
+        "The points are $transients direct ngspice transients of the $view netlists, run by char/run.tcl -points users" \
+        "for every side state at the input transitions [join [lmap slew $slews {format %.4g [expr {$slew * 1e12}]}] {, }] ps" \
+        "and the loads [join [lmap load $loads {format %.4g [expr {$load * 1e15}]}] {, }] fF. The slowest state is kept at each point." \
+        "Both tables are looked up by the calculator. Error is (table - ngspice) / ngspice, so a positive error" \
+        "is a table slower than ngspice. Points beyond the shipped table's last load index are extrapolated" \
+        "from its last interval and kept apart from those inside it."]
+    lappend lines {*}[::twindle::char::users::report_lines [::twindle::char::users::summary $entries]]
+    save [dict get $options -report] $lines
+    ::twindle::char::users::write_table [dict get $options -table] $entries
+    puts "users: $cornerName, [llength [dict get $options -cells]] cells, $transients transients, [dict get $options -report]"
+}
+
+set commands {kit kit unseen unseen split drive_split trend trend histogram histogram users users}
 set command [lindex $argv 0]
 if {![dict exists $commands $command]} {
     usage
