@@ -246,7 +246,7 @@ clean:
 TREND_SUPPLIES := ss_n40C_1v35 ss_n40C_1v40 ss_n40C_1v44 ss_n40C_1v60 ss_n40C_1v76
 TREND_CELLS    := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_1
 
-.PHONY: study-trend study-trend-reference study-paths-ss probe-pull-up
+.PHONY: study-trend study-trend-reference study-paths-ss probe-output-stage
 
 study-trend: extract $(COMB_CELLS:%=$(BUILD)/extracted/%.spice)
 	$(TCLSH) char/run.tcl -view extracted -corners "$(TREND_SUPPLIES)" -cells "$(TREND_CELLS)" -j $(JOBS) -build $(BUILD)
@@ -269,8 +269,8 @@ study-paths-ss: $(CELLS:%=$(BUILD)/extracted/%.spice) $(PATHS_CELLS:%=$(BUILD)/e
 	-$(TCLSH) flow/paths/flow.tcl -corner $(STUDY) -designs "$(STUDY_PATHS_DESIGNS)" -build $(BUILD) -j $(JOBS) \
 	  -combinational $(BUILD)/lib/twindle_comb__$(STUDY).lib 2>&1 | tee $(LOGS)/paths.$(STUDY).combinational.log
 
-# dfxtp_1 with its Q pull-up as extracted, 15 % wider, and in the standard-threshold flavour
-probe-pull-up: $(BUILD)/extracted/sky130_fd_sc_hd__dfxtp_1.spice
+# dfxtp_1 with its output stage as extracted and changed (char/probe.tcl names each variant)
+probe-output-stage: $(BUILD)/extracted/sky130_fd_sc_hd__dfxtp_1.spice
 	$(TCLSH) char/probe.tcl -corners "$(SIGNED) $(STUDY)" -cell sky130_fd_sc_hd__dfxtp_1 \
 	  -report $(BUILD)/reports/probe.dfxtp_1.txt -j $(JOBS)
 

@@ -1,4 +1,4 @@
-* two small cells for the pull-up probe tests
+* two small cells for the output-stage probe tests
 .subckt other_cell A Q VGND VNB VPB VPWR
 X0 Q A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.135 ps=1.27 w=1 l=0.15
 .ends
