@@ -87,12 +87,7 @@ study-reference:
 	$(TCLSH) char/accuracy.tcl kit -corner tt_025C_1v80 -csv $(BUILD)/signoff/twindle_plain/models/reference.tt_025C_1v80.csv \
 	  -report $(BUILD)/reports/kit.plain.tt_025C_1v80.txt
 
-study-reference-full:
-	-signoff run signoff/twindle_study_full.toml --only reference
-	$(TCLSH) char/accuracy.tcl kit -corner $(STUDY) -csv $(BUILD)/signoff/twindle_study_full/models/reference.$(STUDY).csv \
-	  -report $(BUILD)/reports/kit.$(STUDY).txt
-	$(TCLSH) char/accuracy.tcl unseen -view extracted -corner $(STUDY) -cells "$(CELLS)" \
-	  -report $(BUILD)/reports/unseen.$(STUDY).txt
+study-reference-full: study-ss-reference
 	-signoff run signoff/twindle_plain_full.toml --only reference
 	for corner in $(CORNERS); do \
 	  $(TCLSH) char/accuracy.tcl kit -corner $$corner -csv $(BUILD)/signoff/twindle_plain_full/models/reference.$$corner.csv \
@@ -122,6 +117,13 @@ study-split:
 	    -report $(BUILD)/reports/split.$$corner.txt -table $(BUILD)/reports/split.$$corner.tsv || exit 1; \
 	done
 
+# every cell at the signed corner and the sampled cells at ss, as CI builds them
+study-split-sample:
+	$(TCLSH) char/accuracy.tcl split -view extracted -corner $(SIGNED) -cells "$(CELLS)" -build $(BUILD) \
+	  -report $(BUILD)/reports/split.$(SIGNED).txt -table $(BUILD)/reports/split.$(SIGNED).tsv
+	$(TCLSH) char/accuracy.tcl split -view extracted -corner $(STUDY) -cells "$(STUDY_SAMPLE_CELLS)" -build $(BUILD) \
+	  -report $(BUILD)/reports/split.$(STUDY).txt -table $(BUILD)/reports/split.$(STUDY).tsv
+
 # USERS' POINTS
 # Direct runs at the users' light and heavy loads, compared with the shipped and the
 # written tables of the same corner, so the written libraries are built first. The
@@ -142,6 +144,14 @@ study-users-sample: liberty study-ss-sample
 	  -report $(REPORTS)/users.$(STUDY).txt -table $(REPORTS)/users.$(STUDY).tsv -build $(BUILD)
 	$(TCLSH) char/accuracy.tcl users -view extracted -corner $(SIGNED) -cells "$(USERS_SAMPLE_CELLS)" \
 	  -report $(REPORTS)/users.$(SIGNED).txt -table $(REPORTS)/users.$(SIGNED).tsv -build $(BUILD)
+
+# the whole ss study alone
+study-ss-reference:
+	-signoff run signoff/twindle_study_full.toml --only reference
+	$(TCLSH) char/accuracy.tcl kit -corner $(STUDY) -csv $(BUILD)/signoff/twindle_study_full/models/reference.$(STUDY).csv \
+	  -report $(BUILD)/reports/kit.$(STUDY).txt
+	$(TCLSH) char/accuracy.tcl unseen -view extracted -corner $(STUDY) -cells "$(CELLS)" \
+	  -report $(BUILD)/reports/unseen.$(STUDY).txt
 
 # TESTS
 # The tests read the signed library and the logs of the gated flows. A missed gate fails
@@ -246,7 +256,18 @@ clean:
 TREND_SUPPLIES := ss_n40C_1v35 ss_n40C_1v40 ss_n40C_1v44 ss_n40C_1v60 ss_n40C_1v76
 TREND_CELLS    := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_1
 
-.PHONY: study-trend study-trend-reference study-paths-ss probe-output-stage
+.PHONY: study study-ss-reference study-trend study-trend-reference study-paths-ss study-split-sample probe-output-stage
+
+# The whole study, one step after the other. The finished chunks of earlier runs are kept.
+study:
+	$(MAKE) liberty study-ss study-comb study-trend study-users
+	$(MAKE) signoff-reference study-ss-reference study-comb-reference study-trend-reference
+	$(MAKE) study-split study-paths-ss probe-output-stage plots
+
+# the signed library's reference CSV, which the tt histogram reads, without the rest of signoff
+.PHONY: signoff-reference
+signoff-reference: liberty
+	signoff run signoff/twindle.toml --only reference
 
 study-trend: extract $(COMB_CELLS:%=$(BUILD)/extracted/%.spice)
 	$(TCLSH) char/run.tcl -view extracted -corners "$(TREND_SUPPLIES)" -cells "$(TREND_CELLS)" -j $(JOBS) -build $(BUILD)
@@ -258,15 +279,17 @@ study-trend: extract $(COMB_CELLS:%=$(BUILD)/extracted/%.spice)
 study-trend-reference:
 	-signoff run signoff/twindle_trend.toml --only reference
 
-# The timed paths at ss, a study that gates nothing: once with the shipped tables of the
-# gates between the registers and once with the bench's own.
+# The timed paths at ss, a study whose misses gate nothing: once with the shipped tables
+# of the gates between the registers and once with the bench's own. A failed step or an
+# unmeasured arrival still fails the target.
 STUDY_PATHS_DESIGNS ?= $(PATHS_DESIGNS)
 
 study-paths-ss: $(CELLS:%=$(BUILD)/extracted/%.spice) $(PATHS_CELLS:%=$(BUILD)/extracted/%.spice)
-	@mkdir -p $(LOGS)
-	-$(TCLSH) flow/paths/flow.tcl -corner $(STUDY) -designs "$(STUDY_PATHS_DESIGNS)" -build $(BUILD) -j $(JOBS) \
+	@mkdir -p $(LOGS); set -o pipefail; \
+	$(TCLSH) flow/paths/flow.tcl -corner $(STUDY) -designs "$(STUDY_PATHS_DESIGNS)" -build $(BUILD) -j $(JOBS) -study 1 \
 	  2>&1 | tee $(LOGS)/paths.$(STUDY).log
-	-$(TCLSH) flow/paths/flow.tcl -corner $(STUDY) -designs "$(STUDY_PATHS_DESIGNS)" -build $(BUILD) -j $(JOBS) \
+	@set -o pipefail; \
+	$(TCLSH) flow/paths/flow.tcl -corner $(STUDY) -designs "$(STUDY_PATHS_DESIGNS)" -build $(BUILD) -j $(JOBS) -study 1 \
 	  -combinational $(BUILD)/lib/twindle_comb__$(STUDY).lib 2>&1 | tee $(LOGS)/paths.$(STUDY).combinational.log
 
 # dfxtp_1 with its output stage as extracted and changed (char/probe.tcl names each variant)

@@ -356,8 +356,8 @@ test libraries-1.5 {in the second run gates from the combinational file pass} -b
 # does a flow that stopped before its summary.
 test flow-1.1 {the timed paths of make check are all within the bound} -body {
     set text [read_text [file join $root build logs timed-paths.log]]
-    regexp -all -inline -line {^paths: \d+ arrivals compared, \d+ missed, \d+ failed steps} $text
-} -match regexp -result {^\{paths: [1-9]\d* arrivals compared, 0 missed, 0 failed steps\}$}
+    regexp -all -inline -line {^paths: \d+ arrivals compared, \d+ missed, \d+ unmeasured, \d+ failed steps} $text
+} -match regexp -result {^\{paths: [1-9]\d* arrivals compared, 0 missed, 0 unmeasured, 0 failed steps\}$}
 
 set failures $::tcltest::numTests(Failed)
 cleanupTests

@@ -5,14 +5,19 @@ source [file join $root char load.tcl]
 source [file join $here repair.tcl]
 source [file join $here compare.tcl]
 
-set defaults {-corner {} -designs {reset_launch gated_clock latch_cone} -build build -j 2 -combinational {}}
+set defaults {-corner {} -designs {reset_launch gated_clock latch_cone} -build build -j 2 -combinational {} -study 0}
 if {[catch {::twindle::options $argv $defaults -corner} options]} {
     puts stderr "flow.tcl: $options"
-    puts stderr "usage: flow.tcl -corner NAME \[-designs LIST\] \[-build DIR\] \[-j N\] \[-combinational LIBRARY\]"
+    puts stderr "usage: flow.tcl -corner NAME \[-designs LIST\] \[-build DIR\] \[-j N\] \[-combinational LIBRARY\] \[-study 1\]"
     exit 2
 }
 
 set cornerName [dict get $options -corner]
+set study [dict get $options -study]
+if {$study ni {0 1}} {
+    puts stderr "flow.tcl: -study is 0 or 1, not '$study'"
+    exit 2
+}
 set build [file normalize [dict get $options -build]]
 set combinational [dict get $options -combinational]
 set out [file join $build paths $cornerName]
@@ -118,6 +123,7 @@ set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 # COMPARISON
 set compared 0
 set missed 0
+set unmeasured 0
 set largest {}
 set table [list [join {design capture edge bound ngspice_ns calculator_ns error_pct deck} \t]]
 dict for {id entry} $plans {
@@ -149,7 +155,7 @@ dict for {id entry} $plans {
         set label "$design [dict get $compare capture] [dict get $compare edge] [dict get $compare bound]"
         set calculator [dict get $compare arrival]
         if {![dict exists $entry arrival]} {
-            incr missed
+            incr unmeasured
             puts [format "paths: %-36s ngspice       -    calculator %.4f ns  FAILED, no measured arrival" $label $calculator]
             continue
         }
@@ -163,7 +169,7 @@ dict for {id entry} $plans {
             incr missed
         }
         puts [format "paths: %-36s ngspice %.4f ns  calculator %.4f ns  error %+6.2f %%  %s" $label $ngspice $calculator \
-            $error [expr {[dict get $verdict pass] ? "ok" : "FAILED, over $::twindle::paths::bound_pct %"}]]
+            $error [expr {[dict get $verdict pass] ? "ok" : "[expr {$study ? "MISS" : "FAILED"}], over $::twindle::paths::bound_pct %"}]]
         lappend table [join [list $design [dict get $compare capture] [dict get $compare edge] [dict get $compare bound] \
             [format %.4f $ngspice] [format %.4f $calculator] [format %+.2f $error] [dict get $plan name]] \t]
     }
@@ -174,6 +180,9 @@ close $channel
 
 # SUMMARY
 set worst [expr {$largest eq "" ? "none" : [format "%+.2f %% (%s)" {*}$largest]}]
-puts [format "paths: %d arrivals compared, %d missed, %d failed steps, largest error %s, %d decks in %.1f s" \
-    $compared $missed [llength $failures] $worst [llength $jobs] $seconds]
-exit [expr {$missed > 0 || [llength $failures] > 0 || $compared == 0}]
+puts [format "paths: %d arrivals compared, %d missed, %d unmeasured, %d failed steps, largest error %s, %d decks in %.1f s" \
+    $compared $missed $unmeasured [llength $failures] $worst [llength $jobs] $seconds]
+
+# A study corner reports its misses and gates nothing, but a step that failed or an
+# arrival that was not measured fails it as well.
+exit [expr {($missed > 0 && !$study) || $unmeasured > 0 || [llength $failures] > 0 || $compared == 0}]
