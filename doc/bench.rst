@@ -44,6 +44,8 @@ Files
      - the kit error per class and per cell against the supply of each corner
    * - ``char/users.tcl``
      - the shipped and written tables against ngspice at the users' points
+   * - ``char/output_stage.tcl`` and ``char/probe.tcl``
+     - one chunk run again with the output stage of a cell changed, for the users' corner study
    * - ``char/run.tcl``, ``write.tcl``, ``accuracy.tcl``, ``datasheet.tcl``
      - command lines, each loading the rest through ``char/load.tcl``
 

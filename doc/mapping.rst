@@ -35,7 +35,7 @@ Flow
 * reads the shipped library, the written library and the netlist into ``sta -no_init -exit`` and links the design
 * prints the ``stat`` table and the sta warnings, and then the written cells used
 
-Note that the sampled study library of ``make study-ss-sample`` holds dfrtp_4 and dlclkp_1 only, and dfflibmap would find no cell for ``$_DLATCH_P_`` in it.
+Note that the sampled study library of ``make study-ss-sample`` holds dfxtp_1, dfrtp_4 and dlclkp_1 only, and dfflibmap would find no cell for ``$_DLATCH_P_`` in it.
 
 The Yosys script, the logs and the sta script stay next to the netlist (``CORNER.ys``, ``CORNER.yosys.log``, ``CORNER.sta.tcl``, ``CORNER.sta.log``), so a failing corner can be rerun by hand. Yosys runs with ``TMPDIR=/tmp`` because abc hangs when TMPDIR is a long path.
 

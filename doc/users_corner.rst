@@ -447,7 +447,23 @@ At the first and last transitions every users' point is also a grid point, simul
 Checks of the reported figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-One point, dlclkp_1 CLK to GCLK at ss with 151.5 ps and 223.6 fF, is run again in a separate deck with a fixed 1 ps step (``tests/cases/users_dlclkp_1_ss.sp``). Its four values agree with the users' points within 0.03 % (rise delay 11.289 ns, fall delay 2.227 ns, rise transition 14.900 ns, fall transition 1.972 ns), and ``tests/users.test`` holds them to 2 %. The rise delay is five times the fall delay there, so a swapped edge or a factor of 2 cannot pass. The shipped value at that point is worked out in the test from the kit file, as the mean of the 79.37 and 223.6 ps rows extended from the last load interval, and compared with the report, together with the signed error recomputed from the two.
+Each kind of figure in this note that signoff does not simulate again is compared once with a hand calculation or a second simulation, tightly enough to catch a factor of 2 or a swapped edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Compared with
+     - Test
+   * - shipped-table error at a users' point
+     - dlclkp_1 CLK to GCLK at ss, 151.5 ps and 223.6 fF, run again in a separate deck with a fixed 1 ps step (``tests/cases/users_dlclkp_1_ss.sp``). Its four values agree with the users' points within 0.03 % (rise delay 11.289 ns, fall delay 2.227 ns, rise transition 14.900 ns, fall transition 1.972 ns), held to 2 %. The shipped value at that point is worked out by hand from the kit file, as the mean of the 79.37 and 223.6 ps rows extended from the last load interval, and the signed error is recomputed from the two.
+     - ``tests/users.test``
+   * - slope and intercept of the split
+     - cell_rise and rise_transition of one arc at 10 ps, fitted by hand from three table values in the test (ps/fF and ps). The four kinds of the kit case have different slopes, so a swapped edge or kind shows.
+     - ``tests/split.test``, figure-1.1 to figure-1.3
+   * - ss path arrival
+     - the calculator's sum over the bench's own tables of every cell on the path, which come from separate runs of each cell: reset_launch at ss within 2 % on both edges, whose ngspice arrivals differ by 36 %
+     - ``tests/paths.test``, study-1.1 and study-1.2
 
 Control cells
 -------------
@@ -879,10 +895,12 @@ With the shipped gate tables the calculator is optimistic by 1.8 to 10.1 %, and 
 CI sample
 ---------
 
-The whole study runs outside CI. CI runs a fixed sample on every landing:
+The whole study runs outside CI with ``make study``. CI runs a fixed sample on every landing:
 
-* the ss bench of dfxtp_1, dfrtp_4 and dlclkp_1 (``make study-ss-sample``), and the users' points of the same cells at ss and of dlclkp_1 at tt (``make study-users-sample``), which the tests read,
+* the ss bench of dfxtp_1, dfrtp_4 and dlclkp_1 (``make study-ss-sample``), and the users' points of the same cells at ss and of dlclkp_1 at tt (``make study-users-sample``),
 * the control cells at both corners (``make study-comb``), their kit comparison and points off the grid (``make study-comb-reference``),
+* the timed paths reset_launch and gated_clock at ss, with both sets of gate tables (``make study-paths-ss``),
 * the split of all six cells at tt and of the sampled cells at ss (``make study-split-sample``),
-* the timed paths reset_launch and gated_clock at ss with both sets of gate tables (``make study-paths-ss STUDY_PATHS_DESIGNS=...``),
 * the gnuplot scripts on a small case (``tests/plots.test``).
+
+The supply trend and the output-stage probe do not run in CI.

@@ -359,6 +359,37 @@ test flow-1.1 {the timed paths of make check are all within the bound} -body {
     regexp -all -inline -line {^paths: \d+ arrivals compared, \d+ missed, \d+ unmeasured, \d+ failed steps} $text
 } -match regexp -result {^\{paths: [1-9]\d* arrivals compared, 0 missed, 0 unmeasured, 0 failed steps\}$}
 
+# STUDY AT SS
+# The ss arrivals of ngspice are checked once against a second, independent figure: the
+# calculator's sum over the bench's own tables of every cell on the path, which come from
+# separate runs of each cell. Rise and fall differ by a third there, so a swapped edge or
+# a factor of 2 in the path measure cannot pass 2 %.
+proc ss_arrivals {design} {
+    global root
+    set text [read_text [file join $root build logs paths.ss_n40C_1v28.combinational.log]]
+    set result {}
+    foreach {all edge ngspice calculator} [regexp -all -inline -line \
+        "^paths: $design capture/D (rise|fall) worst +ngspice (\\S+) ns  calculator (\\S+) ns" $text] {
+        dict set result $edge [list $ngspice $calculator]
+    }
+    return $result
+}
+
+test study-1.1 {reset_launch at ss, ngspice within 2 % of the bench's own tables on both edges} -body {
+    set arrivals [ss_arrivals reset_launch]
+    lmap edge {rise fall} {
+        lassign [dict get $arrivals $edge] ngspice calculator
+        expr {abs($calculator - $ngspice) <= 0.02 * $ngspice}
+    }
+} -result {1 1}
+
+test study-1.2 {the two edges of reset_launch at ss differ by more than 20 %} -body {
+    set arrivals [ss_arrivals reset_launch]
+    set rise [lindex [dict get $arrivals rise] 0]
+    set fall [lindex [dict get $arrivals fall] 0]
+    expr {abs($fall - $rise) > 0.2 * min($rise, $fall)}
+} -result 1
+
 set failures $::tcltest::numTests(Failed)
 cleanupTests
 if {$failures > 0} {

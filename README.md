@@ -11,13 +11,19 @@ The bench simulates the netlist that Magic extracts from the kit's layout (`sign
 | `make` | extracts the netlists, runs the bench and writes the signed library `build/lib/twindle__tt_025C_1v80.lib`, with one file per cell beside it |
 | `make check` | builds the signed library as `make` does, runs `dcalc-check`, `yosys-mapping` and `timed-paths` with their output in `build/logs/`, and then the unit tests (`tclsh tests/all.tcl`), whose last line is `N passed, N failed` |
 | `make signoff` | runs `signoff run signoff/twindle.toml` on the library just built |
-| `make study-ss` | runs the bench at ss_n40C_1v28, which misses the kit median and is a study (`study-ss-sample` runs the two cells that CI runs) |
+| `make study` | runs the whole users' corner study outside CI, one step after the other (note Users' corner study) |
+| `make study-ss` | runs the bench at ss_n40C_1v28, which misses the kit median and is a study (`study-ss-sample` runs the three cells that CI runs) |
 | `make study-plain` | runs the same bench on the kit's plain netlists at both corners (`study-plain-sample`: dfxtp_1 at tt, as in CI) |
 | `make study-users` | runs every arc in ngspice at the six loads of the sweep and three input transitions at both corners, and compares the shipped and written tables with it in `build/reports/users.CORNER.txt` and `.tsv` (`study-users-sample`: the ss sample cells and dlclkp_1 at tt, as in CI) |
 | `make study-reference` | kit comparison of the study samples (`--only reference`), as CI runs it |
 | `make study-reference-full` | kit comparison of the whole studies |
 | `make study-comb` | runs the bench on the control cells inv_1, nand2_1 and buf_2 at both corners and writes their own library, `build/lib/twindle_comb__CORNER.lib` |
 | `make study-comb-reference` | kit comparison (`--only reference`) and points off the grid of the control cells, as a study |
+| `make study-trend` | runs dfxtp_1, dfrtp_4, dlclkp_1 and the control cells at the shipped -40 C ss supplies 1.35 to 1.76 V; `study-trend-reference` compares them and the tt and ss_n40C_1v28 tables with the kit |
+| `make study-split` | fits delay and transition against load at the heavy end of the sweep, ours and the kit's (note Drive and parasitic split; `study-split-sample` as in CI) |
+| `make study-paths-ss` | times the paths of `designs/paths/` at ss_n40C_1v28 with the shipped and with the bench's own gate tables, against ngspice, as a study |
+| `make probe-output-stage` | reruns one chunk of dfxtp_1 with its output stage widened, in another threshold flavour or with the models' layout stress terms on |
+| `make plots` | redraws the SVG plots in `doc/plots/` with gnuplot from the reference CSVs in `build/` |
 | `make accuracy` | the kit median per class and the points off the grid, after signoff |
 | `make dcalc-check` | compares the Tcl delay calculator with `report_dcalc` in `sta`, for every written library and for the kit's inv_1, nand2_1 and buf_2 |
 | `make library-in-use` | confirms that `sta` times each written register with the written tables and not the shipped ones, and every combinational instance of the timed paths with the shipped tables |
@@ -37,6 +43,7 @@ Either `make` or `make check` can come first on a fresh clone. A missed gate of 
 | OpenSTA (`sta`) | reading the written Liberty in the tests |
 | Yosys | the mapping check |
 | Tcl 8.6 with tcllib | bench, writer and tests |
+| gnuplot (Debian's `gnuplot-nox`) | the SVG plots of the study and their test |
 
 The signoff command is the project's sign-off. It reads the written Liberty, compares it with the kit's tables and re-simulates delays and slews on and off the grid. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, which CI prints.
 
