@@ -74,12 +74,17 @@ proc ::twindle::char::plan::unseen_pairs {slews loads} {
 }
 
 proc ::twindle::char::plan::unseen {cell corner view arcName stateName build} {
+    return [Direct unseen "points off the grid" $cell $corner $view $arcName $stateName $build]
+}
+
+# A chunk of direct runs of one kind, whose pairs come from the proc KIND_pairs.
+proc ::twindle::char::plan::Direct {kind title cell corner view arcName stateName build} {
     set context [ArcContext $cell $corner $arcName]
     set timeScale [dict get $corner header time_scale]
     set slews [lmap slew [dict get $context slews] {expr {$slew * $timeScale}}]
-    set result [file join $build char $view [dict get $corner name] $cell "$arcName.$stateName.unseen.tsv"]
+    set result [file join $build char $view [dict get $corner name] $cell "$arcName.$stateName.$kind.tsv"]
     return [Points $context $cell $corner $view $arcName $stateName \
-        [unseen_pairs $slews [::twindle::char::grid::loads]] $result "points off the grid"]
+        [${kind}_pairs $slews [::twindle::char::grid::loads]] $result $title]
 }
 
 # USERS' POINTS
@@ -102,12 +107,7 @@ proc ::twindle::char::plan::users_pairs {slews loads} {
 }
 
 proc ::twindle::char::plan::users {cell corner view arcName stateName build} {
-    set context [ArcContext $cell $corner $arcName]
-    set timeScale [dict get $corner header time_scale]
-    set slews [lmap slew [dict get $context slews] {expr {$slew * $timeScale}}]
-    set result [file join $build char $view [dict get $corner name] $cell "$arcName.$stateName.users.tsv"]
-    return [Points $context $cell $corner $view $arcName $stateName \
-        [users_pairs $slews [::twindle::char::grid::loads]] $result "users' points"]
+    return [Direct users "users' points" $cell $corner $view $arcName $stateName $build]
 }
 
 proc ::twindle::char::plan::ArcContext {cell corner arcName} {

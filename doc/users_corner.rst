@@ -1,7 +1,7 @@
 Users' corner study
 ===================
 
-The always-on logic runs at ss_n40C_1v28, the lowest supply among the kit's shipped hd corners. This note measures how the shipped tables of that corner interpolate and extrapolate at the users' light and heavy loads, and how far they sit from transistor-level runs. The tt_025C_1v80 tables are measured the same way, as the reference. Every figure comes from our own ngspice runs on the netlists that ``signoff extract`` gives, with the combined sky130 model library, and names the run that made it.
+The always-on logic runs at ss_n40C_1v28, the lowest supply among the kit's shipped hd corners. This note measures how the shipped tables of that corner interpolate and extrapolate at the users' light and heavy loads, and how far they sit from transistor-level runs. The tt_025C_1v80 tables are measured the same way, as the reference. Every figure comes from our own ngspice runs on the netlists that ``signoff extract`` gives, with the combined sky130 model library. Unless a paragraph names another run, the figures come from ``make study JOBS=6`` on 2026-12-21 at commit 5db701f, which found the chunks of earlier runs finished under unchanged stamps (the same decks, netlists, cell descriptions and models) and wrote the reports in ``build/reports/``, the logs in ``build/logs/`` and the plots in ``doc/plots/``.
 
 What it means for margins at 1.28 V
 -----------------------------------
@@ -23,7 +23,7 @@ Shipped tables at the users' points
 
 Every written arc is run directly in ngspice on the extracted netlist, at each side state, at the six loads of the sweep (1 to 223.6 fF) and three input transitions: the first shipped index (10 ps), the middle of the third interval (151.5 ps at ss, 87.8 ps at tt) and the last shipped index (5 ns at ss, 1.5 ns at tt). The slowest state is kept at each point, as in the written tables. The shipped table of the same corner and the written table are both looked up by the calculator, and the error is (table - ngspice) / ngspice. The shipped tables of the _1 cells end at 90.8 to 99.96 fF at ss and 152.9 to 171.2 fF at tt, so 223.6 fF is extrapolated from their last interval, and points beyond the last load index are kept apart from those inside it. dfrtp_4 ends at 289.2 fF (ss) and 551.2 fF (tt), and all its points are inside.
 
-The figures come from ``make study-users JOBS=5`` on 2026-12-20 at commit 6922922, which ran 20 chunks (180 points at each corner, with every side state of sdfxtp_1 and both arcs of dlxtp_1 counted apart) and wrote ``build/reports/users.CORNER.txt`` and ``.tsv``. The reports give every transition, the error at the last load inside the grid and the written tables. The tables below are at the middle transition.
+The users' points are 20 chunks, 180 points at each corner with every side state of sdfxtp_1 and both arcs of dlxtp_1 counted apart, and the reports are ``build/reports/users.CORNER.txt`` and ``.tsv``. The reports give every transition, the error at the last load inside the grid and the written tables. The tables below are at the middle transition.
 
 .. list-table:: Shipped table error at ss_n40C_1v28, 151.5 ps input transition (points counted in brackets)
    :header-rows: 1
@@ -468,7 +468,7 @@ Each kind of figure in this note that signoff does not simulate again is compare
 Control cells
 -------------
 
-inv_1, nand2_1 (A and B) and buf_2 are characterised from their extracted netlists by the combinational deck, with the step, settle and halving rules of the registers, and merged into ``twindle_comb__CORNER.lib`` apart from the registers (review finding DR-13). Their kit comparison is a study run with ``--only reference``. The figures are the signed median kit error per cell and class, (own - kit) / kit, with the median absolute error in brackets, from ``make study-trend-reference`` on 2026-12-20 (``signoff/twindle_trend.toml``, which holds the control cells at every corner of the trend).
+inv_1, nand2_1 (A and B) and buf_2 are characterised from their extracted netlists by the combinational deck, with the step, settle and halving rules of the registers, and merged into ``twindle_comb__CORNER.lib`` apart from the registers (review finding DR-13). Their kit comparison is a study run with ``--only reference``. The figures are the signed median kit error per cell and class, (own - kit) / kit, with the median absolute error in brackets, from the trend's reference run (``signoff/twindle_trend.toml``, which holds the control cells at every corner of the trend).
 
 .. list-table:: Kit error of the control cells
    :header-rows: 1
@@ -587,7 +587,7 @@ At ss no single change of the output stage fits. The wider pull-up leaves the ri
 Supply trend
 ------------
 
-dfxtp_1, dfrtp_4, dlclkp_1 and the three control cells are characterised at every shipped -40 C ss supply on the machine (1.28, 1.35, 1.40, 1.44, 1.60 and 1.76 V), each with the input-transition index of its own shipped file, and at tt. The corners of the trend are in the study configuration ``signoff/twindle_trend.toml`` and never in the locked limits. The figures are the signed median kit error per cell and class from ``make study-trend study-trend-reference plots`` on 2026-12-20 (``build/reports/trend.txt``, 1008 to 1176 entries a corner). tt is of another process and temperature and sits apart from the -40 C line.
+dfxtp_1, dfrtp_4, dlclkp_1 and the three control cells are characterised at every shipped -40 C ss supply on the machine (1.28, 1.35, 1.40, 1.44, 1.60 and 1.76 V), each with the input-transition index of its own shipped file, and at tt. The corners of the trend are in the study configuration ``signoff/twindle_trend.toml`` and never in the locked limits. The figures are the signed median kit error per cell and class (``build/reports/trend.txt``, 1008 to 1176 entries a corner). tt is of another process and temperature and sits apart from the -40 C line.
 
 .. list-table:: Signed median kit error of rise_transition against supply
    :header-rows: 1
@@ -839,7 +839,7 @@ The plots are drawn by gnuplot from the trend data: `all cells pooled per class 
 Timed paths at ss
 -----------------
 
-The three designs of ``designs/paths/`` run at ss_n40C_1v28 with the study tables of the registers, exported with ``write_path_spice`` and run in ngspice as the timed-path gate does at tt. The design's 2.5 to 3 ns period is shorter than the ss arrivals, so each design has an ss constraint file with a 12 ns period and otherwise the same clock and input transitions (0.08 to 0.15 ns) and loads (5 to 20 fF), all inside the ss index. The calculator runs twice, once with the shipped tables of inv_1, nand2_1 and buf_2 between the registers and once with the bench's own, read last from ``twindle_comb__ss_n40C_1v28.lib``. A check in the path flow fails any arc timed from another library than the one intended. The ngspice decks are the same in both runs. The figures come from ``make study-paths-ss`` on 2026-12-20 at commit 11d97e1 (``build/logs/paths.ss_n40C_1v28.log`` and ``paths.ss_n40C_1v28.combinational.log``), and this is a study of an unsigned corner that gates nothing.
+The three designs of ``designs/paths/`` run at ss_n40C_1v28 with the study tables of the registers, exported with ``write_path_spice`` and run in ngspice as the timed-path gate does at tt. The design's 2.5 to 3 ns period is shorter than the ss arrivals, so each design has an ss constraint file with a 12 ns period and otherwise the same clock and input transitions (0.08 to 0.15 ns) and loads (5 to 20 fF), all inside the ss index. The calculator runs twice, once with the shipped tables of inv_1, nand2_1 and buf_2 between the registers and once with the bench's own, read last from ``twindle_comb__ss_n40C_1v28.lib``. A check in the path flow fails any arc timed from another library than the one intended. The ngspice decks are the same in both runs. The logs are ``build/logs/paths.ss_n40C_1v28.log`` and ``paths.ss_n40C_1v28.combinational.log``, and this is a study of an unsigned corner whose misses gate nothing.
 
 .. list-table:: Arrivals at the capture D at ss_n40C_1v28 (worst and least are the same path where only worst is listed)
    :header-rows: 1
