@@ -229,3 +229,32 @@ A chunk is one ngspice process. It loads the models once and runs six loads and 
 dfxtp_1 and dfrtp_4 were timed with 2 workers on 2 cores, the other cells with 6 workers on 6 cores. The model library takes 7.1 s to load at tt and 7.5 s at ss, and one transient of the extracted view took 2.3 s at tt and 6.7 s at ss (mean of 113 each, 8 chunks at once). The two smallest input transitions make 55 % of the ss time.
 
 The six cells at both corners add up to about 7240 chunk-seconds, about 60 minutes on 2 cores, which does not fit CI's 60 minutes with the tests. CI therefore builds the signed library whole (2325 chunk-seconds at tt) and fixed samples of the two studies (dfrtp_4 and dlclkp_1 at ss, 772 chunk-seconds, and the plain dfxtp_1 at tt, 210). The whole ``.ci/run`` with two cells took 15 min 15 s on 2 cores. With six cells, both study samples and the timed paths it took 27 min 6 s on 2 cores (``taskset -c 0,1``, 50 min of processor time, at the commit that added the path tests' ngspice output as a fixture). After the bench was split by concern and moved onto the calculator's Liberty reader, the whole ``.ci/run`` took 19 min 13 s on 2 cores (``taskset -c 0,1``, 36 min of processor time, at commit 3d7271b, 2026-12-20), and ``make check`` alone on a fresh clone took 7 min 24 s on 4 cores. Generating all 344 decks of both views and corners without simulating them took 2.7 s, against 17 s with the old header parser (both timed on 2026-12-20 on the same build).
+
+The users' corner study added fixed samples to CI: dfxtp_1 joined the ss sample for the timed paths at ss, and the control cells at both corners, the users' points of dfxtp_1, dfrtp_4 and dlclkp_1 at ss and of dlclkp_1 at tt, and the paths reset_launch and gated_clock at ss run on every landing. The whole ``.ci/run`` then took 34 min 26 s on 2 cores (``taskset -c 0,1``, at commit 5db701f on 2026-12-21, 725 tests passed) while other runs used the remaining cores of the machine.
+
+.. list-table:: Parts of that run on 2 workers
+   :header-rows: 1
+
+   * - Part
+     - Chunks
+     - Time
+   * - ss sample, dfxtp_1, dfrtp_4 and dlclkp_1
+     - 27
+     - 431 s
+   * - plain sample, dfxtp_1 at tt
+     - 9
+     - 72 s
+   * - control cells at both corners
+     - 70
+     - 274 s
+   * - signed library, six cells at tt
+     - 86
+     - 684 s
+   * - users' points, three cells at ss and dlclkp_1 at tt
+     - 4
+     - 249 s
+   * - timed paths at ss, two designs, twice
+     - 8 decks
+     - 54 s of ngspice
+
+The rest, about 5 minutes, is extraction, the tests, the ``report_dcalc`` comparison, the timed paths at tt, signoff and the study reports. The whole study outside CI took about 17 000 chunk-seconds in the runs of 2026-12-20 and 2026-12-21, on a machine shared with other runs: the ss library of six cells 6234, the trend registers at five supplies 4593 (1112 at 1.35 V down to 625 at 1.76 V), the control cells at seven corners 2225 and the users' points 1866, with the tt library and the probe besides.

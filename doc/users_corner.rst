@@ -903,4 +903,4 @@ The whole study runs outside CI with ``make study``. CI runs a fixed sample on e
 * the split of all six cells at tt and of the sampled cells at ss (``make study-split-sample``),
 * the gnuplot scripts on a small case (``tests/plots.test``).
 
-The supply trend and the output-stage probe do not run in CI.
+The supply trend and the output-stage probe do not run in CI. With these samples the whole ``.ci/run`` took 34 min 26 s on 2 cores at commit 5db701f (Bench report, Run time).
