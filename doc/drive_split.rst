@@ -202,7 +202,7 @@ The same pfet cannot be 15 to 26 % weaker in one cell and agree in the other, so
      - -0.2 %
      - +1.5 %
 
-Our rise slope is that of the output devices, within 0.2 % except for dfrtp_4 at tt (3.0 %). So is the kit's for dfrtp_4, within 1.5 %. The kit's _1 tables rise as if the pull-up were 13 % (tt) and 21 % (ss) stronger than one pfet_01v8_hvt of W=1 with the models of this PDK. The rise-transition miss of the _1 cells is therefore in the drive and not in the cell's own capacitance. The files on this machine do not show what the kit's characterisation used for those cells.
+Our rise slope is that of the output devices, within 0.2 % except for dfrtp_4 at tt (3.0 %). So is the kit's for dfrtp_4, within 1.5 %. The kit's _1 tables rise as if the pull-up were 13 % (tt) and 21 % (ss) stronger than one pfet_01v8_hvt of W=1 with the models of this PDK. The rise-transition miss of the _1 cells is therefore in the drive and not in the cell's own capacitance. The output-stage probe of the note Users' corner study (section The cause) finds that at tt the layout stress terms of the models, which the extracted netlists leave switched off, account for the difference, and that at ss no single change of the output stage does.
 
 The fall edges behave differently. At ss the fall-transition slope is 29 to 35 % below the kit's in every cell, dfrtp_4 included, which is what a difference in the nfet would give. Our fall slopes also lie 2 to 15 % below the output stage alone (the most for dfrtp_4 at ss), which we have not explained.
 
@@ -211,4 +211,4 @@ Supply trend and plots
 
 ``char/accuracy.tcl trend`` takes ``corner=reference.csv`` pairs, reads the supply and temperature of each corner from the operating conditions of its shipped Liberty, and writes the signed median and the median absolute kit error per class and per cell and class. The ss corners at -40 C form the line against supply, and tt_025C_1v80, of another process and temperature, is kept apart from it.
 
-``make plots`` redraws the committed SVG files in ``doc/plots/`` with gnuplot from the reference CSVs in ``build/``, and writes the data file of each plot beside it. A missing CSV, data file or gnuplot fails the target. The trend committed today holds tt_025C_1v80 and ss_n40C_1v28 only, from ``signoff run signoff/twindle.toml --only reference`` and ``signoff run signoff/twindle_study_full.toml --only reference``. The other ss supplies have not been run, and ``make plots`` fails until their CSVs are in ``build/signoff/twindle_trend/models/``.
+``make plots`` redraws the committed SVG files in ``doc/plots/`` with gnuplot from the reference CSVs in ``build/``, and writes the data file of each plot beside it. A missing CSV, data file or gnuplot fails the target. The committed plots hold all seven corners of the trend, from ``make study`` on 2026-12-21 at commit 5db701f, and their figures are given in the note Users' corner study.

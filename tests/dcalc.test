@@ -63,6 +63,16 @@ test parse-1.8 {blocks of the same edge pair merge to the larger value late} -bo
 # OPENSTA
 # make check runs make dcalc-check first and keeps its log. A missing log fails, and so
 # does a run of sta that stopped before its summary.
+# LIBRARIES IN ORDER
+# Every file is checked before sta reads any, so a missing one fails in plain tclsh too.
+test libraries-1.1 {a missing library fails before any is read} -body {
+    ::twindle::sta::read_libraries [list [file join $root tests cases nokit.lib]]
+} -returnCodes error -result "library [file join $root tests cases nokit.lib] is missing"
+
+test libraries-1.2 {a missing library after a present one fails before the first is read} -body {
+    ::twindle::sta::read_libraries [list [info script] [file join $root tests cases nokit.lib]]
+} -returnCodes error -result "library [file join $root tests cases nokit.lib] is missing"
+
 test sta-1.1 {every run of dcalc-check compared its arcs without a failure} -body {
     set text [read_text $log]
     set last [lindex [split [string trimright $text \n] \n] end]

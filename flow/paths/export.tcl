@@ -48,25 +48,16 @@ proc run {} {
     global root design corner written out models netlists combinational
 
     # LIBRARIES
-    # The shipped library is read first and the written one last, so sta and the
-    # calculator both time every written cell with the written tables.
-    set shipped [::twindle::kit_path liberty $corner]
-    foreach path [list $shipped $written $models {*}$combinational] {
-        if {![file readable $path]} {
-            error "$path is missing"
-        }
+    # The shipped library is read first and the written one after it, so sta and the
+    # calculator both time every written cell with the written tables. The study's
+    # second run reads the bench's own combinational file last, so that it times the
+    # gates between the registers instead of the shipped tables.
+    if {![file readable $models]} {
+        error "$models is missing"
     }
-    read_liberty $shipped
-    set gates [::twindle::read_liberty $shipped]
-    read_liberty $written
-    set library [::twindle::read_liberty $written]
-
-    # The study's second run reads the bench's own combinational file last, so that it
-    # times the gates between the registers instead of the shipped tables.
-    if {$combinational ne ""} {
-        read_liberty $combinational
-        set gates [::twindle::read_liberty $combinational]
-    }
+    set names [::twindle::sta::read_libraries [list [::twindle::kit_path liberty $corner] $written {*}$combinational]]
+    set library [lindex $names 1]
+    set gates [lindex $names [expr {$combinational eq "" ? 0 : 2}]]
 
     # DESIGN
     set source [file join $root designs paths $design]

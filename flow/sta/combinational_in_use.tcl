@@ -96,23 +96,11 @@ proc run {} {
     if {$designs eq ""} {
         error "IN_USE_DESIGNS is empty"
     }
-    set shippedPath [::twindle::kit_path liberty $corner]
-    foreach path [list $shippedPath {*}$libraries] {
-        if {![file readable $path]} {
-            error "library $path is missing"
-        }
-    }
 
     # LIBRARIES
     # As the path flow reads them: the shipped file first and the registers' file
     # after it. Any further file is read last, as a study run would.
-    read_liberty $shippedPath
-    set shipped [::twindle::read_liberty $shippedPath]
-    set names {}
-    foreach path $libraries {
-        read_liberty $path
-        lappend names [::twindle::read_liberty $path]
-    }
+    set names [lassign [::twindle::sta::read_libraries [list [::twindle::kit_path liberty $corner] {*}$libraries]] shipped]
     set registers [registers [lindex $names 0]]
     if {$registers eq ""} {
         error "no register in [lindex $libraries 0]"

@@ -129,19 +129,10 @@ proc run {} {
     if {$corner eq ""} {
         error "DCALC_CORNER is not set"
     }
-    set shipped [::twindle::kit_path liberty $corner]
-    foreach path [concat [list $shipped] [expr {$written eq "" ? {} : [list $written]}]] {
-        if {![file readable $path]} {
-            error "library $path is missing"
-        }
-    }
 
     # LIBRARIES
-    read_liberty $shipped
-    set library [::twindle::read_liberty $shipped]
+    set library [lindex [::twindle::sta::read_libraries [list [::twindle::kit_path liberty $corner] {*}[expr {$written eq "" ? {} : [list $written]}]]] end]
     if {$written ne ""} {
-        read_liberty $written
-        set library [::twindle::read_liberty $written]
         set cells [lmap cell [get_lib_cells -quiet $library/*] {get_name $cell}]
     }
     if {$cells eq ""} {

@@ -30,20 +30,11 @@ proc run {} {
     if {$corner eq "" || $written eq ""} {
         error "DCALC_CORNER and DCALC_LIBRARY must be set"
     }
-    set shipped [::twindle::kit_path liberty $corner]
-    foreach path [list $shipped $written] {
-        if {![file readable $path]} {
-            error "library $path is missing"
-        }
-    }
 
     # LIBRARIES
     # The shipped library is read first, so the instances link to it and would be timed
     # with its tables if the written one were not in use.
-    read_liberty $shipped
-    set shippedName [::twindle::read_liberty $shipped]
-    read_liberty $written
-    set library [::twindle::read_liberty $written]
+    lassign [::twindle::sta::read_libraries [list [::twindle::kit_path liberty $corner] $written]] shippedName library
     set cells [lmap cell [get_lib_cells -quiet $library/*] {get_name $cell}]
     set registers [register_cells $cells]
     if {$registers eq ""} {

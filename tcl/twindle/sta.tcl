@@ -2,6 +2,24 @@ namespace eval ::twindle::sta {
     namespace export net_load arc arc_library report parse_dcalc
 }
 
+# LIBRARIES IN ORDER
+# Every file is read by sta and by the calculator in the order given, so that both time
+# a cell with the last file that holds it. All files are checked before any is read.
+# Returns the library names in the same order.
+proc ::twindle::sta::read_libraries {paths} {
+    foreach path $paths {
+        if {![file readable $path]} {
+            error "library $path is missing"
+        }
+    }
+    set names {}
+    foreach path $paths {
+        read_liberty $path
+        lappend names [::twindle::read_liberty $path]
+    }
+    return $names
+}
+
 # REPORT PARSER
 proc ::twindle::sta::parse_dcalc {text} {
     set blocks {}
