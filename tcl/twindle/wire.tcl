@@ -1,0 +1,96 @@
+namespace eval ::twindle {
+    variable transition_match upper ;# delay or upper: the charge match of the transition's capacitance
+}
+
+# DRIVER ON AN RC NET
+# Delay and transition of the arc at its effective capacitance, with the wire delay and
+# the transition at every load pin. -loads maps a load node to {cell pin} where the
+# SPEF does not name the cell, and -extra adds capacitance (pF) at a node (set_load).
+proc ::twindle::drive {cell from to args} {
+    variable transition_match
+    set options [options $args {-edge "" -transition "" -spef "" -net "" -loads {} -extra {} -analysis late
+        -state {} -library ""} {-edge -transition -spef -net}]
+    set library [dict get $options -library]
+    if {$library eq ""} {
+        set library [arc_library $cell $from $to]
+    }
+    set header [header $library]
+    if {[dict get $header slew_derate_from_library] != 1.0} {
+        error "$library: slew_derate_from_library [dict get $header slew_derate_from_library] is not read, only 1.0"
+    }
+    set net [spef::net [dict get $options -spef] [dict get $options -net]]
+    set arguments [list -edge [dict get $options -edge] -transition [dict get $options -transition] \
+        -analysis [dict get $options -analysis] -state [dict get $options -state] -library $library]
+
+    set delimiter [dict get [spef::units [dict get $options -spef]] delimiter]
+    set outputs [lmap result [arc_delay $cell $from $to {*}$arguments -load [dict get $net total]] {dict get $result to_edge}]
+
+    set results {}
+    foreach output $outputs {
+        # PIN CAPACITANCES
+        set extra [Loads $net $output [dict get $options -loads] [dict get $options -extra] $delimiter]
+        set tree [rc::tree $net $extra]
+        set moments [rc::moments $tree]
+        set pi [rc::pi $moments]
+        set name [dict get $net name]
+
+        # EFFECTIVE CAPACITANCE
+        set lower [expr {[dict get $header slew_lower_threshold_pct_$output] / 100.0}]
+        set upper [expr {[dict get $header slew_upper_threshold_pct_$output] / 100.0}]
+        set threshold [expr {[dict get $header output_threshold_pct_$output] / 100.0}]
+        set slew [list ::twindle::EdgeValue $cell $from $to $output transition $arguments]
+        lassign [rc::effective $pi $slew [expr {$upper - $lower}] $threshold $name] ceff iterations
+        set ceffTransition $ceff
+        if {$transition_match eq "upper"} {
+            lassign [rc::effective $pi $slew [expr {$upper - $lower}] $upper $name] ceffTransition
+        }
+        set delay [EdgeValue $cell $from $to $output delay $arguments $ceff]
+        set transition [EdgeValue $cell $from $to $output transition $arguments $ceffTransition]
+
+        # LOAD PINS
+        set delays [rc::elmore $tree]
+        set pins {}
+        foreach node [dict get $net loads] {
+            set wire [dict get $delays $node]
+            dict set pins $node [dict create wire $wire transition [rc::pin_transition $transition $wire $lower $upper]]
+        }
+        lappend results [dict create to_edge $output delay $delay transition $transition ceff $ceff \
+            ceff_transition $ceffTransition total [lindex $moments 0] pi $pi iterations $iterations pins $pins]
+    }
+    return $results
+}
+
+# One output edge of arc_delay at a load.
+proc ::twindle::EdgeValue {cell from to output key arguments load} {
+    foreach result [arc_delay $cell $from $to {*}$arguments -load $load] {
+        if {[dict get $result to_edge] eq $output} {
+            return [dict get $result $key]
+        }
+    }
+    error "$cell has no $output output from $from to $to"
+}
+
+# LOAD PIN CAPACITANCES
+# Each load pin adds its rise or fall capacitance for the edge on the net. The cell
+# comes from -loads, or else from the *D field of the SPEF connection.
+proc ::twindle::Loads {net edge loads extra delimiter} {
+    set result $extra
+    foreach node [dict get $net loads] {
+        set pin [dict get $net pins $node]
+        if {[dict get $pin kind] eq "P"} {
+            continue
+        }
+        if {[dict exists $loads $node]} {
+            lassign [dict get $loads $node] cell name
+        } else {
+            set cell [dict get $pin cell]
+            set name [lindex [split $node $delimiter] end]
+        }
+        if {$cell eq ""} {
+            error "net [dict get $net name]: load $node has no cell"
+        }
+        set value [pin_capacitance $cell $name $edge]
+        dict set result $node [expr {([dict exists $result $node] ? [dict get $result $node] : 0.0) + $value}]
+    }
+    return $result
+}
