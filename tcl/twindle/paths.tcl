@@ -44,11 +44,18 @@ if {[info commands ::find_timing_paths] eq ""} {
 
 # PATHS
 proc ::twindle::sta::register_paths {args} {
-    set options [::twindle::options $args {-written "" -count 1000}]
+    set options [::twindle::options $args {-written "" -count 1000 -spef ""}]
     set text [dict get $options -count]
     set count [expr {[regexp {^[0-9]+$} $text] ? int([::twindle::check_quantity -count $text]) : 0}]
     if {$count < 1} {
         error "-count '$text' is not a whole number of at least 1"
+    }
+
+    # The calculator reads the SPEF given here, and sta must hold the same parasitics
+    # (read_spef of the same file), which WireLoads checks net by net.
+    set spef [dict get $options -spef]
+    if {$spef ne ""} {
+        set spef [::twindle::spef::read $spef]
     }
 
     set paths {}
@@ -59,7 +66,7 @@ proc ::twindle::sta::register_paths {args} {
             if {$walk eq ""} {
                 continue
             }
-            lappend paths [Walk $walk $analysis [dict get $options -written]]
+            lappend paths [Walk $walk $analysis [dict get $options -written] $spef]
         }
     }
     return $paths
@@ -164,13 +171,22 @@ proc ::twindle::sta::IsClocked {cell} {
 }
 
 # WALK
-proc ::twindle::sta::Walk {walk analysis written} {
+proc ::twindle::sta::Walk {walk analysis written {spef ""}} {
     set steps [dict get $walk steps]
     lassign [lindex $steps 0] port portEdge
     set bound [dict get {late max early min} $analysis]
     set transition [get_property $port slew_${bound}_$portEdge]
     set arrival 0.0
     set arcs {}
+
+    # CLOCK PORT WIRE
+    # An input port has no table, so its net adds the Elmore delay and the degraded
+    # transition to the first pin.
+    set wire [PortWire $spef $port [lindex $steps 1 0] $portEdge $transition]
+    if {$wire ne ""} {
+        set arrival [dict get $wire delay]
+        set transition [dict get $wire transition]
+    }
 
     # EACH CELL ARC
     set checked [list [dict get $walk launch] [dict get $walk capture]]
@@ -194,9 +210,23 @@ proc ::twindle::sta::Walk {walk analysis written} {
         }
 
         # DELAY AND TRANSITION
-        set load [net_load [get_full_name [$to net]] $toEdge]
+        set netName [get_full_name [$to net]]
+        set next [expr {$index + 1 < [llength $steps] ? [lindex $steps [expr {$index + 1}] 0] : ""}]
+        set wired [expr {$spef ne "" && [SpefNet $spef $netName] ne ""}]
+        if {$wired} {
+            set driver [dict get [::twindle::spef::net $spef [SpefNet $spef $netName]] driver]
+            if {[SpefNode $spef $netName [get_full_name $to]] ne $driver} {
+                error "net $netName: $name/$toName is not the driver $driver of its SPEF section"
+            }
+            set candidates [::twindle::drive $cell $fromName $toName -edge $fromEdge -transition $transition \
+                -spef $spef -net [SpefNet $spef $netName] -loads [WireLoads $spef $netName] \
+                -extra [PortLoads $spef $netName] -analysis $analysis -library $library]
+        } else {
+            set load [net_load $netName $toEdge]
+            set candidates [arc $name $fromName $toName $fromEdge -transition $transition -load $load -analysis $analysis]
+        }
         set result ""
-        foreach candidate [arc $name $fromName $toName $fromEdge -transition $transition -load $load -analysis $analysis] {
+        foreach candidate $candidates {
             if {[dict get $candidate to_edge] eq $toEdge} {
                 set result $candidate
             }
@@ -205,11 +235,29 @@ proc ::twindle::sta::Walk {walk analysis written} {
             error "$name ($cell) has no $fromEdge to $toEdge arc from $fromName to $toName in $library"
         }
         set delay [dict get $result delay]
+        set outputTransition [dict get $result transition]
         set arrival [expr {$arrival + $delay}]
+
+        # WIRE TO THE NEXT PIN
+        set wire 0.0
+        set pinTransition $outputTransition
+        if {$wired} {
+            set load [dict get $result total]
+            set ceff [dict get $result ceff]
+            if {$next ne ""} {
+                set node [SpefNode $spef $netName [get_full_name $next]]
+                set wire [dict get $result pins $node wire]
+                set pinTransition [dict get $result pins $node transition]
+            }
+        } else {
+            set ceff $load
+        }
         lappend arcs [dict create instance $name cell $cell from $fromName to $toName \
-            from_edge $fromEdge to_edge $toEdge input_transition $transition load $load \
-            delay $delay transition [dict get $result transition] arrival $arrival library $library]
-        set transition [dict get $result transition]
+            from_edge $fromEdge to_edge $toEdge input_transition $transition load $load ceff $ceff \
+            delay $delay transition $outputTransition arrival $arrival wire $wire \
+            pin_transition $pinTransition pin_arrival [expr {$arrival + $wire}] library $library]
+        set arrival [expr {$arrival + $wire}]
+        set transition $pinTransition
     }
 
     # CAPTURE REGISTER
@@ -225,6 +273,113 @@ proc ::twindle::sta::Walk {walk analysis written} {
         pins [lmap step $steps {list [get_full_name [lindex $step 0]] [lindex $step 1]}] arcs $arcs]
 }
 
+# SPEF NAMES
+# SPEF escapes special characters with a backslash and names a pin inst:pin, so both
+# sides are compared without escapes and with the pin after a /.
+proc ::twindle::sta::SpefNet {spef netName} {
+    variable spef_nets
+    if {![info exists spef_nets] || ![dict exists $spef_nets $spef]} {
+        set names {}
+        foreach name [::twindle::spef::nets $spef] {
+            dict set names [regsub -all {\\(.)} $name {\1}] $name
+        }
+        dict set spef_nets $spef $names
+    }
+    set key [regsub -all {\\(.)} $netName {\1}]
+    if {[dict exists $spef_nets $spef $key]} {
+        return [dict get $spef_nets $spef $key]
+    }
+    return ""
+}
+
+proc ::twindle::sta::SpefNode {spef netName pinName} {
+    set net [::twindle::spef::net $spef [SpefNet $spef $netName]]
+    set delimiter [dict get [::twindle::spef::units $spef] delimiter]
+    set key [regsub -all {\\(.)} $pinName {\1}]
+    dict for {node pin} [dict get $net pins] {
+        set name $node
+        if {[dict get $pin kind] eq "I"} {
+            set cut [string last $delimiter $node]
+            set name [string range $node 0 [expr {$cut - 1}]]/[string range $node [expr {$cut + 1}] end]
+        }
+        if {[regsub -all {\\(.)} $name {\1}] eq $key} {
+            return $node
+        }
+    }
+    error "net $netName: pin $pinName is not in its SPEF *CONN"
+}
+
+# LOAD CELLS
+# Each instance pin of the SPEF net is named with its cell from the netlist. The wire
+# capacitance that sta holds must be the SPEF's, because a set_load on the net or a
+# second SPEF replaces the parasitics in OpenSTA 3.1.
+proc ::twindle::sta::WireLoads {spef netName} {
+    set net [::twindle::spef::net $spef [SpefNet $spef $netName]]
+    set wire 0.0
+    dict for {node value} [dict get $net caps] {
+        set wire [expr {$wire + $value}]
+    }
+    set held [expr {[[get_nets $netName] wire_capacitance [sta::cmd_scene] max] * 1e12}]
+    if {abs($held - $wire) > 1e-5 * $wire + 1e-9} {
+        error "net $netName: sta holds [format %.6g $held] pF of wire, the SPEF [format %.6g $wire] pF"
+    }
+
+    set loads {}
+    foreach node [dict get $net loads] {
+        if {[dict get $net pins $node kind] ne "I"} {
+            continue
+        }
+        set delimiter [dict get [::twindle::spef::units $spef] delimiter]
+        set cut [string last $delimiter $node]
+        set pinName [regsub -all {\\(.)} [string range $node 0 [expr {$cut - 1}]]/[string range $node [expr {$cut + 1}] end] {\1}]
+        set pin [get_pins -quiet $pinName]
+        if {$pin eq ""} {
+            error "net $netName: SPEF load $node is not a pin of the design"
+        }
+        dict set loads $node [list [get_property [$pin instance] ref_name] [get_property $pin lib_pin_name]]
+    }
+    return $loads
+}
+
+# Output ports of a SPEF net add their set_load at their node.
+proc ::twindle::sta::PortLoads {spef netName} {
+    set net [::twindle::spef::net $spef [SpefNet $spef $netName]]
+    set extra {}
+    foreach node [dict get $net loads] {
+        if {[dict get $net pins $node kind] ne "P"} {
+            continue
+        }
+        set port [get_ports -quiet [regsub -all {\\(.)} $node {\1}]]
+        if {$port eq ""} {
+            error "net $netName: SPEF port $node is not a port of the design"
+        }
+        dict set extra $node [expr {([sta::port_ext_pin_cap $port max] + [sta::port_ext_wire_cap $port max]) * 1e12}]
+    }
+    return $extra
+}
+
+# INPUT PORT WIRE
+proc ::twindle::sta::PortWire {spef port first edge transition} {
+    if {$spef eq "" || ![$port is_top_level_port]} {
+        return ""
+    }
+    set netName [get_full_name [$first net]]
+    set name [SpefNet $spef $netName]
+    if {$name eq ""} {
+        return ""
+    }
+    set net [::twindle::spef::net $spef $name]
+    set delimiter [dict get [::twindle::spef::units $spef] delimiter]
+    set extra [::twindle::Loads $net $edge [WireLoads $spef $netName] [PortLoads $spef $netName] $delimiter]
+    set delays [::twindle::rc::elmore [::twindle::rc::tree $net $extra]]
+    set delay [dict get $delays [SpefNode $spef $netName [get_full_name $first]]]
+
+    set header [::twindle::header [::twindle::library_of [get_property [$first instance] ref_name]]]
+    set lower [expr {[dict get $header slew_lower_threshold_pct_$edge] / 100.0}]
+    set upper [expr {[dict get $header slew_upper_threshold_pct_$edge] / 100.0}]
+    return [dict create delay $delay transition [::twindle::rc::pin_transition $transition $delay $lower $upper]]
+}
+
 # REPORT
 proc ::twindle::sta::report_paths {arrivals} {
     set symbol {rise ^ fall v}
@@ -238,13 +393,15 @@ proc ::twindle::sta::report_paths {arrivals} {
                 set path [dict get $arrivals $capture $edge $bound]
                 lappend lines [format "%s %s %s %.4f ns, launched by %s (%s), sta %.4f ns" $capture $edge $bound \
                     [dict get $path arrival] [dict get $path launch] [dict get $path launch_cell] [dict get $path sta_arrival]]
-                lappend lines [format "  %-24s %-5s %9s %9s %9s %9s %9s  %s" arc edges "in tran" load delay "out tran" arrival library]
+                lappend lines [format "  %-24s %-5s %9s %9s %9s %9s %9s %9s %9s %9s  %s" arc edges "in tran" load ceff \
+                    delay "out tran" wire "pin tran" arrival library]
                 foreach arc [dict get $path arcs] {
-                    lappend lines [format "  %-24s %s %s   %9.4f %9.4f %9.4f %9.4f %9.4f  %s" \
+                    lappend lines [format "  %-24s %s %s   %9.4f %9.4f %9.4f %9.4f %9.4f %9.4f %9.4f %9.4f  %s" \
                         "[dict get $arc instance] [dict get $arc from] -> [dict get $arc to]" \
                         [dict get $symbol [dict get $arc from_edge]] [dict get $symbol [dict get $arc to_edge]] \
-                        [dict get $arc input_transition] [dict get $arc load] [dict get $arc delay] \
-                        [dict get $arc transition] [dict get $arc arrival] [dict get $arc library]]
+                        [dict get $arc input_transition] [dict get $arc load] [dict get $arc ceff] [dict get $arc delay] \
+                        [dict get $arc transition] [dict get $arc wire] [dict get $arc pin_transition] \
+                        [dict get $arc pin_arrival] [dict get $arc library]]
                 }
             }
         }

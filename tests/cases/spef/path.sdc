@@ -1,0 +1,5 @@
+create_clock -name clk -period 10 [get_ports clk]
+set_propagated_clock [get_clocks clk]
+set_input_transition 0.1 [get_ports clk]
+set_input_transition 0.1 [get_ports d]
+set_load 0.005 [get_ports q]

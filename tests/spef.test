@@ -1,0 +1,361 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require twindle
+
+set cases [file join $root tests cases spef]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] twindle-spef-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+# HELPERS
+proc near {value expected {relative 1e-6}} {
+    expr {abs($value - $expected) <= $relative * abs($expected) + 1e-12}
+}
+
+proc case_text {name} {
+    ::twindle::read_text [file join $::cases $name] "case"
+}
+
+proc variant {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Error of reading a variant of a case, with the scratch folder cut from the message.
+proc read_error {name text {net ""}} {
+    set path [variant $name $text]
+    set code [catch {
+        ::twindle::spef::read $path
+        if {$net ne ""} {
+            ::twindle::spef::net $path $net
+        }
+    } message]
+    list $code [string map [list $::scratch/ ""] $message]
+}
+
+# Two-segment and three-load trees written out, for the hand calculations.
+set handHeader "*SPEF \"IEEE 1481-1998\"\n*DESIGN \"hand\"\n*DIVIDER /\n*DELIMITER :\n*BUS_DELIMITER \[ \]\n*T_UNIT 1 NS\n*C_UNIT 1 PF\n*R_UNIT 1 KOHM\n\n"
+set twoSegments [variant two_segments.spef "$handHeader*D_NET n 0.04\n*CONN\n*I u0:Y O\n*I u1:A I\n*CAP\n1 n:1 0.01\n2 u1:A 0.03\n*RES\n1 u0:Y n:1 1\n2 n:1 u1:A 2\n*END\n"]
+set threeLoads [variant three_loads.spef "$handHeader*D_NET n 0.06\n*CONN\n*I u0:Y O\n*I u1:A I\n*I u2:A I\n*I u3:A I\n*CAP\n1 n:1 0.01\n2 u1:A 0.02\n3 u2:A 0.005\n4 u3:A 0.025\n*RES\n1 u0:Y n:1 0.5\n2 n:1 u1:A 3\n3 n:1 u2:A 1\n4 u0:Y u3:A 4\n*END\n"]
+
+# READER
+test spef-read-1.1 {the pi case reads in pF and kohm with its driver, load and elements} -body {
+    set path [::twindle::spef::read [file join $cases pi.inv_1.spef]]
+    set net [::twindle::spef::net $path rc]
+    list [::twindle::spef::nets $path] [dict get $net driver] [dict get $net loads] [dict get $net caps] \
+        [dict get $net resistors] [dict get $net total] [dict get $net pins load1:A cell]
+} -result {rc driver:Y load1:A {driver:Y 0.005 load1:A 0.05} {{driver:Y load1:A 2.0}} 0.055 sky130_fd_sc_hd__inv_1}
+
+test spef-read-1.2 {fF and ohm are converted to pF and kohm} -body {
+    set path [::twindle::spef::read [file join $cases line.inv_1.spef]]
+    set net [::twindle::spef::net $path rc]
+    set sum 0.0
+    dict for {node value} [dict get $net caps] {
+        set sum [expr {$sum + $value}]
+    }
+    list [near [dict get $net caps driver:Y] 0.004309375 1e-5] [near [lindex [dict get $net resistors] 0 2] 0.044645] \
+        [llength [dict get $net resistors]] [near $sum 0.172375 1e-5] [near [dict get $net total] 0.172375 1e-5]
+} -result {1 1 20 1 1}
+
+test spef-read-1.3 {a coupling capacitance goes to ground at its node in each net} -body {
+    set path [::twindle::spef::read [file join $cases path.spef]]
+    set launch [::twindle::spef::net $path launch_q]
+    set inner [::twindle::spef::net $path n1]
+    set clock [::twindle::spef::net $path clk]
+    list [lsort [::twindle::spef::nets $path]] [near [dict get $launch caps launch_q:2] 0.0192375] \
+        [near [dict get $inner caps n1:1] 0.0192375] [dict get $clock driver] [dict get $clock pins clk kind] \
+        [lsort [dict get $clock loads]]
+} -result {{clk launch_q n1} 1 1 clk P {capture:CLK launch:CLK}}
+
+test spef-read-1.4 {a net is parsed when it is asked for, so a garbled net fails only then} -body {
+    set text [string map {"7 *1:2 *2:1 2.0" "7 *1:2 *2:1 2.0x"} [case_text path.spef]]
+    set path [variant lazy.spef $text]
+    ::twindle::spef::read $path
+    list [dict get [::twindle::spef::net $path n1] driver] \
+        [catch {::twindle::spef::net $path launch_q} message] [string map [list $scratch/ ""] $message]
+} -result {u1:Y 1 {lazy.spef:41: garbled capacitance '2.0x'}}
+
+test spef-read-1.5 {a file that ends inside a net fails on its line} -body {
+    read_error truncated.spef [string range [case_text pi.inv_1.spef] 0 end-6]
+} -result {1 {truncated.spef:34: the file ends inside net rc opened at line 26}}
+
+test spef-read-1.6 {an unknown name map index fails} -body {
+    read_error unknown_index.spef [string map {"*I *3:A I" "*I *9:A I"} [case_text pi.inv_1.spef]] rc
+} -result {1 {unknown_index.spef:29: unknown name map index *9}}
+
+test spef-read-1.7 {a resistor to a node outside the net fails} -body {
+    read_error stray.spef [string map {"1 *2:Y *3:A 2" "1 *2:Y other:1 2"} [case_text pi.inv_1.spef]] rc
+} -result {1 {stray.spef:34: net rc: resistor to node other:1, which is not in the net}}
+
+test spef-read-1.8 {a loop of resistors fails on the resistor that closes it} -body {
+    read_error loop.spef [string map {"1 *2:Y *3:A 2\n" "1 *2:Y *3:A 2\n2 *3:A *1:1 1\n3 *1:1 *2:Y 1\n"} \
+        [case_text pi.inv_1.spef]] rc
+} -result {1 {loop.spef:36: net rc: resistor from rc:1 to driver:Y closes a loop}}
+
+test spef-read-1.9 {a node that no resistor joins to the driver fails} -body {
+    read_error island.spef [string map {"2 *3:A 0.05\n" "2 *3:A 0.05\n3 *1:4 0.01\n"} [case_text pi.inv_1.spef]] rc
+} -result {1 {island.spef:26: net rc: node rc:4 is not connected to the driver driver:Y}}
+
+test spef-read-1.10 {a load pin that no resistor reaches fails} -body {
+    read_error cut.spef [string map {"1 *2:Y *3:A 2" "1 *2:Y *1:1 2"} [case_text pi.inv_1.spef]] rc
+} -result {1 {cut.spef:26: net rc: node load1:A is not connected to the driver driver:Y}}
+
+test spef-read-1.11 {units that the reader does not know fail, and each unit must be given} -body {
+    list [read_error unit.spef [string map {"*C_UNIT 1 PF" "*C_UNIT 1 XF"} [case_text pi.inv_1.spef]]] \
+        [read_error scale.spef [string map {"*R_UNIT 1 KOHM" "*R_UNIT 0 KOHM"} [case_text pi.inv_1.spef]]] \
+        [read_error no_unit.spef [string map {"*T_UNIT 1 NS\n" ""} [case_text pi.inv_1.spef]]]
+} -result {{1 {unit.spef:13: unknown *C_UNIT unit 'XF', expected one of FF, PF, NF, UF}} {1 {scale.spef:14: garbled *R_UNIT line '*R_UNIT 0 KOHM'}} {1 {no_unit.spef: no *T_UNIT in the header}}}
+
+test spef-read-1.12 {a missing file, a garbled value and a net of two drivers or none fail} -body {
+    list [catch {::twindle::spef::read [file join $scratch missing.spef]} message] [string map [list $scratch/ ""] $message] \
+        [read_error value.spef [string map {"2 *3:A 0.05" "2 *3:A 5e-2e"} [case_text pi.inv_1.spef]] rc] \
+        [read_error two.spef [string map {"*I *3:A I" "*I *3:A O"} [case_text pi.inv_1.spef]] rc] \
+        [read_error none.spef [string map {"*I *2:Y O" "*I *2:Y I"} [case_text pi.inv_1.spef]] rc]
+} -result {1 {missing.spef: cannot read the SPEF file} {1 {value.spef:32: garbled capacitance '5e-2e'}} {1 {two.spef:26: net rc has 2 drivers in *CONN, one is needed}} {1 {none.spef:26: net rc has 0 drivers in *CONN, one is needed}}}
+
+test spef-read-1.13 {block comments, reduced nets and a second net of one name fail} -body {
+    set pi [case_text pi.inv_1.spef]
+    list [read_error block.spef [string map {"*PORTS" "/* ports */\n*PORTS"} $pi]] \
+        [read_error reduced.spef [string map {"*D_NET" "*R_NET"} $pi]] \
+        [read_error twice.spef "$pi\n[string range $pi [string first *D_NET $pi] end]"]
+} -result {{1 {block.spef:22: block comments are not read}} {1 {reduced.spef:26: reduced nets (*R_NET) are not read}} {1 {twice.spef:37: second *D_NET of net rc}}}
+
+test spef-read-1.14 {a net without resistors is one node at the driver} -body {
+    set path [variant lumped.spef "$handHeader*D_NET n 0.03\n*CONN\n*I u0:Y O\n*I u1:A I\n*CAP\n1 n:1 0.01\n2 u1:A 0.02\n*END\n"]
+    ::twindle::spef::read $path
+    set tree [::twindle::rc::tree [::twindle::spef::net $path n] {u1:A 0.002}]
+    list [dict get $tree caps] [::twindle::rc::moments $tree] [::twindle::rc::elmore $tree]
+} -result {{u0:Y 0.032} {0.032 0.0 0.0} {u0:Y 0.0 u1:A 0.0}}
+
+# MOMENTS AND PI MODEL
+test rc-1.1 {the pi case's moments and pi model, by hand} -body {
+    # With 2 fF of pin at the far end, C2 = 0.052 pF and R = 2 kohm:
+    # y1 = 0.005 + 0.052 = 0.057, y2 = -R C2^2 = -0.005408, y3 = R^2 C2^3 = 0.000562432.
+    set path [::twindle::spef::read [file join $cases pi.inv_1.spef]]
+    set moments [::twindle::rc::moments [::twindle::rc::tree [::twindle::spef::net $path rc] {load1:A 0.002}]]
+    set pi [::twindle::rc::pi $moments]
+    list [near [lindex $moments 0] 0.057] [near [lindex $moments 1] -0.005408] [near [lindex $moments 2] 0.000562432] \
+        [near [dict get $pi c1] 0.005] [near [dict get $pi r] 2.0] [near [dict get $pi c2] 0.052]
+} -result {1 1 1 1 1 1}
+
+test rc-1.2 {two segments in series, by hand} -body {
+    # R1 = 1, R2 = 2 kohm, Ca = 0.01, Cb = 0.03 pF. Through R2: y2 = -0.0018, y3 = 1.08e-4.
+    # Through R1: y2 = -0.0018 - 0.04^2 = -0.0034, y3 = 1.08e-4 + 2 * 0.04 * 0.0018 + 0.04^3 = 3.16e-4.
+    # Elmore: a = 1 * 0.04 = 0.04 ns, b = 0.04 + 2 * 0.03 = 0.1 ns.
+    ::twindle::spef::read $twoSegments
+    set tree [::twindle::rc::tree [::twindle::spef::net $twoSegments n]]
+    set moments [::twindle::rc::moments $tree]
+    set delays [::twindle::rc::elmore $tree]
+    list [near [lindex $moments 0] 0.04] [near [lindex $moments 1] -0.0034] [near [lindex $moments 2] 3.16e-4] \
+        [near [dict get $delays n:1] 0.04] [near [dict get $delays u1:A] 0.1]
+} -result {1 1 1 1 1}
+
+test rc-1.3 {Elmore delay to three loads at unequal distances, by hand} -body {
+    # u1: 0.5 * (0.01 + 0.02 + 0.005) + 3 * 0.02 = 0.0775, u2: 0.0175 + 1 * 0.005 = 0.0225, u3: 4 * 0.025 = 0.1.
+    ::twindle::spef::read $threeLoads
+    set delays [::twindle::rc::elmore [::twindle::rc::tree [::twindle::spef::net $threeLoads n]]]
+    list [near [dict get $delays u1:A] 0.0775] [near [dict get $delays u2:A] 0.0225] [near [dict get $delays u3:A] 0.1]
+} -result {1 1 1}
+
+test rc-1.4 {Elmore delay at the end of the 1 mm line is R (C / 2 + Cpin), by hand} -body {
+    # 0.8929 kohm * (0.172375 / 2 + 0.0022) pF = 0.078921 ns for the 20 pi segments.
+    set path [::twindle::spef::read [file join $cases line.inv_1.spef]]
+    set delays [::twindle::rc::elmore [::twindle::rc::tree [::twindle::spef::net $path rc] {load1:A 0.0022}]]
+    near [dict get $delays load1:A] [expr {0.8929 * (0.172375 / 2 + 0.0022)}] 1e-5
+} -result 1
+
+test rc-1.5 {an extra capacitance on a node that the tree lacks fails} -body {
+    set path [::twindle::spef::read [file join $cases pi.inv_1.spef]]
+    list [catch {::twindle::rc::tree [::twindle::spef::net $path rc] {load9:A 0.002}} message] $message
+} -result {1 {net rc: no node load9:A}}
+
+# EFFECTIVE CAPACITANCE
+test ceff-1.1 {the charge match of a ramp into a pi model, by hand} -body {
+    # C1 = 0.005, R = 2, C2 = 0.05, ramp 0.2 ns matched at 50 %: t = 0.1 ns = R C2, so
+    # Ceff = C1 + C2 (1 - (1 - e^-1)) = 0.005 + 0.05 e^-1 = 0.0233939721.
+    set pi {c1 0.005 r 2.0 c2 0.05}
+    list [near [::twindle::rc::match $pi 0.2 0.5] 0.0233939721] [near [::twindle::rc::match $pi 0.0 0.5] 0.005] \
+        [near [::twindle::rc::match {c1 0.005 r 0.0 c2 0.05} 0.2 0.5] 0.055] \
+        [expr {[::twindle::rc::match $pi 0.2 0.8] > [::twindle::rc::match $pi 0.2 0.5]}]
+} -result {1 1 1 1}
+
+test ceff-1.2 {the iteration stops with the net's name one iteration short of convergence} -body {
+    set slew [list apply {{load} {expr {0.02 + 5.0 * $load}}}]
+    set pi {c1 0.005 r 2.0 c2 0.05}
+    lassign [::twindle::rc::effective $pi $slew 0.6 0.5 rc] ceff count
+    set saved $::twindle::rc::iterations
+    set ::twindle::rc::iterations $count
+    set atLimit [::twindle::rc::effective $pi $slew 0.6 0.5 rc]
+    set ::twindle::rc::iterations [expr {$count - 1}]
+    set code [catch {::twindle::rc::effective $pi $slew 0.6 0.5 rc} message]
+    set ::twindle::rc::iterations $saved
+    # the fixed point, by hand: the ramp of the slew at Ceff gives Ceff back
+    set ramp [expr {(0.02 + 5.0 * $ceff) / 0.6}]
+    set x [expr {0.5 * $ramp / 0.1}]
+    list [expr {$count > 2}] [near [lindex $atLimit 0] $ceff] $code [string match "net rc: effective capacitance does not converge within * iterations" $message] \
+        [near $ceff [expr {0.005 + 0.05 * (1 - (1 - exp(-$x)) / $x)}] 1e-4]
+} -result {1 1 1 1 1}
+
+# DRIVE ON A TABLE WHOSE CORNERS ALL DIFFER
+# driver.lib indexes 0.01, 0.1, 0.5 ns by 0.005, 0.02, 0.06, 0.1 pF. The expected values
+# come from a separate implementation of the same method, and the fixed point is checked
+# by hand in each test.
+proc drive_case {name transition} {
+    ::twindle::forget
+    ::twindle::read_liberty [file join $::cases driver.lib]
+    set path [::twindle::spef::read [file join $::cases $name.inv_1.spef]]
+    lindex [::twindle::drive sky130_fd_sc_hd__inv_1 A Y -edge rise -transition $transition -spef $path -net rc] 0
+}
+
+# fall_transition at 0.3 ns between rows 0.1 and 0.5, by hand
+proc fall_transition {load} {
+    set index {0.005 0.02 0.06 0.1}
+    set row1 {0.0526 0.1309 0.3407 0.5519}
+    set row2 {0.1032 0.1875 0.4137 0.6401}
+    ::twindle::forget
+    ::twindle::read_liberty [file join $::cases driver.lib]
+    set table [::twindle::table sky130_fd_sc_hd__inv_1 A Y fall_transition]
+    ::twindle::lookup $table 0.3 $load
+}
+
+test ceff-1.3 {the pi case off the grid in both axes: 0.3 ns and a Ceff inside 0.02 to 0.06 pF} -body {
+    set result [drive_case pi 0.3]
+    set ceff [dict get $result ceff]
+    set ramp [expr {[fall_transition $ceff] / 0.6}]
+    set x [expr {0.5 * $ramp / (2.0 * 0.0522)}]
+    list [dict get $result to_edge] [near $ceff 0.033667 1e-4] [near [dict get $result ceff_transition] 0.043405 1e-4] \
+        [near [dict get $result delay] 0.235880 1e-4] [near [dict get $result transition] 0.288875 1e-4] \
+        [near [dict get $result pins load1:A wire] 0.104400 1e-4] [near [dict get $result pins load1:A transition] 0.323103 1e-4] \
+        [near $ceff [expr {0.005 + 0.0522 * (1 - (1 - exp(-$x)) / $x)}] 1e-4]
+} -result {fall 1 1 1 1 1 1 1}
+
+test ceff-1.4 {the long line in the last interval of both axes: 0.7 ns and a Ceff beyond 0.1 pF} -body {
+    set result [drive_case line 0.7]
+    list [near [dict get $result ceff] 0.164184 1e-4] [near [dict get $result delay] 0.877557 1e-4] \
+        [near [dict get $result transition] 1.083955 1e-4] [near [dict get $result pins load1:A wire] 0.078921 1e-4] \
+        [near [dict get $result pins load1:A transition] 1.089462 1e-4] [near [dict get $result total] 0.174575 1e-4]
+} -result {1 1 1 1 1 1}
+
+test ceff-1.5 {the long line at 0.3 ns draws less than its total capacitance} -body {
+    # At the total of 0.174575 pF the delay would be 0.675870 ns, 5.7 % above.
+    set result [drive_case line 0.3]
+    list [near [dict get $result ceff] 0.162932 1e-4] [near [dict get $result delay] 0.639429 1e-4] \
+        [expr {[dict get $result ceff] < [dict get $result total]}]
+} -result {1 1 1}
+
+test ceff-1.6 {the load-pin transition, by hand, with the factor of the slew thresholds} -body {
+    # sqrt(0.3^2 + (ln 4 * 0.1)^2) = 0.3304818 for 20 to 80 %, and ln 9 for 10 to 90 %.
+    list [near [::twindle::rc::pin_transition 0.3 0.1 0.2 0.8] 0.3304818 1e-6] \
+        [near [::twindle::rc::pin_transition 0.3 0.1 0.1 0.9] [expr {sqrt(0.09 + pow(log(9) * 0.1, 2))}]] \
+        [near [::twindle::rc::pin_transition 0.3 0.0 0.2 0.8] 0.3]
+} -result {1 1 1}
+
+test ceff-1.7 {drive refuses a net the SPEF lacks, a missing option and a library slew derate other than 1} -body {
+    ::twindle::forget
+    ::twindle::read_liberty [file join $cases driver.lib]
+    set path [::twindle::spef::read [file join $cases pi.inv_1.spef]]
+    set derated [variant derated.lib [string map {"slew_derate_from_library : 1.0" "slew_derate_from_library : 0.6"} \
+        [case_text driver.lib]]]
+    set results {}
+    lappend results [catch {::twindle::drive sky130_fd_sc_hd__inv_1 A Y -edge rise -transition 0.3 -spef $path -net other} message] \
+        [string match "*no *D_NET of net other" $message]
+    lappend results [catch {::twindle::drive sky130_fd_sc_hd__inv_1 A Y -edge rise -transition 0.3 -net rc} message] $message
+    ::twindle::forget
+    ::twindle::read_liberty $derated
+    lappend results [catch {::twindle::drive sky130_fd_sc_hd__inv_1 A Y -edge rise -transition 0.3 -spef $path -net rc} message] $message
+} -result {1 1 1 {option -spef is required} 1 {twindle_spef_driver: slew_derate_from_library 0.6 is not read, only 1.0}}
+
+# CASE FILES
+test cases-1.1 {the committed cases equal a fresh run of their generator} -body {
+    set fresh [file join $scratch generated]
+    file mkdir $fresh
+    exec [info nameofexecutable] [file join $cases generate.tcl] $fresh
+    set differ {}
+    foreach path [lsort [glob -directory $fresh *]] {
+        if {[::twindle::read_text $path fresh] ne [case_text [file tail $path]]} {
+            lappend differ [file tail $path]
+        }
+    }
+    list [llength [glob -directory $fresh *]] $differ
+} -result {12 {}}
+
+# STA
+proc sta_paths {body} {
+    set script [variant paths.tcl [string map [list @ROOT@ $::root @CASES@ $::cases] {
+        lappend auto_path @ROOT@/tcl
+        package require twindle
+        source @ROOT@/tcl/twindle/sta.tcl
+        source @ROOT@/tcl/twindle/paths.tcl
+        suppress_msg 1110 1111
+        ::twindle::sta::read_libraries [list @CASES@/driver.lib @CASES@/register.lib]
+        read_verilog @CASES@/path.v
+        link_design spef_path
+        read_sdc @CASES@/path.sdc
+    }][string map [list @CASES@ $::cases] $body]]
+    exec sta -no_init -no_splash -exit $script 2>@1
+}
+
+test sta-1.1 {register_paths with -spef adds the wires and agrees with sta's own report on the arrival} -body {
+    set output [sta_paths {
+        read_spef @CASES@/path.spef
+        report_checks -path_delay max -digits 6
+        set paths [::twindle::sta::register_paths -spef @CASES@/path.spef]
+        foreach path $paths {
+            if {[dict get $path analysis] ne "late"} continue
+            set sum 0.0
+            foreach arc [dict get $path arcs] {
+                set sum [expr {$sum + [dict get $arc delay] + [dict get $arc wire]}]
+                puts [list arc [dict get $arc from] [dict get $arc to_edge] [expr {[dict get $arc ceff] < [dict get $arc load]}] \
+                    [expr {[dict get $arc wire] > 0}] [expr {[dict get $arc pin_transition] > [dict get $arc transition]}]]
+            }
+            puts [list path [dict get $path edge] [format %.6f [dict get $path arrival]] [format %.6f [dict get $path sta_arrival]] \
+                [expr {[dict get $path arrival] > $sum}]]
+        }
+    }]
+    set lines [lmap line [split $output \n] {expr {[lindex $line 0] in {arc path} ? $line : [continue]}}]
+    set near {}
+    foreach line $lines {
+        if {[lindex $line 0] eq "path"} {
+            # The calculator and dmp_ceff_elmore differ in their method, so 1 % only
+            # shows that both annotate the same network.
+            lappend near [expr {abs([lindex $line 2] - [lindex $line 3]) <= 0.01 * [lindex $line 3]}]
+        }
+    }
+    list [lmap line $lines {expr {[lindex $line 0] eq "path" ? [lreplace $line 2 3] : $line}}] $near
+} -result {{{arc CLK rise 1 1 1} {arc A fall 1 1 1} {path fall 1} {arc CLK fall 1 1 1} {arc A rise 1 1 1} {path rise 1}} {1 1}}
+
+test sta-1.2 {the calculator refuses a SPEF that sta does not hold, or whose net a set_load replaced} -body {
+    set output [sta_paths {
+        foreach step {none set_load} {
+            if {$step eq "set_load"} {
+                read_spef @CASES@/path.spef
+                set_load 0.01 [get_nets n1]
+            }
+            catch {::twindle::sta::register_paths -spef @CASES@/path.spef} message
+            puts [list $step $message]
+        }
+    }]
+    lmap line [split $output \n] {expr {[lindex $line 0] in {none set_load} ? $line : [continue]}}
+} -result {{none {net clk: sta holds 0 pF of wire, the SPEF 0.0214962 pF}} {set_load {net n1: sta holds 0.01 pF of wire, the SPEF 0.036475 pF}}}
+
+test sta-1.3 {without -spef every net stays lumped} -body {
+    set output [sta_paths {
+        foreach path [::twindle::sta::register_paths] {
+            foreach arc [dict get $path arcs] {
+                puts [list arc [expr {[dict get $arc ceff] == [dict get $arc load]}] [dict get $arc wire] \
+                    [expr {[dict get $arc pin_transition] == [dict get $arc transition]}]]
+            }
+        }
+    }]
+    lsort -unique [lmap line [split $output \n] {expr {[lindex $line 0] eq "arc" ? $line : [continue]}}]
+} -result {{arc 1 0.0 1}}
+
+file delete -force $scratch
+cleanupTests
