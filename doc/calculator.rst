@@ -122,14 +122,32 @@ Paths
 
 ``tcl/twindle/paths.tcl`` walks the register-to-register paths of a design inside ``sta`` and times every arc on them with ``arc_delay``, from the clock port to the capture pin. Its commands and the comparison with ngspice are described in Timed paths, under Calculator and Results.
 
+SPEF loads
+----------
+
+A net with a SPEF section is timed as an RC tree. ``spef::read PATH`` makes one pass over the file, reads the header (``*T_UNIT``, ``*C_UNIT``, ``*R_UNIT``, ``*DIVIDER``, ``*DELIMITER``), the ``*NAME_MAP`` and the ``*PORTS``, and notes the line of every ``*D_NET``. ``spef::net PATH NAME`` parses one net when it is first asked for: its ``*CONN``, ``*CAP`` and ``*RES`` lines, in pF and kohm. A coupling capacitance is taken to ground at each end that lies in the net, as OpenSTA does without crosstalk analysis. The driver is the one instance output or input port of the net, and a bidirectional pin is a load. A truncated file, an unknown name-map index, an unknown unit, a garbled value, a resistor to a node outside the net, a loop, a node that no resistor joins to the driver, or a net of no driver or two stops with ``PATH:LINE: message``. Reduced nets (``*R_NET``), inductances and block comments are refused. A net without resistors is one node at the driver.
+
+For one arc the calculator adds the pin capacitance of every load pin (rise or fall for the output edge, as for a lumped load) and any ``set_load`` of an output port at its node, and then:
+
+1. The driving-point admittance is expanded to y1, y2 and y3 in one walk from the far ends to the driver (``rc::moments``).
+2. The pi model is C2 = y2^2/y3, C1 = y1 - C2 and R = -y3^2/y2^3 (``rc::pi``, after O'Brien and Savarino).
+3. The driver is taken as a ramp of the table's transition, whose full time is the transition over the span of the slew thresholds. The charge that the pi model draws from the ramp up to the delay threshold is matched by one capacitor, Ceff = C1 + C2 (1 - (1 - e^-x)/x) with x = t/(R C2) (``rc::match``, after Qian, Pullela and Pillage). The transition at Ceff gives the next ramp, starting from the total capacitance, until two values agree within 1e-6 pF. A net that needs more than 50 iterations stops with its name.
+4. The delay is the table value at Ceff. The transition is the table value at a second effective capacitance, matched in the same way up to the upper slew threshold.
+5. The wire delay to each load pin is its Elmore delay (``rc::elmore``). The load-pin transition is the root of the sum of squares of the driver's transition and the wire's step-response transition, which for one pole is ln((1 - lower)/(1 - upper)) times the Elmore delay, so ln 4 for thresholds of 20 and 80 %. The thresholds are read from the library header. A library whose ``slew_derate_from_library`` is not 1 is refused.
+
+``twindle::drive CELL FROM TO -edge rise|fall -transition NS -spef PATH -net NAME ?-loads {NODE {CELL PIN}}? ?-extra {NODE PF}? ?-analysis late|early? ?-library NAME?`` gives, per output edge, delay and transition at the driver pin, ``ceff``, ``ceff_transition``, ``total``, the pi model, the iteration count, and for every load node the ``wire`` delay and the ``transition`` there. A load pin takes its cell from ``-loads`` or else from the ``*D`` field of its connection.
+
+In ``sta``, ``register_paths -spef FILE`` (and ``path_arrivals``) times every net that has a section in FILE this way, and every other net as a lumped load. The calculator reads FILE itself and does not ask sta for its parasitics. sta must hold the same network, so a script reads the same file with ``read_spef``, and the calculator compares the wire capacitance that sta holds for each net with the sum of the SPEF's and stops on a difference. In OpenSTA 3.1 a ``set_load`` on a net after ``read_spef`` replaces its parasitics, and the check then stops with the net's name. A clock port's net adds its Elmore delay and degrades the port's transition, because a port has no table. Each arc of a path gains ``ceff`` beside ``load`` (the total), ``wire``, ``pin_transition`` and ``pin_arrival`` at the next pin of the path, and the arrival of the path is the one at the capture pin. ``report_paths`` prints them.
+
 Limits
 ------
 
 * Tables of three axes, ``bus`` and ``bundle`` groups and ``related_bus_pins`` are not read.
 * OpenSTA also drops a group without a condition when another group between the same pins is true under its case values. The calculator keeps such a group, so it can be more pessimistic in late analysis and more optimistic in early analysis.
 * A cell is read back from the file by its byte offsets, so a file that changes after ``read_liberty`` must be read again.
+* SPEF nets are reduced to one pi model per driver. A driver with several loads on one net sees one effective capacitance, and an input transition outside the table's grid is extrapolated in the iteration as in a lumped lookup.
 
 Tests
 -----
 
-``tests/calculator.test`` holds the checks, with its inputs in ``tests/cases/calculator/``. It runs alone (``tclsh tests/calculator.test``) and under ``tests/all.tcl``. It reads the shipped tt_025C_1v80 file from ``$PDK_ROOT`` and the written ``build/lib/twindle__tt_025C_1v80.lib``, which ``make check`` builds first, so run alone it needs ``make`` to have run. Test ``input-1.8`` runs ``sta`` on a design of one inverter, so ``sta`` must be on the PATH.
+``tests/calculator.test`` holds the checks, with its inputs in ``tests/cases/calculator/``. It runs alone (``tclsh tests/calculator.test``) and under ``tests/all.tcl``. It reads the shipped tt_025C_1v80 file from ``$PDK_ROOT`` and the written ``build/lib/twindle__tt_025C_1v80.lib``, which ``make check`` builds first, so run alone it needs ``make`` to have run. Test ``input-1.8`` runs ``sta`` on a design of one inverter, so ``sta`` must be on the PATH. ``tests/spef.test`` holds the SPEF reader, the reduction and the effective capacitance, with the moments, the pi model, the Elmore delay and the load-pin transition worked by hand, and runs ``sta`` on ``tests/cases/spef/path.v`` with its SPEF.
