@@ -1,0 +1,6 @@
+create_clock -name clk -period 10 [get_ports clk]
+set_input_transition 0.1 [get_ports clk]
+set_input_transition 0.1 [get_ports {rst_n gate_enable load_enable scan_enable scan_in d0 d1 d2 d3 d4 d5}]
+set_input_delay 1 -clock clk [get_ports {gate_enable load_enable scan_enable scan_in d0 d1 d2 d3 d4 d5}]
+set_output_delay 1 -clock clk [get_ports {q0 q1 q2 q3 scan_out}]
+set_load 0.005 [get_ports {q0 q1 q2 q3 scan_out}]
