@@ -324,3 +324,10 @@ plots:
 	  $(GNUPLOT) -e "data='$(PLOTS)/kit_histogram.$$label.dat'; output='$(PLOTS)/kit_histogram.$$label.svg'" \
 	    $(PLOTS)/kit_histogram.gp || exit 1; \
 	done
+
+# ROUTED DESIGN
+# Runs the OpenROAD flow outside CI and copies its final netlist, SDC and SPEF into
+# designs/routed. ROUTED_WORK names the work folder.
+.PHONY: routed
+routed:
+	bash designs/routed/run.sh
