@@ -108,6 +108,12 @@ proc ::twindle::sta::RegisterPath {pathEnd} {
         }
     }
     if {$type eq ""} {
+        # sta starts a path that borrows time through a transparent latch at the latch's
+        # D, which no clock edge launches, so the walker leaves it out.
+        set pins [::twindle::cell_pins $cell]
+        if {[dict exists $pins $from] && ![dict exists $pins $from clock]} {
+            return ""
+        }
         error "[get_full_name $launch] ($cell) has no rising_edge or falling_edge arc from $from to $to"
     }
     set edge [dict get {rising_edge rise falling_edge fall} $type]
