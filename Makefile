@@ -27,7 +27,7 @@ DCALC_LIBS    = $(REGISTER_LIBS) $(wildcard $(CORNERS:%=$(BUILD)/lib/twindle_com
 
 .PHONY: all extract bench liberty check signoff accuracy study-ss study-ss-sample study-plain study-plain-sample \
 	study-reference study-reference-full study-comb study-comb-reference study-split study-users study-users-sample \
-	plots dcalc-check library-in-use calculator-benchmark yosys-mapping timed-paths clean
+	plots dcalc-check library-in-use calculator-benchmark yosys-mapping timed-paths spef-cases clean
 
 all: liberty
 
@@ -245,6 +245,16 @@ timed-paths: $(CELLS:%=$(BUILD)/extracted/%.spice) $(PATHS_CELLS:%=$(BUILD)/extr
 	  $(TCLSH) flow/paths/flow.tcl -corner $$corner -designs "$(PATHS_DESIGNS)" -build $(BUILD) -j $(JOBS) || status=1; \
 	done; \
 	exit $$status; } 2>&1 | tee $(LOGS)/timed-paths.log || $(GATE_MISSED)
+
+# SPEF CASES
+# The pi, line and tree nets of tests/cases/spef driven by dfxtp_1 and inv_1 in ngspice,
+# against the calculator. The written and control-cell libraries must be built first.
+# A miss is listed in the report, while a deck that fails or a figure that is not
+# measured fails the target.
+SPEF_CORNER := tt_025C_1v80
+
+spef-cases: $(BUILD)/extracted/sky130_fd_sc_hd__dfxtp_1.spice $(BUILD)/extracted/sky130_fd_sc_hd__inv_1.spice
+	$(TCLSH) char/spef_cases.tcl -corner $(SPEF_CORNER) -j $(JOBS) -build $(BUILD)
 
 clean:
 	rm -rf $(BUILD)
