@@ -21,7 +21,7 @@ set spef ::twindle::char::spef_net
 proc failed {message} {
     global report out
     puts "spef: FAILED $message"
-    file delete $report [file join $out ngspice.tsv]
+    file delete $report {*}[lmap name {ngspice calculator calculator_lumped} {file join $out $name.tsv}]
     exit 1
 }
 

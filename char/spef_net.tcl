@@ -464,9 +464,9 @@ proc ::twindle::char::spef_net::write_figures {path rows} {
     variable columns
     set lines [list [join $columns \t]]
     foreach row $rows {
-        lappend lines [join [lmap column $columns {
-            expr {$column eq "value" ? [format %.6f [dict get $row value]] : [dict get $row $column]}
-        }] \t]
+        set fields [lmap column $columns {dict get $row $column}]
+        lset fields end [format %.6f [dict get $row value]]
+        lappend lines [join $fields \t]
     }
     file mkdir [file dirname $path]
     set channel [open $path.tmp w]
