@@ -52,16 +52,11 @@ if {[catch {
             set handle [::twindle::spef::read [file join [dict get $options -spef] $caseName.$driver.spef]]
             set net [::twindle::spef::net $handle rc]
             set driverNode [dict get $net driver]
-            set cell [dict get $net pins $driverNode cell]
+            set driving [${spef}::driver_arc $net [dict get [::twindle::spef::units $handle] delimiter]]
+            set cell [dict get $driving cell]
+            set pin [dict get $driving pin]
+            set arc [dict get $driving arc]
             set description [::twindle::char::cells::load $cell]
-            set pin [lindex [split $driverNode [dict get [::twindle::spef::units $handle] delimiter]] end]
-            set arcs [lmap {name arc} [dict get $description arcs] {
-                expr {[dict get $arc pin] eq $pin ? $arc : [continue]}
-            }]
-            if {[llength $arcs] != 1} {
-                error "$cell has [llength $arcs] arcs to $pin, one is needed"
-            }
-            set arc [lindex $arcs 0]
             set related [dict get $arc related]
             set inputEdges [expr {[dict get $arc deck] eq "clk_to_q" ? {rise} : {rise fall}}]
             set expected [dict get [list register $registers combinational $gates] [::twindle::char::cells::family $description]]

@@ -111,6 +111,23 @@ proc ::twindle::char::spef_net::Pin {net node what} {
     return [dict get $pin cell]
 }
 
+# The cell, instance, pin and arc of the cell description that drive a net.
+proc ::twindle::char::spef_net::driver_arc {net delimiter} {
+    set node [dict get $net driver]
+    set cell [Pin $net $node driver]
+    lassign [split_pin $node $delimiter] instance pin
+    set arcs {}
+    dict for {arcName arc} [dict get [::twindle::char::cells::load $cell] arcs] {
+        if {[dict get $arc pin] eq $pin} {
+            lappend arcs $arc
+        }
+    }
+    if {[llength $arcs] != 1} {
+        error "$cell has [llength $arcs] arcs to $pin, the deck needs one"
+    }
+    return [dict create cell $cell instance $instance pin $pin arc [lindex $arcs 0]]
+}
+
 # POINT
 # One case, driver and input transition. estimates holds the calculator's largest
 # arrival and transition at any pin and least driver transition (ns), which size the
@@ -132,20 +149,21 @@ proc ::twindle::char::spef_net::point {caseName handle netName transition corner
 
     # DRIVER ARC
     set driverNode [dict get $net driver]
-    set cell [Pin $net $driverNode driver]
-    lassign [split_pin $driverNode $delimiter] driverInstance driverPin
-    set arcs {}
-    dict for {arcName arc} [dict get [::twindle::char::cells::load $cell] arcs] {
-        if {[dict get $arc pin] eq $driverPin} {
-            lappend arcs $arc
-        }
-    }
-    if {[llength $arcs] != 1} {
-        error "$cell has [llength $arcs] arcs to $driverPin, the deck needs one"
-    }
-    set arc [lindex $arcs 0]
+    set driving [driver_arc $net $delimiter]
+    set cell [dict get $driving cell]
+    set driverInstance [dict get $driving instance]
+    set driverPin [dict get $driving pin]
+    set arc [dict get $driving arc]
     set related [dict get $arc related]
     set deck [dict get $arc deck]
+    set states [dict keys [dict get $arc states]]
+    if {[llength $states] != 1} {
+        error "$cell $related to $driverPin has the side states '$states', the deck takes one"
+    }
+    set state [::twindle::char::cells::side_state $arc [lindex $states 0]]
+    if {[dict get $state hold] ne ""} {
+        error "$cell $related to $driverPin holds [dict get $state hold], which the deck does not drive"
+    }
 
     # STIMULUS AND STEP
     set librarySlew [expr {$transition * 1e-9 / $timeScale}]
@@ -162,7 +180,7 @@ proc ::twindle::char::spef_net::point {caseName handle netName transition corner
     switch -- $deck {
         clk_to_q {
             # data ramp and intrinsic delay as the bench sizes them, from the shipped tables
-            set data [dict get [::twindle::char::cells::side_state $arc plain] data]
+            set data [dict get $state data]
             set slews [::twindle::char::corner::transition_index $corner $cell $driverPin $related]
             set tables [::twindle::char::corner::arc_tables $corner $cell $driverPin $related]
             set dataRamp [expr {[${method}::full_ramp [lindex $slews 0] $header rise] * $timeScale}]
