@@ -206,11 +206,11 @@ proc ::twindle::char::spef_net::point {caseName handle netName transition corner
             set times [lmap key {edge0 edge1 edge2} {string cat $key = [::twindle::char::decks::number [dict get $timeline $key]]}]
             switch -- [dict get $arc timing_sense] {
                 positive_unate {
-                    lassign {0 {vdd} "rising then falling then rising"} first second edges
+                    lassign [list 0 "{vdd}" "rising then falling then rising"] first second edges
                     set triggers [dict create fall $falling rise $rising]
                 }
                 negative_unate {
-                    lassign {{vdd} 0 "falling then rising then falling"} first second edges
+                    lassign [list "{vdd}" 0 "falling then rising then falling"] first second edges
                     set triggers [dict create fall $rising rise $falling]
                 }
                 default {

@@ -124,6 +124,12 @@ test deck-1.3 {inv_1 times its fall from A rising and its rise from A falling} -
         [regexp -all -inline -line {^meas tran p_\d_(\w+)_delay trig v\(in\) val=\S+ (rise|fall)=1} $text] {list $edge $inputEdge}]
 } -result {{fall rise} {rise fall}}
 
+test deck-1.9 {inv_1 starts A at the supply and moves it down, up and down} -body {
+    set text [spef_net::deck [point pi inv_1 0.04]]
+    regsub -all {\n\+} $text { } text
+    regexp -inline -line {^VA in 0 pwl\(.*\)$} $text
+} -result {{VA in 0 pwl(0 {vdd} {edge0} {vdd} {edge0+ramp} 0  {edge1} 0 {edge1+ramp} {vdd} {edge2} {vdd} {edge2+ramp} 0)}}
+
 test deck-1.4 {the tree deck measures the driver and three load pins} -body {
     set text [spef_net::deck [point tree inv_1 0.5]]
     list [llength [elements $text]] [llength [regexp -all -inline -line {^meas tran p_} $text]] \
