@@ -70,20 +70,20 @@ if {[catch {
 
             foreach transition [dict get $options -transitions] {
                 set results {}
-                set matched {upper {} delay {}}
+                set matched {thevenin {} charge {}}
                 set flat {}
                 foreach edge $inputEdges {
                     set arguments [list $cell $related $pin -edge $edge -transition $transition -spef $handle -net rc]
                     set these [::twindle::drive {*}$arguments]
                     lappend results {*}$these
 
-                    # both charge matches of the transition, the package's setting put back after
-                    set match $::twindle::transition_match
-                    foreach name {upper delay} {
-                        set ::twindle::transition_match $name
+                    # both effective capacitance methods, the package's setting put back after
+                    set method $::twindle::effective_method
+                    foreach name {thevenin charge} {
+                        set ::twindle::effective_method $name
                         dict lappend matched $name {*}[::twindle::drive {*}$arguments]
                     }
-                    set ::twindle::transition_match $match
+                    set ::twindle::effective_method $method
 
                     foreach result $these {
                         foreach candidate [::twindle::arc_delay $cell $related $pin -edge $edge -transition $transition \
@@ -98,7 +98,7 @@ if {[catch {
                 set flatRows [${spef}::lumped_rows $caseName $driver $transition $driverNode [dict get $net loads] $flat]
                 lappend calculated {*}$rc
                 lappend lumped {*}$flatRows
-                foreach name {upper delay} {
+                foreach name {thevenin charge} {
                     dict lappend second $name {*}[${spef}::calculator_rows $caseName $driver $transition $driverNode \
                         [dict get $matched $name]]
                 }

@@ -716,58 +716,56 @@ proc ::twindle::char::spef_net::report {cornerName entries lumped matches charge
     }
 
     # SECOND LOOK
-    lappend lines "" "TRANSITION AT EITHER CHARGE MATCH" \
-        "The driver's transition is looked up at ceff_transition, matched on charge to the upper slew threshold (upper)," \
-        "or at ceff, matched to the delay threshold (delay). The load-pin transitions follow the driver's." \
-        "The figures above use the match set in the package ($::twindle::transition_match)." ""
-    set upperByKey [ByKey [dict get $matches upper]]
-    set delayByKey [ByKey [dict get $matches delay]]
-    set format "%-5s %-8s %-5s %-5s %-9s %9s %9s %9s %9s %8s %9s %8s"
-    lappend lines [format $format case driver in_ns edge pin ceff_pF ceff_tr_pF ngspice upper upper_% delay delay_%]
-    set closer {upper 0 delay 0 same 0}
+    lappend lines "" "EITHER EFFECTIVE CAPACITANCE" \
+        "thevenin: a ramp behind a resistance, fitted to the table's transitions at half the total and at the total," \
+        "drives the pi model, and the lumped loads of equal 50 % crossing and equal transition are looked up." \
+        "charge: a ramp of the table's transition is matched on charge to the delay threshold (delay) and to the upper" \
+        "slew threshold (transition). The figures above use the method set in the package ($::twindle::effective_method)." ""
+    set theveninByKey [ByKey [dict get $matches thevenin]]
+    set chargeByKey [ByKey [dict get $matches charge]]
+    set format "%-5s %-8s %-5s %-5s %-9s %-10s %9s %9s %9s %9s %8s %9s %8s"
+    lappend lines [format $format case driver in_ns edge pin kind ceff_pF ceff_tr_pF ngspice thevenin thev_% charge charge_%]
+    set closer {thevenin 0 charge 0 same 0}
     set pairs {}
     foreach entry $entries {
-        if {[dict get $entry kind] ne "transition"} {
-            continue
-        }
         set key [Key $entry]
-        foreach name {upper delay} {
+        foreach name {thevenin charge} {
             if {![dict exists [set ${name}ByKey] $key]} {
-                error "no figure at the $name match for [join $key]"
+                error "no figure of the $name method for [join $key]"
             }
         }
-        set upper [dict get $upperByKey $key]
-        set delay [dict get $delayByKey $key]
+        set thevenin [dict get $theveninByKey $key]
+        set charge [dict get $chargeByKey $key]
         if {![dict exists $charges [lrange $key 0 3]]} {
             error "no effective capacitance for [join [lrange $key 0 3]]"
         }
-        set charge [dict get $charges [lrange $key 0 3]]
+        set capacitances [dict get $charges [lrange $key 0 3]]
         lappend lines [format $format [dict get $entry case] [dict get $entry driver] [dict get $entry transition] \
-            [dict get $entry output_edge] [dict get $entry pin] [format %.5f [dict get $charge ceff]] \
-            [format %.5f [dict get $charge ceff_transition]] [format %.4f [dict get $entry ngspice]] \
-            [format %.4f [dict get $upper ours]] [format %+.2f [dict get $upper error_pct]] \
-            [format %.4f [dict get $delay ours]] [format %+.2f [dict get $delay error_pct]]]
-        set a [expr {abs([dict get $upper error])}]
-        set b [expr {abs([dict get $delay error])}]
-        dict incr closer [expr {$a < $b ? "upper" : ($b < $a ? "delay" : "same")}]
-        lappend pairs $upper $delay
+            [dict get $entry output_edge] [dict get $entry pin] [dict get $entry kind] [format %.5f [dict get $capacitances ceff]] \
+            [format %.5f [dict get $capacitances ceff_transition]] [format %.4f [dict get $entry ngspice]] \
+            [format %.4f [dict get $thevenin ours]] [format %+.2f [dict get $thevenin error_pct]] \
+            [format %.4f [dict get $charge ours]] [format %+.2f [dict get $charge error_pct]]]
+        set a [expr {abs([dict get $thevenin error])}]
+        set b [expr {abs([dict get $charge error])}]
+        dict incr closer [expr {$a < $b ? "thevenin" : ($b < $a ? "charge" : "same")}]
+        lappend pairs $thevenin $charge
     }
-    lappend lines "" "Of [expr {[llength $pairs] / 2}] transitions the upper match is closer to ngspice on\
-        [dict get $closer upper], the delay match on [dict get $closer delay], and both are equal on [dict get $closer same]."
-    foreach name {upper delay} chosen [list [lmap {upper delay} $pairs {set upper}] [lmap {upper delay} $pairs {set delay}]] {
+    lappend lines "" "Of [expr {[llength $pairs] / 2}] figures the thevenin method is closer to ngspice on\
+        [dict get $closer thevenin], the charge method on [dict get $closer charge], and both are equal on [dict get $closer same]."
+    foreach name {thevenin charge} chosen [list [lmap {thevenin charge} $pairs {set thevenin}] [lmap {thevenin charge} $pairs {set charge}]] {
         set misses 0
         foreach entry $chosen {
             incr misses [dict get $entry miss]
         }
         set worst [worst $chosen]
         set parts {}
-        foreach class {{driver transition} {load transition}} {
+        foreach class {{driver delay} {driver transition} {load delay} {load transition}} {
             if {[dict exists $worst $class]} {
                 set entry [dict get $worst $class]
                 lappend parts [format "%s %+.2f %% (%s)" [class_name $class] [dict get $entry error_pct] [Label $entry]]
             }
         }
-        lappend lines "The $name match misses $misses, worst [join $parts {, }]."
+        lappend lines "The $name method misses $misses, worst [join $parts {, }]."
     }
 
     lappend lines {*}[WireLines $entries {*}$slew]

@@ -131,11 +131,13 @@ For one arc the calculator adds the pin capacitance of every load pin (rise or f
 
 1. The driving-point admittance is expanded to y1, y2 and y3 in one walk from the far ends to the driver (``rc::moments``).
 2. The pi model is C2 = y2^2/y3, C1 = y1 - C2 and R = -y3^2/y2^3 (``rc::pi``, after O'Brien and Savarino).
-3. The driver is taken as a ramp of the table's transition, whose full time is the transition over the span of the slew thresholds. The charge that the pi model draws from the ramp up to the delay threshold is matched by one capacitor, Ceff = C1 + C2 (1 - (1 - e^-x)/x) with x = t/(R C2) (``rc::match``, after Qian, Pullela and Pillage). The transition at Ceff gives the next ramp, starting from the total capacitance, until two values agree within 1e-6 pF. A net that needs more than 50 iterations stops with its name.
-4. The delay is the table value at Ceff. The transition is the table value at a second effective capacitance, matched in the same way up to the upper slew threshold.
+3. The driver is a saturated ramp behind a resistance Rd, fitted so that a lumped load at half the total capacitance and at the total has the table's transition at each (``rc::fit``). Its waveform into the pi model has a closed form with two real poles (``rc::response``), and the effective capacitance is the lumped load whose waveform behind the same driver crosses the delay threshold at the same time (``rc::equivalent``). The delay is the table value there, after Dartu, Menezes and Pileggi.
+4. The transition at the driver pin is the 20 to 80 % time of the pi waveform behind a second driver, whose resistance is ln(1/threshold) times the slope of the delay table at the total, as OpenSTA's ``dmp_ceff_elmore`` takes it, and whose ramp gives the table's transition into the effective capacitance. The table is not looked up for it, because a resistive load leaves a slow tail that no lumped load has, so the transition can lie above the table's value at the total. ``ceff_transition`` reports the lumped load with the same transition behind that driver.
 5. The wire delay to each load pin is its Elmore delay (``rc::elmore``). The load-pin transition is the root of the sum of squares of the driver's transition and the wire's step-response transition, which for one pole is ln((1 - lower)/(1 - upper)) times the Elmore delay, so ln 4 for thresholds of 20 and 80 %. The thresholds are read from the library header. A library whose ``slew_derate_from_library`` is not 1 is refused.
 
-``twindle::drive CELL FROM TO -edge rise|fall -transition NS -spef PATH -net NAME ?-loads {NODE {CELL PIN}}? ?-extra {NODE PF}? ?-analysis late|early? ?-library NAME?`` gives, per output edge, delay and transition at the driver pin, ``ceff``, ``ceff_transition``, ``total``, the pi model, the iteration count, and for every load node the ``wire`` delay and the ``transition`` there. A load pin takes its cell from ``-loads`` or else from the ``*D`` field of its connection.
+The two drivers were chosen among three rules by their figures against ngspice on the cases of ``tests/cases/spef`` (note SPEF loads), so those cases are not unseen for the method. A net whose pi model has no resistance or no far capacitance takes the total. ``::twindle::effective_method`` set to ``charge`` replaces steps 3 and 4 by a charge match of a ramp of the table's transition (Qian, Pullela and Pillage), iterated from the total until two values agree within 1e-6 pF and stopped with the net's name after 50 iterations, with the transition at the load matched up to the upper slew threshold. It is kept for the comparison in the note SPEF loads.
+
+``twindle::drive CELL FROM TO -edge rise|fall -transition NS -spef PATH -net NAME ?-loads {NODE {CELL PIN}}? ?-extra {NODE PF}? ?-analysis late|early? ?-library NAME?`` gives, per output edge, delay and transition at the driver pin, ``ceff``, ``ceff_transition``, ``total``, the pi model, the drivers (``rd``, ``ramp``, ``transition_rd``, ``transition_ramp``, in kohm and ns), the iteration count of the charge method, and for every load node the ``wire`` delay and the ``transition`` there. A load pin takes its cell from ``-loads`` or else from the ``*D`` field of its connection.
 
 In ``sta``, ``register_paths -spef FILE`` (and ``path_arrivals``) times every net that has a section in FILE this way, and every other net as a lumped load. The calculator reads FILE itself and does not ask sta for its parasitics. sta must hold the same network, so a script reads the same file with ``read_spef``, and the calculator compares the wire capacitance that sta holds for each net with the sum of the SPEF's and stops on a difference. In OpenSTA 3.1 a ``set_load`` on a net after ``read_spef`` replaces its parasitics, and the check then stops with the net's name. A clock port's net adds its Elmore delay and degrades the port's transition, because a port has no table. Each arc of a path gains ``ceff`` beside ``load`` (the total), ``wire``, ``pin_transition`` and ``pin_arrival`` at the next pin of the path, and the arrival of the path is the one at the capture pin. ``report_paths`` prints them.
 
@@ -150,4 +152,4 @@ Limits
 Tests
 -----
 
-``tests/calculator.test`` holds the checks, with its inputs in ``tests/cases/calculator/``. It runs alone (``tclsh tests/calculator.test``) and under ``tests/all.tcl``. It reads the shipped tt_025C_1v80 file from ``$PDK_ROOT`` and the written ``build/lib/twindle__tt_025C_1v80.lib``, which ``make check`` builds first, so run alone it needs ``make`` to have run. Test ``input-1.8`` runs ``sta`` on a design of one inverter, so ``sta`` must be on the PATH. ``tests/spef.test`` holds the SPEF reader, the reduction and the effective capacitance, with the moments, the pi model, the Elmore delay and the load-pin transition worked by hand, and runs ``sta`` on ``tests/cases/spef/path.v`` with its SPEF.
+``tests/calculator.test`` holds the checks, with its inputs in ``tests/cases/calculator/``. It runs alone (``tclsh tests/calculator.test``) and under ``tests/all.tcl``. It reads the shipped tt_025C_1v80 file from ``$PDK_ROOT`` and the written ``build/lib/twindle__tt_025C_1v80.lib``, which ``make check`` builds first, so run alone it needs ``make`` to have run. Test ``input-1.8`` runs ``sta`` on a design of one inverter, so ``sta`` must be on the PATH. ``tests/spef.test`` holds the SPEF reader, the reduction and the effective capacitance, with the moments, the pi model, the responses, the Elmore delay and the load-pin transition worked by hand, the driver figures against a second computation that steps the state equations in time and against ngspice, and runs ``sta`` on ``tests/cases/spef/path.v`` with its SPEF.

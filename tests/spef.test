@@ -203,52 +203,136 @@ test ceff-1.2 {the iteration stops with the net's name one iteration short of co
         [near $ceff [expr {0.005 + 0.05 * (1 - (1 - exp(-$x)) / $x)}] 1e-4]
 } -result {1 1 1 1 1}
 
+# THEVENIN DRIVER
+test thevenin-1.1 {the responses of a ramp behind a resistance, by hand} -body {
+    # One pole, tau = 0.1 ns: a step gives 1 - e^-1 at 0.1 ns, a 0.2 ns ramp (0.1 - 0.1 (1 - e^-1)) / 0.2.
+    # rd = c1 = r = c2 = 1: H(s) = (1 + s) / (s^2 + 3 s + 1), poles (3 -+ sqrt 5) / 2, and the step
+    # response at 1 ns is 1 - 0.7236068 e^-0.3819660 - 0.2763932 e^-2.6180340 = 0.4859633.
+    set lumped [::twindle::rc::Lumped 1.0 0.1]
+    set pi [::twindle::rc::response 1.0 {c1 1.0 r 1.0 c2 1.0}]
+    list [near [::twindle::rc::level $lumped 0.0 0.1] [expr {1 - exp(-1)}]] \
+        [near [::twindle::rc::level $lumped 0.2 0.1] [expr {(0.1 - 0.1 * (1 - exp(-1))) / 0.2}]] \
+        [near [lindex [dict get $pi poles] 0] [expr {(3 - sqrt(5)) / 2}]] [near [lindex [dict get $pi residues] 0] -0.7236068 1e-6] \
+        [near [::twindle::rc::level $pi 0.0 1.0] 0.4859633 1e-6] \
+        [near [::twindle::rc::crossing $lumped 0.0 0.5] [expr {0.1 * log(2)}] 1e-7] \
+        [near [::twindle::rc::slew $lumped 0.0 0.2 0.8] [expr {0.1 * log(4)}] 1e-7]
+} -result {1 1 1 1 1 1 1}
+
+test thevenin-1.2 {the fitted driver gives the table's transition at both loads} -body {
+    lassign [::twindle::rc::fit 0.03 0.2 0.06 0.35 0.2 0.8] rd dt
+    list [near [::twindle::rc::slew [::twindle::rc::Lumped $rd 0.03] $dt 0.2 0.8] 0.2 1e-5] \
+        [near [::twindle::rc::slew [::twindle::rc::Lumped $rd 0.06] $dt 0.2 0.8] 0.35 1e-5] [expr {$rd > 0 && $dt > 0}]
+} -result {1 1 1}
+
+test thevenin-1.3 {the equivalent load stops at its limit and a step that is already slower needs no ramp} -body {
+    # A 1 kohm driver into 0.1 pF crosses 50 % at 0.0693 ns, so 0.08 ns lies past the limit.
+    set measure [list ::twindle::rc::crossing_of 0.5]
+    list [near [::twindle::rc::equivalent 1.0 0.0 0.05 0.1 $measure] [expr {0.05 / log(2)}] 1e-6] \
+        [::twindle::rc::equivalent 1.0 0.0 0.08 0.1 $measure] \
+        [::twindle::rc::RampFor [::twindle::rc::Lumped 1.0 0.1] 0.1 0.2 0.8]
+} -result {1 0.1 0.0}
+
 # DRIVE ON A TABLE WHOSE CORNERS ALL DIFFER
 # driver.lib indexes 0.01, 0.1, 0.5 ns by 0.005, 0.02, 0.06, 0.1 pF. The expected values
-# come from a separate implementation of the same method, and the fixed point is checked
-# by hand in each test.
-proc drive_case {name transition} {
+# come from a second computation of the same method, which steps the circuit's state
+# equations in time in place of the closed-form responses (numpy, 3000 steps a waveform),
+# and agree with it within 1e-5.
+proc drive_case {name transition {method thevenin}} {
     ::twindle::forget
     ::twindle::read_liberty [file join $::cases driver.lib]
     set path [::twindle::spef::read [file join $::cases $name.inv_1.spef]]
-    lindex [::twindle::drive sky130_fd_sc_hd__inv_1 A Y -edge rise -transition $transition -spef $path -net rc] 0
+    set saved $::twindle::effective_method
+    set ::twindle::effective_method $method
+    set result [lindex [::twindle::drive sky130_fd_sc_hd__inv_1 A Y -edge rise -transition $transition -spef $path -net rc] 0]
+    set ::twindle::effective_method $saved
+    return $result
 }
 
-# fall_transition at 0.3 ns between rows 0.1 and 0.5, by hand
+test ceff-1.3 {the pi case off the grid in both axes: 0.3 ns and a Ceff inside 0.02 to 0.06 pF} -body {
+    set result [drive_case pi 0.3]
+    list [dict get $result to_edge] [near [dict get $result ceff] 0.039777 1e-4] \
+        [near [dict get $result delay] 0.254760 1e-4] [near [dict get $result transition] 0.322250 1e-4] \
+        [near [dict get $result pins load1:A wire] 0.104400 1e-4] [near [dict get $result pins load1:A transition] 0.353259 1e-4] \
+        [near [dict get $result driver rd] 4.49802 1e-4] [near [dict get $result driver transition_rd] 2.14212 1e-4]
+} -result {fall 1 1 1 1 1 1 1}
+
+test ceff-1.4 {the long line in the last interval of both axes: 0.7 ns and a Ceff beyond 0.1 pF} -body {
+    # At the total of 0.174575 pF the delay would be 0.916315 ns, 2.6 % above.
+    set result [drive_case line 0.7]
+    list [near [dict get $result ceff] 0.168237 1e-4] [near [dict get $result delay] 0.892676 1e-4] \
+        [near [dict get $result transition] 1.124435 1e-4] [near [dict get $result pins load1:A wire] 0.078921 1e-4] \
+        [near [dict get $result pins load1:A transition] 1.129745 1e-4] [near [dict get $result total] 0.174575 1e-4]
+} -result {1 1 1 1 1 1}
+
+test ceff-1.5 {the long line at 0.3 ns draws less than its total capacitance} -body {
+    # At the total the delay would be 0.675870 ns, 3.3 % above.
+    set result [drive_case line 0.3]
+    list [near [dict get $result ceff] 0.167685 1e-4] [near [dict get $result delay] 0.654305 1e-4] \
+        [expr {[dict get $result ceff] < [dict get $result total]}]
+} -result {1 1 1}
+
+test thevenin-2.1 {ngspice puts the two drivers' crossings and transition where the calculator does} -body {
+    # Second simulation of the pi case at 0.3 ns: the first driver into the pi model and into
+    # Ceff must cross 50 % together, and the second driver's pi waveform must have the
+    # transition that drive reports.
+    set result [drive_case pi 0.3]
+    set driver [dict get $result driver]
+    set pi [dict get $result pi]
+    set map [list @RD@ [expr {[dict get $driver rd] * 1e3}] @DT@ [expr {[dict get $driver ramp] * 1e-9}] \
+        @RD2@ [expr {[dict get $driver transition_rd] * 1e3}] @DT2@ [expr {[dict get $driver transition_ramp] * 1e-9}] \
+        @C1@ [expr {[dict get $pi c1] * 1e-12}] @R@ [expr {[dict get $pi r] * 1e3}] @C2@ [expr {[dict get $pi c2] * 1e-12}] \
+        @CEFF@ [expr {[dict get $result ceff] * 1e-12}]]
+    set deck [variant thevenin.sp [string map $map {* thevenin drivers into the pi model and into the effective capacitance
+vs1 s1 0 pwl(0 0 0.1n 0 {0.1n+@DT@} 1)
+rd1 s1 a @RD@
+c11 a 0 @C1@
+r1 a b @R@
+c21 b 0 @C2@
+rd2 s1 l @RD@
+cl l 0 @CEFF@
+vs3 s3 0 pwl(0 0 0.1n 0 {0.1n+@DT2@} 1)
+rd3 s3 t @RD2@
+c13 t 0 @C1@
+r3 t u @R@
+c23 u 0 @C2@
+.tran 0.2p 6n
+.meas tran pi50 when v(a)=0.5 rise=1
+.meas tran lumped50 when v(l)=0.5 rise=1
+.meas tran low when v(t)=0.2 rise=1
+.meas tran high when v(t)=0.8 rise=1
+.end
+}]]
+    set output [exec ngspice -b $deck 2>@1]
+    foreach name {pi50 lumped50 low high} {
+        if {![regexp -line "^$name\\s+=\\s+(\\S+)" $output -> $name]} {
+            error "ngspice gave no $name"
+        }
+    }
+    list [near [expr {$lumped50 - 0.1e-9}] [expr {$pi50 - 0.1e-9}] 2e-3] \
+        [near [expr {($high - $low) * 1e9}] [dict get $result transition] 2e-3]
+} -result {1 1}
+
+# fall_transition at 0.3 ns, for the hand check of the charge method
 proc fall_transition {load} {
-    set index {0.005 0.02 0.06 0.1}
-    set row1 {0.0526 0.1309 0.3407 0.5519}
-    set row2 {0.1032 0.1875 0.4137 0.6401}
     ::twindle::forget
     ::twindle::read_liberty [file join $::cases driver.lib]
     set table [::twindle::table sky130_fd_sc_hd__inv_1 A Y fall_transition]
     ::twindle::lookup $table 0.3 $load
 }
 
-test ceff-1.3 {the pi case off the grid in both axes: 0.3 ns and a Ceff inside 0.02 to 0.06 pF} -body {
-    set result [drive_case pi 0.3]
-    set ceff [dict get $result ceff]
+test ceff-1.8 {the charge method on the pi and the line cases, the fixed point by hand} -body {
+    # Expected values from a separate implementation of the charge match.
+    set pi [drive_case pi 0.3 charge]
+    set line [drive_case line 0.7 charge]
+    set ceff [dict get $pi ceff]
     set ramp [expr {[fall_transition $ceff] / 0.6}]
     set x [expr {0.5 * $ramp / (2.0 * 0.0522)}]
-    list [dict get $result to_edge] [near $ceff 0.033667 1e-4] [near [dict get $result ceff_transition] 0.043405 1e-4] \
-        [near [dict get $result delay] 0.235880 1e-4] [near [dict get $result transition] 0.288875 1e-4] \
-        [near [dict get $result pins load1:A wire] 0.104400 1e-4] [near [dict get $result pins load1:A transition] 0.323103 1e-4] \
-        [near $ceff [expr {0.005 + 0.0522 * (1 - (1 - exp(-$x)) / $x)}] 1e-4]
-} -result {fall 1 1 1 1 1 1 1}
-
-test ceff-1.4 {the long line in the last interval of both axes: 0.7 ns and a Ceff beyond 0.1 pF} -body {
-    set result [drive_case line 0.7]
-    list [near [dict get $result ceff] 0.164184 1e-4] [near [dict get $result delay] 0.877557 1e-4] \
-        [near [dict get $result transition] 1.083955 1e-4] [near [dict get $result pins load1:A wire] 0.078921 1e-4] \
-        [near [dict get $result pins load1:A transition] 1.089462 1e-4] [near [dict get $result total] 0.174575 1e-4]
-} -result {1 1 1 1 1 1}
-
-test ceff-1.5 {the long line at 0.3 ns draws less than its total capacitance} -body {
-    # At the total of 0.174575 pF the delay would be 0.675870 ns, 5.7 % above.
-    set result [drive_case line 0.3]
-    list [near [dict get $result ceff] 0.162932 1e-4] [near [dict get $result delay] 0.639429 1e-4] \
-        [expr {[dict get $result ceff] < [dict get $result total]}]
-} -result {1 1 1}
+    list [near $ceff 0.033667 1e-4] [near [dict get $pi ceff_transition] 0.043405 1e-4] \
+        [near [dict get $pi delay] 0.235880 1e-4] [near [dict get $pi transition] 0.288875 1e-4] \
+        [near $ceff [expr {0.005 + 0.0522 * (1 - (1 - exp(-$x)) / $x)}] 1e-4] \
+        [near [dict get $line ceff] 0.164184 1e-4] [near [dict get $line delay] 0.877557 1e-4] \
+        [near [dict get $line transition] 1.083955 1e-4]
+} -result {1 1 1 1 1 1 1 1}
 
 test ceff-1.6 {the load-pin transition, by hand, with the factor of the slew thresholds} -body {
     # sqrt(0.3^2 + (ln 4 * 0.1)^2) = 0.3304818 for 20 to 80 %, and ln 9 for 10 to 90 %.

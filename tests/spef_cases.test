@@ -466,8 +466,8 @@ test built-1.5 {the halving runs of both drivers are reported} -body {
 
 test built-1.6 {both charge matches and the wire alone are reported} -body {
     set lines [report_lines]
-    list [expr {"TRANSITION AT EITHER CHARGE MATCH" in $lines}] [expr {"WIRE ALONE" in $lines}] \
-        [llength [lsearch -all -regexp $lines {^The (upper|delay) match misses \d+, worst }]]
+    list [expr {"EITHER EFFECTIVE CAPACITANCE" in $lines}] [expr {"WIRE ALONE" in $lines}] \
+        [llength [lsearch -all -regexp $lines {^The (thevenin|charge) method misses \d+, worst }]]
 } -result {1 1 2}
 
 # Second figures of the calculator at one point, computed here from the built libraries,

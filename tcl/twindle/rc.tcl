@@ -156,3 +156,179 @@ proc ::twindle::rc::pin_transition {transition delay lower upper} {
     set factor [expr {log((1.0 - $lower) / (1.0 - $upper))}]
     return [expr {sqrt($transition * $transition + $factor * $factor * $delay * $delay)}]
 }
+
+# THEVENIN DRIVER
+# The driver is a saturated ramp of full time dt behind a resistance rd. A response is
+# a dict of the step-response terms: g(t) = 1 + sum of k e^(-p t).
+proc ::twindle::rc::response {rd pi} {
+    set c1 [dict get $pi c1]
+    set r [dict get $pi r]
+    set c2 [dict get $pi c2]
+    if {$r == 0 || $c2 == 0} {
+        return [Lumped $rd [expr {$c1 + $c2}]]
+    }
+
+    # H(s) = (1 + s z) / (a s^2 + b s + 1), whose poles are real and distinct
+    set z [expr {$r * $c2}]
+    set a [expr {$rd * $r * $c1 * $c2}]
+    set b [expr {$r * $c2 + $rd * ($c1 + $c2)}]
+    if {$a == 0} {
+        return [dict create poles [list [expr {1.0 / $b}]] residues [list -1.0]]
+    }
+    set root [expr {sqrt($b * $b - 4 * $a)}]
+    set p1 [expr {($b - $root) / (2 * $a)}]
+    set p2 [expr {($b + $root) / (2 * $a)}]
+    set k1 [expr {(1 - $p1 * $z) / ($a * -$p1 * ($p2 - $p1))}]
+    set k2 [expr {(1 - $p2 * $z) / ($a * -$p2 * ($p1 - $p2))}]
+    return [dict create poles [list $p1 $p2] residues [list $k1 $k2]]
+}
+
+proc ::twindle::rc::Lumped {rd c} {
+    if {$rd * $c == 0} {
+        return [dict create poles {} residues {}]
+    }
+    return [dict create poles [list [expr {1.0 / ($rd * $c)}]] residues [list -1.0]]
+}
+
+# Fraction of the swing at time t for a ramp of full time dt that starts at 0.
+proc ::twindle::rc::level {response dt t} {
+    if {$t <= 0} {
+        return 0.0
+    }
+    if {$dt == 0} {
+        set value 1.0
+        foreach p [dict get $response poles] k [dict get $response residues] {
+            set value [expr {$value + $k * exp(-$p * $t)}]
+        }
+        return $value
+    }
+    set value [expr {min($t, $dt)}]
+    foreach p [dict get $response poles] k [dict get $response residues] {
+        set integral [expr {(1 - exp(-$p * $t)) * $k / $p}]
+        if {$t > $dt} {
+            set integral [expr {$integral - (1 - exp(-$p * ($t - $dt))) * $k / $p}]
+        }
+        set value [expr {$value + $integral}]
+    }
+    return [expr {$value / $dt}]
+}
+
+# Time at which the response reaches a fraction of the swing.
+proc ::twindle::rc::crossing {response dt fraction} {
+    set span [expr {$dt + 1e-6}]
+    foreach p [dict get $response poles] {
+        set span [expr {$span + 1.0 / $p}]
+    }
+    set low 0.0
+    set high $span
+    while {[level $response $dt $high] < $fraction} {
+        set low $high
+        set high [expr {2 * $high}]
+        if {$high > 1e3 * $span} {
+            error "the response does not reach [expr {$fraction * 100}] % of its swing"
+        }
+    }
+    for {set count 0} {$count < 60} {incr count} {
+        set middle [expr {($low + $high) / 2}]
+        if {[level $response $dt $middle] < $fraction} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+        if {$high - $low <= 1e-9 * $high} {
+            break
+        }
+    }
+    return [expr {($low + $high) / 2}]
+}
+
+proc ::twindle::rc::slew {response dt lower upper} {
+    expr {[crossing $response $dt $upper] - [crossing $response $dt $lower]}
+}
+
+# SOURCE FIT
+# Ramp time and resistance of the driver such that a lumped load at a and at b has the
+# table's transition at each. The ramp time comes from the heavier load for each trial
+# resistance, and the resistance is bisected on the lighter load, whose transition
+# falls as the resistance rises and the ramp shortens.
+proc ::twindle::rc::fit {a slewA b slewB lower upper} {
+    set factor [expr {log((1.0 - $lower) / (1.0 - $upper))}]
+    set span [expr {$upper - $lower}]
+    set low 0.0
+    set high [expr {$slewB / ($factor * $b)}]
+    for {set count 0} {$count < 50} {incr count} {
+        set rd [expr {($low + $high) / 2}]
+        set dt [RampFor [Lumped $rd $b] $slewB $lower $upper]
+        if {[slew [Lumped $rd $a] $dt $lower $upper] > $slewA} {
+            set low $rd
+        } else {
+            set high $rd
+        }
+        if {$high - $low <= 1e-7 * $high} {
+            break
+        }
+    }
+    set rd [expr {($low + $high) / 2}]
+    return [list $rd [RampFor [Lumped $rd $b] $slewB $lower $upper]]
+}
+
+# Ramp time that gives a transition behind a response, 0 where even a step is slower.
+proc ::twindle::rc::RampFor {response target lower upper} {
+    if {[slew $response 0.0 $lower $upper] >= $target} {
+        return 0.0
+    }
+    set low 0.0
+    set high [expr {$target / ($upper - $lower)}]
+    while {[slew $response $high $lower $upper] < $target} {
+        set high [expr {2 * $high}]
+    }
+    for {set count 0} {$count < 60} {incr count} {
+        set middle [expr {($low + $high) / 2}]
+        if {[slew $response $middle $lower $upper] < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+        if {$high - $low <= 1e-9 * $high} {
+            break
+        }
+    }
+    return [expr {($low + $high) / 2}]
+}
+
+# LUMPED EQUIVALENT
+# The capacitance behind the same driver whose waveform has the given value of key
+# (the crossing of fraction, or the transition), searched up to limit.
+proc ::twindle::rc::equivalent {rd dt target limit measure} {
+    set low 0.0
+    set high $limit
+    if {[{*}$measure [Lumped $rd $high] $dt] < $target} {
+        return $high
+    }
+    for {set count 0} {$count < 60} {incr count} {
+        set middle [expr {($low + $high) / 2}]
+        if {[{*}$measure [Lumped $rd $middle] $dt] < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+        if {$high - $low <= 1e-9 * $high} {
+            break
+        }
+    }
+    return [expr {($low + $high) / 2}]
+}
+
+proc ::twindle::rc::crossing_of {fraction response dt} {
+    crossing $response $dt $fraction
+}
+
+proc ::twindle::rc::slew_of {lower upper response dt} {
+    slew $response $dt $lower $upper
+}
+
+# Slope of a table value against load (ns/pF), over 5 % either side of the load.
+proc ::twindle::rc::slope {value load} {
+    set step [expr {0.05 * $load}]
+    expr {([{*}$value [expr {$load + $step}]] - [{*}$value [expr {$load - $step}]]) / (2 * $step)}
+}

@@ -1,5 +1,5 @@
 namespace eval ::twindle {
-    variable transition_match upper ;# delay or upper: the charge match of the transition's capacitance
+    variable effective_method thevenin ;# thevenin or charge
 }
 
 # DRIVER ON AN RC NET
@@ -7,7 +7,7 @@ namespace eval ::twindle {
 # the transition at every load pin. -loads maps a load node to {cell pin} where the
 # SPEF does not name the cell, and -extra adds capacitance (pF) at a node (set_load).
 proc ::twindle::drive {cell from to args} {
-    variable transition_match
+    variable effective_method
     set options [options $args {-edge "" -transition "" -spef "" -net "" -loads {} -extra {} -analysis late
         -state {} -library ""} {-edge -transition -spef -net}]
     set library [dict get $options -library]
@@ -39,13 +39,18 @@ proc ::twindle::drive {cell from to args} {
         set upper [expr {[dict get $header slew_upper_threshold_pct_$output] / 100.0}]
         set threshold [expr {[dict get $header output_threshold_pct_$output] / 100.0}]
         set slew [list ::twindle::EdgeValue $cell $from $to $output transition $arguments]
-        lassign [rc::effective $pi $slew [expr {$upper - $lower}] $threshold $name] ceff iterations
-        set ceffTransition $ceff
-        if {$transition_match eq "upper"} {
+        set total [lindex $moments 0]
+        if {$effective_method eq "charge"} {
+            lassign [rc::effective $pi $slew [expr {$upper - $lower}] $threshold $name] ceff iterations
             lassign [rc::effective $pi $slew [expr {$upper - $lower}] $upper $name] ceffTransition
+            set transition [EdgeValue $cell $from $to $output transition $arguments $ceffTransition]
+            set driver {}
+        } else {
+            set delayAt [list ::twindle::EdgeValue $cell $from $to $output delay $arguments]
+            lassign [Thevenin $pi $slew $delayAt $total $threshold $lower $upper] ceff transition ceffTransition driver
+            set iterations 0
         }
         set delay [EdgeValue $cell $from $to $output delay $arguments $ceff]
-        set transition [EdgeValue $cell $from $to $output transition $arguments $ceffTransition]
 
         # LOAD PINS
         set delays [rc::elmore $tree]
@@ -55,9 +60,35 @@ proc ::twindle::drive {cell from to args} {
             dict set pins $node [dict create wire $wire transition [rc::pin_transition $transition $wire $lower $upper]]
         }
         lappend results [dict create to_edge $output delay $delay transition $transition ceff $ceff \
-            ceff_transition $ceffTransition total [lindex $moments 0] pi $pi iterations $iterations pins $pins]
+            ceff_transition $ceffTransition total $total pi $pi driver $driver iterations $iterations pins $pins]
     }
     return $results
+}
+
+# THEVENIN DRIVERS
+# Two ramps behind a resistance drive the pi model. For the delay, the driver is fitted
+# to the table's transitions at half the total and at the total, and the effective
+# capacitance is the lumped load whose waveform crosses the delay threshold at the same
+# time. The transition at the driver pin is the pi waveform's own behind a second
+# driver, whose resistance is ln(1 / threshold) times the delay slope at the total (the
+# rule of OpenSTA's dmp_ceff_elmore) and whose ramp gives the table's transition into
+# the effective capacitance. The first driver stretches the tail of a falling edge by
+# 6 to 30 % against ngspice on the cases of tests/cases/spef.
+proc ::twindle::Thevenin {pi slew delay total threshold lower upper} {
+    if {[dict get $pi r] == 0 || [dict get $pi c2] == 0} {
+        return [list $total [{*}$slew $total] $total {}]
+    }
+    set half [expr {$total / 2}]
+    lassign [rc::fit $half [{*}$slew $half] $total [{*}$slew $total] $lower $upper] rd dt
+    set crossing [rc::crossing [rc::response $rd $pi] $dt $threshold]
+    set ceff [rc::equivalent $rd $dt $crossing $total [list ::twindle::rc::crossing_of $threshold]]
+
+    set edgeRd [expr {log(1.0 / $threshold) * [rc::slope $delay $total]}]
+    set edgeDt [rc::RampFor [rc::Lumped $edgeRd $ceff] [{*}$slew $ceff] $lower $upper]
+    set transition [rc::slew [rc::response $edgeRd $pi] $edgeDt $lower $upper]
+    set ceffTransition [rc::equivalent $edgeRd $edgeDt $transition [expr {10 * $total}] [list ::twindle::rc::slew_of $lower $upper]]
+    return [list $ceff $transition $ceffTransition [dict create rd $rd ramp $dt crossing $crossing \
+        transition_rd $edgeRd transition_ramp $edgeDt]]
 }
 
 # One output edge of arc_delay at a load.
