@@ -160,7 +160,7 @@ study-ss-reference:
 LOGS         = $(BUILD)/logs
 GATE_MISSED := exit 1
 check: GATE_MISSED := true
-check: liberty dcalc-check yosys-mapping timed-paths
+check: liberty dcalc-check yosys-mapping timed-paths spef-opensta
 	$(TCLSH) tests/all.tcl
 
 # the flows read the library that liberty writes
@@ -324,3 +324,19 @@ plots:
 	  $(GNUPLOT) -e "data='$(PLOTS)/kit_histogram.$$label.dat'; output='$(PLOTS)/kit_histogram.$$label.svg'" \
 	    $(PLOTS)/kit_histogram.gp || exit 1; \
 	done
+
+# SPEF CASES
+# OpenSTA's figures on the pi, line and tree cases, read with the written and the bench's
+# combinational libraries of the signed corner (make liberty and make study-comb). make
+# check writes them before the tests, which read the tables. The comparison joins them
+# with the ngspice and calculator tables of the same folder and is not run by make check.
+SPEF_TABLES = $(BUILD)/spef/$(SIGNED)
+
+.PHONY: spef-opensta spef-compare
+
+spef-opensta:
+	@mkdir -p $(LOGS); set -o pipefail; \
+	SPEF_CORNER=$(SIGNED) SPEF_BUILD=$(BUILD) $(STA) flow/sta/spef_cases.tcl 2>&1 | tee $(LOGS)/spef-opensta.log || $(GATE_MISSED)
+
+spef-compare:
+	$(TCLSH) flow/sta/spef_compare.tcl -folder $(SPEF_TABLES) -report $(REPORTS)/spef_compare.$(SIGNED).txt
