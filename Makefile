@@ -332,7 +332,7 @@ plots:
 # with the ngspice and calculator tables of the same folder and is not run by make check.
 SPEF_TABLES = $(BUILD)/spef/$(SIGNED)
 
-.PHONY: spef-opensta spef-compare
+.PHONY: spef-opensta spef-compare spef-benchmark
 
 spef-opensta:
 	@mkdir -p $(LOGS); set -o pipefail; \
@@ -340,3 +340,19 @@ spef-opensta:
 
 spef-compare:
 	$(TCLSH) flow/sta/spef_compare.tcl -folder $(SPEF_TABLES) -report $(REPORTS)/spef_compare.$(SIGNED).txt
+
+# Wall time of the calculator and of OpenSTA on every net of a design's SPEF, outside CI.
+# The tree case is the default. The routed design is run with
+#   make spef-benchmark BENCHMARK_VERILOG=designs/routed/routed.v \
+#     BENCHMARK_SPEF=designs/routed/routed.spef BENCHMARK_SDC=designs/routed/<its SDC>
+# and BENCHMARK_TOP when the netlist holds more than one module.
+BENCHMARK_VERILOG    ?= tests/cases/spef/tree.dfxtp_1.v
+BENCHMARK_SPEF       ?= tests/cases/spef/tree.dfxtp_1.spef
+BENCHMARK_SDC        ?= tests/cases/spef_opensta/dfxtp_1.sdc
+BENCHMARK_TOP        ?=
+BENCHMARK_TRANSITION ?= 0.1
+
+spef-benchmark:
+	BENCHMARK_CORNER=$(SIGNED) BENCHMARK_BUILD=$(BUILD) BENCHMARK_VERILOG=$(BENCHMARK_VERILOG) \
+	  BENCHMARK_SPEF=$(BENCHMARK_SPEF) BENCHMARK_SDC=$(BENCHMARK_SDC) BENCHMARK_TOP=$(BENCHMARK_TOP) \
+	  BENCHMARK_TRANSITION=$(BENCHMARK_TRANSITION) $(STA) flow/sta/spef_benchmark.tcl
