@@ -325,6 +325,13 @@ plots:
 	    $(PLOTS)/kit_histogram.gp || exit 1; \
 	done
 
+# ROUTED DESIGN
+# Runs the OpenROAD flow outside CI and copies its final netlist, SDC and SPEF into
+# designs/routed. ROUTED_WORK names the work folder.
+.PHONY: routed
+routed:
+	bash designs/routed/run.sh
+
 # SPEF CASES
 # OpenSTA's figures on the pi, line and tree cases, read with the written and the bench's
 # combinational libraries of the signed corner (make liberty and make study-comb). make
