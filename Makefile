@@ -349,13 +349,13 @@ spef-compare:
 	$(TCLSH) flow/sta/spef_compare.tcl -folder $(SPEF_TABLES) -report $(REPORTS)/spef_compare.$(SIGNED).txt
 
 # Wall time of the calculator and of OpenSTA on every net of a design's SPEF, outside CI.
-# The tree case is the default. The routed design is run with
-#   make spef-benchmark BENCHMARK_VERILOG=designs/routed/routed.v \
-#     BENCHMARK_SPEF=designs/routed/routed.spef BENCHMARK_SDC=designs/routed/<its SDC>
-# and BENCHMARK_TOP when the netlist holds more than one module.
-BENCHMARK_VERILOG    ?= tests/cases/spef/tree.dfxtp_1.v
-BENCHMARK_SPEF       ?= tests/cases/spef/tree.dfxtp_1.spef
-BENCHMARK_SDC        ?= tests/cases/spef_opensta/dfxtp_1.sdc
+# The routed design is the default. A SPEF case is run with
+#   make spef-benchmark BENCHMARK_VERILOG=tests/cases/spef/tree.dfxtp_1.v \
+#     BENCHMARK_SPEF=tests/cases/spef/tree.dfxtp_1.spef BENCHMARK_SDC=tests/cases/spef_opensta/dfxtp_1.sdc
+# and BENCHMARK_TOP names the top module of a netlist that holds more than one.
+BENCHMARK_VERILOG    ?= designs/routed/routed.v
+BENCHMARK_SPEF       ?= designs/routed/routed.spef
+BENCHMARK_SDC        ?= designs/routed/routed.sdc
 BENCHMARK_TOP        ?=
 BENCHMARK_TRANSITION ?= 0.1
 

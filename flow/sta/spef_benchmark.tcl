@@ -86,9 +86,12 @@ proc run {} {
         incr netCount
         set driver [Driver $spef $net]
         set parts [split $driver $delimiter]
-        if {[llength $parts] != 2 || ![dict exists $cells [lindex $parts 0]]} {
-            dict lappend skipped "driven by a port or an unknown pin" $net
+        if {[llength $parts] == 1} {
+            dict lappend skipped "driven by an input port" $net
             continue
+        }
+        if {[llength $parts] != 2 || ![dict exists $cells [lindex $parts 0]]} {
+            error "net $net: driver $driver is not a pin of the netlist"
         }
         lassign $parts instance pin
         set cell [dict get $cells $instance]
@@ -164,7 +167,7 @@ proc run {} {
     set lines [list "SPEF benchmark on $design, written by flow/sta/spef_benchmark.tcl" "" \
         "Netlist $verilog (top $top), SPEF $spef, SDC $sdc" \
         "Libraries: the shipped $corner file, then the written and the bench's combinational ones" \
-        "Run on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], [exec nproc] cores, wall-clock seconds" "" \
+        "Run on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], [exec nproc] cores, wall-clock seconds of one run" "" \
         "Nets in the SPEF: $netCount" "Driver arcs (pin pairs) on the nets driven by a cell output: [llength $requests]"]
     dict for {reason nets} $skipped {
         lappend lines "Nets left out, $reason: [llength $nets] ([join [lrange $nets 0 9] {, }][expr {[llength $nets] > 10 ? ", ..." : ""}])"
