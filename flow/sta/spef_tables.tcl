@@ -317,7 +317,7 @@ proc ::twindle::spef_tables::report_lines {entries} {
     set widths {5 8 10 5 9 11 8 8 7 8 7 8 7 8 7}
     set lines [list [Row $header $widths] [string repeat - [expr {[tcl::mathop::+ {*}$widths] + [llength $widths] - 1}]]]
     foreach entry $entries {
-        set row [lrange [dict get $entry key] 0 end]
+        set row [dict get $entry key]
         foreach source {ngspice calculator opensta_dmp opensta_arnoldi calculator_lumped} {
             lappend row [format %.4f [dict get $entry values $source]]
             if {$source ne "ngspice"} {
