@@ -160,7 +160,7 @@ study-ss-reference:
 LOGS         = $(BUILD)/logs
 GATE_MISSED := exit 1
 check: GATE_MISSED := true
-check: liberty dcalc-check yosys-mapping timed-paths
+check: liberty dcalc-check yosys-mapping timed-paths spef-opensta
 	$(TCLSH) tests/all.tcl
 
 # the flows read the library that liberty writes
@@ -341,3 +341,35 @@ plots:
 .PHONY: routed
 routed:
 	bash designs/routed/run.sh
+
+# SPEF CASES
+# OpenSTA's figures on the pi, line and tree cases, read with the written and the bench's
+# combinational libraries of the signed corner (make liberty and make study-comb). make
+# check writes them before the tests, which read the tables. The comparison joins them
+# with the ngspice and calculator tables of the same folder and is not run by make check.
+SPEF_TABLES = $(BUILD)/spef/$(SIGNED)
+
+.PHONY: spef-opensta spef-compare spef-benchmark
+
+spef-opensta:
+	@mkdir -p $(LOGS); set -o pipefail; \
+	SPEF_CORNER=$(SIGNED) SPEF_BUILD=$(BUILD) $(STA) flow/sta/spef_cases.tcl 2>&1 | tee $(LOGS)/spef-opensta.log || $(GATE_MISSED)
+
+spef-compare:
+	$(TCLSH) flow/sta/spef_compare.tcl -folder $(SPEF_TABLES) -report $(REPORTS)/spef_compare.$(SIGNED).txt
+
+# Wall time of the calculator and of OpenSTA on every net of a design's SPEF, outside CI.
+# The routed design is the default. A SPEF case is run with
+#   make spef-benchmark BENCHMARK_VERILOG=tests/cases/spef/tree.dfxtp_1.v \
+#     BENCHMARK_SPEF=tests/cases/spef/tree.dfxtp_1.spef BENCHMARK_SDC=tests/cases/spef_opensta/dfxtp_1.sdc
+# and BENCHMARK_TOP names the top module of a netlist that holds more than one.
+BENCHMARK_VERILOG    ?= designs/routed/routed.v
+BENCHMARK_SPEF       ?= designs/routed/routed.spef
+BENCHMARK_SDC        ?= designs/routed/routed.sdc
+BENCHMARK_TOP        ?=
+BENCHMARK_TRANSITION ?= 0.1
+
+spef-benchmark:
+	BENCHMARK_CORNER=$(SIGNED) BENCHMARK_BUILD=$(BUILD) BENCHMARK_VERILOG=$(BENCHMARK_VERILOG) \
+	  BENCHMARK_SPEF=$(BENCHMARK_SPEF) BENCHMARK_SDC=$(BENCHMARK_SDC) BENCHMARK_TOP=$(BENCHMARK_TOP) \
+	  BENCHMARK_TRANSITION=$(BENCHMARK_TRANSITION) $(STA) flow/sta/spef_benchmark.tcl
