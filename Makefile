@@ -160,7 +160,7 @@ study-ss-reference:
 LOGS         = $(BUILD)/logs
 GATE_MISSED := exit 1
 check: GATE_MISSED := true
-check: liberty dcalc-check yosys-mapping timed-paths spef-opensta
+check: liberty dcalc-check yosys-mapping timed-paths spef-opensta spef-compare
 	$(TCLSH) tests/all.tcl
 
 # the flows read the library that liberty writes

@@ -219,12 +219,21 @@ test thevenin-1.1 {the responses of a ramp behind a resistance, by hand} -body {
 } -result {1 1 1 1 1 1 1}
 
 test thevenin-1.2 {the fitted driver gives the table's transition at both loads} -body {
-    lassign [::twindle::rc::fit 0.03 0.2 0.06 0.35 0.2 0.8] rd dt
+    lassign [::twindle::rc::fit 0.03 0.2 0.06 0.35 0.2 0.8] rd dt fit
     list [near [::twindle::rc::slew [::twindle::rc::Lumped $rd 0.03] $dt 0.2 0.8] 0.2 1e-5] \
-        [near [::twindle::rc::slew [::twindle::rc::Lumped $rd 0.06] $dt 0.2 0.8] 0.35 1e-5] [expr {$rd > 0 && $dt > 0}]
-} -result {1 1 1}
+        [near [::twindle::rc::slew [::twindle::rc::Lumped $rd 0.06] $dt 0.2 0.8] 0.35 1e-5] [expr {$rd > 0 && $dt > 0}] $fit
+} -result {1 1 1 ramp}
 
-test thevenin-1.3 {the equivalent load stops at its limit and a step that is already slower needs no ramp} -body {
+test thevenin-1.3 {a transition that more than doubles with the load is met by a step at the heavier load} -body {
+    # A step behind rd gives a transition in proportion to the load, so at half the load
+    # it gives 0.175 ns for 0.35 ns. Just above, a ramp is fitted, and just below, the step.
+    lassign [::twindle::rc::fit 0.03 0.1751 0.06 0.35 0.2 0.8] rd dt above
+    lassign [::twindle::rc::fit 0.03 0.1749 0.06 0.35 0.2 0.8] rd dt below
+    list $above $below [near $rd [expr {0.35 / (log(4) * 0.06)}]] $dt \
+        [near [::twindle::rc::slew [::twindle::rc::Lumped $rd 0.06] $dt 0.2 0.8] 0.35 1e-6]
+} -result {ramp step 1 0.0 1}
+
+test thevenin-1.4 {the equivalent load stops at its limit and a step that is already slower needs no ramp} -body {
     # A 1 kohm driver into 0.1 pF crosses 50 % at 0.0693 ns, so 0.08 ns lies past the limit.
     set measure [list ::twindle::rc::crossing_of 0.5]
     list [near [::twindle::rc::equivalent 1.0 0.0 0.05 0.1 $measure] [expr {0.05 / log(2)}] 1e-6] \

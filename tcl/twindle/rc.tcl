@@ -213,33 +213,66 @@ proc ::twindle::rc::level {response dt t} {
     return [expr {$value / $dt}]
 }
 
+# ROOT IN A BRACKET
+# Illinois form of regula falsi on a command prefix that rises through zero between low
+# and high. Stops at a relative width of tolerance (and 1e-15 absolute), or with an
+# error after 200 steps.
+proc ::twindle::rc::Solve {function low high {tolerance 1e-9}} {
+    set fLow [{*}$function $low]
+    set fHigh [{*}$function $high]
+    if {$fLow > 0 || $fHigh < 0} {
+        error "no root between $low and $high"
+    }
+    set side 0
+    for {set count 0} {$count < 200} {incr count} {
+        if {$fHigh == $fLow} {
+            return [expr {($low + $high) / 2}]
+        }
+        set x [expr {($low * $fHigh - $high * $fLow) / ($fHigh - $fLow)}]
+        set fx [{*}$function $x]
+        if {$fx == 0} {
+            return $x
+        }
+        if {$fx < 0} {
+            set low $x
+            set fLow $fx
+            if {$side == -1} {
+                set fHigh [expr {$fHigh / 2}]
+            }
+            set side -1
+        } else {
+            set high $x
+            set fHigh $fx
+            if {$side == 1} {
+                set fLow [expr {$fLow / 2}]
+            }
+            set side 1
+        }
+        if {$high - $low <= $tolerance * abs($high) + 1e-15} {
+            return [expr {($low + $high) / 2}]
+        }
+    }
+    error "no convergence between $low and $high within 200 steps"
+}
+
 # Time at which the response reaches a fraction of the swing.
 proc ::twindle::rc::crossing {response dt fraction} {
     set span [expr {$dt + 1e-6}]
     foreach p [dict get $response poles] {
         set span [expr {$span + 1.0 / $p}]
     }
-    set low 0.0
     set high $span
     while {[level $response $dt $high] < $fraction} {
-        set low $high
         set high [expr {2 * $high}]
         if {$high > 1e3 * $span} {
             error "the response does not reach [expr {$fraction * 100}] % of its swing"
         }
     }
-    for {set count 0} {$count < 60} {incr count} {
-        set middle [expr {($low + $high) / 2}]
-        if {[level $response $dt $middle] < $fraction} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-        if {$high - $low <= 1e-9 * $high} {
-            break
-        }
-    }
-    return [expr {($low + $high) / 2}]
+    return [Solve [list ::twindle::rc::Above $response $dt $fraction] 0.0 $high]
+}
+
+proc ::twindle::rc::Above {response dt fraction t} {
+    expr {[level $response $dt $t] - $fraction}
 }
 
 proc ::twindle::rc::slew {response dt lower upper} {
@@ -249,74 +282,58 @@ proc ::twindle::rc::slew {response dt lower upper} {
 # SOURCE FIT
 # Ramp time and resistance of the driver such that a lumped load at a and at b has the
 # table's transition at each. The ramp time comes from the heavier load for each trial
-# resistance, and the resistance is bisected on the lighter load, whose transition
-# falls as the resistance rises and the ramp shortens.
+# resistance, and the resistance is solved on the lighter load, whose transition falls
+# as the resistance rises and the ramp shortens.
 proc ::twindle::rc::fit {a slewA b slewB lower upper} {
     set factor [expr {log((1.0 - $lower) / (1.0 - $upper))}]
-    set span [expr {$upper - $lower}]
-    set low 0.0
     set high [expr {$slewB / ($factor * $b)}]
-    for {set count 0} {$count < 50} {incr count} {
-        set rd [expr {($low + $high) / 2}]
-        set dt [RampFor [Lumped $rd $b] $slewB $lower $upper]
-        if {[slew [Lumped $rd $a] $dt $lower $upper] > $slewA} {
-            set low $rd
-        } else {
-            set high $rd
-        }
-        if {$high - $low <= 1e-7 * $high} {
-            break
-        }
+
+    # A step behind high gives transitions in proportion to the load. A table whose
+    # transition grows faster than that from a to b is met at b alone, by that step.
+    if {$slewA * $b <= $slewB * $a} {
+        return [list $high 0.0 step]
     }
-    set rd [expr {($low + $high) / 2}]
-    return [list $rd [RampFor [Lumped $rd $b] $slewB $lower $upper]]
+    set rd [Solve [list ::twindle::rc::FitError $a $slewA $b $slewB $lower $upper] [expr {1e-9 * $high}] $high 1e-7]
+    return [list $rd [RampFor [Lumped $rd $b] $slewB $lower $upper] ramp]
+}
+
+proc ::twindle::rc::FitError {a slewA b slewB lower upper rd} {
+    set dt [RampFor [Lumped $rd $b] $slewB $lower $upper]
+    expr {$slewA - [slew [Lumped $rd $a] $dt $lower $upper]}
 }
 
 # Ramp time that gives a transition behind a response, 0 where even a step is slower.
+# A ramp that ends before the lower crossing leaves the transition of a step, so the
+# transition is flat in the ramp time up to there, and a target within 1e-9 of the
+# step's is taken as met by the step.
 proc ::twindle::rc::RampFor {response target lower upper} {
-    if {[slew $response 0.0 $lower $upper] >= $target} {
+    if {[slew $response 0.0 $lower $upper] >= $target * (1 - 1e-9)} {
         return 0.0
     }
-    set low 0.0
     set high [expr {$target / ($upper - $lower)}]
     while {[slew $response $high $lower $upper] < $target} {
         set high [expr {2 * $high}]
     }
-    for {set count 0} {$count < 60} {incr count} {
-        set middle [expr {($low + $high) / 2}]
-        if {[slew $response $middle $lower $upper] < $target} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-        if {$high - $low <= 1e-9 * $high} {
-            break
-        }
-    }
-    return [expr {($low + $high) / 2}]
+    return [Solve [list ::twindle::rc::SlewError $response $target $lower $upper] 0.0 $high]
+}
+
+proc ::twindle::rc::SlewError {response target lower upper dt} {
+    expr {[slew $response $dt $lower $upper] - $target}
 }
 
 # LUMPED EQUIVALENT
-# The capacitance behind the same driver whose waveform has the given value of key
-# (the crossing of fraction, or the transition), searched up to limit.
+# The capacitance behind the same driver whose waveform gives the target value of
+# measure (a crossing time or a transition, both rising with the load), searched up to
+# limit, which is returned when even the limit falls short.
 proc ::twindle::rc::equivalent {rd dt target limit measure} {
-    set low 0.0
-    set high $limit
-    if {[{*}$measure [Lumped $rd $high] $dt] < $target} {
-        return $high
+    if {[{*}$measure [Lumped $rd $limit] $dt] < $target} {
+        return $limit
     }
-    for {set count 0} {$count < 60} {incr count} {
-        set middle [expr {($low + $high) / 2}]
-        if {[{*}$measure [Lumped $rd $middle] $dt] < $target} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-        if {$high - $low <= 1e-9 * $high} {
-            break
-        }
-    }
-    return [expr {($low + $high) / 2}]
+    return [Solve [list ::twindle::rc::EquivalentError $rd $dt $target $measure] 0.0 $limit]
+}
+
+proc ::twindle::rc::EquivalentError {rd dt target measure c} {
+    expr {[{*}$measure [Lumped $rd $c] $dt] - $target}
 }
 
 proc ::twindle::rc::crossing_of {fraction response dt} {

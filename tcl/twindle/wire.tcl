@@ -79,7 +79,7 @@ proc ::twindle::Thevenin {pi slew delay total threshold lower upper} {
         return [list $total [{*}$slew $total] $total {}]
     }
     set half [expr {$total / 2}]
-    lassign [rc::fit $half [{*}$slew $half] $total [{*}$slew $total] $lower $upper] rd dt
+    lassign [rc::fit $half [{*}$slew $half] $total [{*}$slew $total] $lower $upper] rd dt fit
     set crossing [rc::crossing [rc::response $rd $pi] $dt $threshold]
     set ceff [rc::equivalent $rd $dt $crossing $total [list ::twindle::rc::crossing_of $threshold]]
 
@@ -87,7 +87,7 @@ proc ::twindle::Thevenin {pi slew delay total threshold lower upper} {
     set edgeDt [rc::RampFor [rc::Lumped $edgeRd $ceff] [{*}$slew $ceff] $lower $upper]
     set transition [rc::slew [rc::response $edgeRd $pi] $edgeDt $lower $upper]
     set ceffTransition [rc::equivalent $edgeRd $edgeDt $transition [expr {10 * $total}] [list ::twindle::rc::slew_of $lower $upper]]
-    return [list $ceff $transition $ceffTransition [dict create rd $rd ramp $dt crossing $crossing \
+    return [list $ceff $transition $ceffTransition [dict create rd $rd ramp $dt fit $fit crossing $crossing \
         transition_rd $edgeRd transition_ramp $edgeDt]]
 }
 
