@@ -25,6 +25,7 @@ foreach {name key} {design PATHS_DESIGN corner PATHS_CORNER written PATHS_LIBRAR
     set $name $env($key)
 }
 set combinational [expr {[info exists env(PATHS_COMBINATIONAL)] ? $env(PATHS_COMBINATIONAL) : ""}]
+set spef [expr {[info exists env(PATHS_SPEF)] ? $env(PATHS_SPEF) : ""}]
 
 # write_path_spice options for one path
 proc path_args {path} {
@@ -45,7 +46,7 @@ proc path_args {path} {
 }
 
 proc run {} {
-    global root design corner written out models netlists combinational
+    global root design corner written out models netlists combinational spef
 
     # LIBRARIES
     # The shipped library is read first and the written one after it, so sta and the
@@ -63,12 +64,42 @@ proc run {} {
     set source [file join $root designs paths $design]
     read_verilog $source.v
     link_design $design
-    # A corner whose paths outlast the design's period has constraints of its own.
+    # A corner whose paths outlast the design's period has constraints of its own, and
+    # so do the paths with wires.
     set constraints $source.sdc
-    if {[file exists $source.$corner.sdc]} {
+    if {$spef ne "" && [file exists $source.spef.sdc]} {
+        set constraints $source.spef.sdc
+    } elseif {[file exists $source.$corner.sdc]} {
         set constraints $source.$corner.sdc
     }
     read_sdc $constraints
+
+    # set_load of each net, taken before the SPEF because sta reads back the SPEF
+    # capacitance as the wire capacitance of every annotated net without a set_load
+    set setLoads {}
+    foreach net [get_nets *] {
+        set name [get_full_name $net]
+        set extra [expr {[::twindle::sta::net_load $name rise] - [::twindle::sta::net_load $name rise 0.0]}]
+        if {$extra > 0} {
+            dict set setLoads $name $extra
+        }
+    }
+
+    # PARASITICS
+    if {$spef ne ""} {
+        if {![file readable $spef]} {
+            error "$spef is missing"
+        }
+        sta::redirect_string_begin
+        set code [catch {read_spef $spef} message]
+        set said [string trim [sta::redirect_string_end]]
+        if {$code} {
+            error "read_spef $spef: $message"
+        }
+        if {$said ne ""} {
+            error "read_spef $spef: $said"
+        }
+    }
     foreach clock [all_clocks] {
         if {![get_property $clock is_propagated]} {
             error "clock [get_name $clock] is ideal, the calculator walks propagated clocks only"
@@ -116,7 +147,8 @@ proc run {} {
                     dict set decks $key [dict create name ${edge}_$bound path $path compare {}]
                 }
                 set compare [dict get $decks $key compare]
-                lappend compare [dict create capture $capture edge $edge bound $bound arrival [dict get $path arrival]]
+                lappend compare [dict create capture $capture edge $edge bound $bound arrival [dict get $path arrival] \
+                    sta [dict get $path sta_arrival]]
                 dict set decks $key compare $compare
             }
         }
@@ -141,9 +173,8 @@ proc run {} {
         foreach arc [dict get $path arcs] {
             set pin [get_pins [dict get $arc instance]/[dict get $arc to]]
             set net [get_full_name [$pin net]]
-            set extra [expr {[::twindle::sta::net_load $net rise] - [::twindle::sta::net_load $net rise 0.0]}]
-            if {$extra > 0} {
-                lappend loads [get_full_name $pin] [expr {$extra * 1e-12}]
+            if {[dict exists $setLoads $net]} {
+                lappend loads [get_full_name $pin] [expr {[dict get $setLoads $net] * 1e-12}]
             }
         }
 

@@ -5,18 +5,21 @@ source [file join $root char load.tcl]
 source [file join $here repair.tcl]
 source [file join $here compare.tcl]
 
-set defaults {-corner {} -designs {reset_launch gated_clock latch_cone} -build build -j 2 -combinational {} -study 0}
+set defaults {-corner {} -designs {reset_launch gated_clock latch_cone} -build build -j 2 -combinational {} -study 0 -spef 0}
 if {[catch {::twindle::options $argv $defaults -corner} options]} {
     puts stderr "flow.tcl: $options"
-    puts stderr "usage: flow.tcl -corner NAME \[-designs LIST\] \[-build DIR\] \[-j N\] \[-combinational LIBRARY\] \[-study 1\]"
+    puts stderr "usage: flow.tcl -corner NAME \[-designs LIST\] \[-build DIR\] \[-j N\] \[-combinational LIBRARY\] \[-study 1\] \[-spef 1\]"
     exit 2
 }
 
 set cornerName [dict get $options -corner]
 set study [dict get $options -study]
-if {$study ni {0 1}} {
-    puts stderr "flow.tcl: -study is 0 or 1, not '$study'"
-    exit 2
+set wires [dict get $options -spef]
+foreach {option value} [list -study $study -spef $wires] {
+    if {$value ni {0 1}} {
+        puts stderr "flow.tcl: $option is 0 or 1, not '$value'"
+        exit 2
+    }
 }
 set build [file normalize [dict get $options -build]]
 set combinational [dict get $options -combinational]
@@ -24,6 +27,9 @@ set out [file join $build paths $cornerName]
 if {$combinational ne ""} {
     set combinational [file normalize $combinational]
     set out [file join $build paths $cornerName.combinational]
+}
+if {$wires} {
+    set out $out.spef
 }
 set failures {}
 set results {}
@@ -63,8 +69,13 @@ set plans {}
 foreach design [dict get $options -designs] {
     set folder [file join $out $design]
     file delete -force $folder
+    set spef ""
+    if {$wires} {
+        set spef [file join $root designs paths $design.spef]
+    }
     set environment [list PATHS_DESIGN=$design PATHS_CORNER=$cornerName PATHS_LIBRARY=$written \
-        PATHS_OUT=$folder PATHS_MODELS=$models PATHS_NETLISTS=$netlists PATHS_COMBINATIONAL=$combinational]
+        PATHS_OUT=$folder PATHS_MODELS=$models PATHS_NETLISTS=$netlists PATHS_COMBINATIONAL=$combinational \
+        PATHS_SPEF=$spef]
     if {[catch {exec env {*}$environment sta -no_init -no_splash -exit [file join $here export.tcl] 2>@1} output]} {
         fail $design "export: [string trim $output]"
         continue
@@ -125,7 +136,7 @@ set compared 0
 set missed 0
 set unmeasured 0
 set largest {}
-set table [list [join {design capture edge bound ngspice_ns calculator_ns error_pct deck} \t]]
+set table [list [join {design capture edge bound ngspice_ns calculator_ns error_pct sta_ns deck} \t]]
 dict for {id entry} $plans {
     set plan [dict get $entry plan]
     set design [dict get $plan design]
@@ -168,10 +179,12 @@ dict for {id entry} $plans {
         if {![dict get $verdict pass]} {
             incr missed
         }
-        puts [format "paths: %-36s ngspice %.4f ns  calculator %.4f ns  error %+6.2f %%  %s" $label $ngspice $calculator \
-            $error [expr {[dict get $verdict pass] ? "ok" : "[expr {$study ? "MISS" : "FAILED"}], over $::twindle::paths::bound_pct %"}]]
+        puts [format "paths: %-36s ngspice %.4f ns  calculator %.4f ns  error %+6.2f %%  %s  (sta %.4f ns)" $label $ngspice \
+            $calculator $error [expr {[dict get $verdict pass] ? "ok" : "[expr {$study ? "MISS" : "FAILED"}], over $::twindle::paths::bound_pct %"}] \
+            [dict get $compare sta]]
         lappend table [join [list $design [dict get $compare capture] [dict get $compare edge] [dict get $compare bound] \
-            [format %.4f $ngspice] [format %.4f $calculator] [format %+.2f $error] [dict get $plan name]] \t]
+            [format %.4f $ngspice] [format %.4f $calculator] [format %+.2f $error] [format %.4f [dict get $compare sta]] \
+            [dict get $plan name]] \t]
     }
 }
 set channel [open [file join $out arrivals.tsv] w]
