@@ -112,10 +112,10 @@ test launch-1.3 {a launch D tied against the edge of Q fails} -body {
 } -returnCodes error -result {the launch input launch/D is tied to 0.000 V but launch/Q rises}
 
 # RESISTORS
-test resistors-1.1 {every net resistor is 1 ohm} -body {
+test resistors-1.1 {every net resistor of the canned deck is a short and becomes 1 ohm} -body {
     set deck [repaired]
-    list [dict get $deck resistors] [lsort -unique [lmap line [matching {^R\d+ } $deck] {lindex $line end}]]
-} -result {5 1.0}
+    list [dict get $deck shorts] [dict get $deck wires] [lsort -unique [lmap line [matching {^R\d+ } $deck] {lindex $line 3}]]
+} -result {5 0 1.0}
 
 test resistors-1.2 {the written deck has 1e-4 ohm} -body {
     lsort -unique [lmap line [lsearch -all -inline -regexp [split [written] \n] {^R\d+ }] {lindex $line end}]

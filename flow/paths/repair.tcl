@@ -5,7 +5,8 @@ namespace eval ::twindle::paths {
         sky130_fd_sc_hd__dlclkp_1 {GATE 1}
         sky130_fd_sc_hd__edfxtp_1 {DE 1}
     }
-    variable net_resistance 1.0        ;# ohm, in place of 1e-4
+    variable net_resistance 1.0        ;# ohm, in place of a short
+    variable short_resistance 1.000e-04 ;# ohm, as write_path_spice prints it
 }
 
 # SHELLS
@@ -210,20 +211,42 @@ proc ::twindle::paths::repair_launch_data {deck plan window} {
     return $deck
 }
 
+# shorts to 1 ohm
+# write_path_spice puts a resistor of exactly 1.000e-04 ohm from the driver pin to each
+# load pin that no parasitic network reaches (a net without parasitics, or a load that
+# its network misses). Only those are raised, because their timestep stops ngspice.
+# Every resistor of an annotated network is kept, whatever its value.
 proc ::twindle::paths::repair_resistors {deck plan} {
     variable net_resistance
-    set count 0
+    variable short_resistance
+    set shorts 0
+    set wires 0
+    set driver ""
     set lines {}
     foreach line [dict get $deck lines] {
-        if {[regexp {^([rR]\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> name a b value]
-            && [string is double -strict $value] && $value < $net_resistance} {
-            set line "$name $a $b $net_resistance"
-            incr count
+        set fields [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt"} {
+            set driver [lindex $fields end-1]
+        } elseif {$first eq ".ends"} {
+            set driver ""
+        } elseif {[string match r* $first]} {
+            if {[llength $fields] != 4 || ![string is double -strict [lindex $fields 3]]} {
+                error "garbled resistor line '$line'"
+            }
+            lassign $fields name from to value
+            if {$value eq $short_resistance && $from eq $driver && [string first : $to] < 0} {
+                set line "$name $from $to $net_resistance ; short of write_path_spice"
+                incr shorts
+            } else {
+                incr wires
+            }
         }
         lappend lines $line
     }
-    dict set deck lines $lines
-    dict set deck resistors $count
+    dict set deck lines [Before $lines "* shorts raised to $net_resistance ohm: $shorts, parasitic resistors kept: $wires" {}]
+    dict set deck shorts $shorts
+    dict set deck wires $wires
     return $deck
 }
 
