@@ -27,7 +27,7 @@ DCALC_LIBS    = $(REGISTER_LIBS) $(wildcard $(CORNERS:%=$(BUILD)/lib/twindle_com
 
 .PHONY: all extract bench liberty check signoff accuracy study-ss study-ss-sample study-plain study-plain-sample \
 	study-reference study-reference-full study-comb study-comb-reference study-split study-users study-users-sample \
-	plots dcalc-check library-in-use calculator-benchmark yosys-mapping timed-paths clean
+	plots dcalc-check library-in-use calculator-benchmark yosys-mapping timed-paths timed-paths-spef clean
 
 all: liberty
 
@@ -160,7 +160,7 @@ study-ss-reference:
 LOGS         = $(BUILD)/logs
 GATE_MISSED := exit 1
 check: GATE_MISSED := true
-check: liberty dcalc-check yosys-mapping timed-paths
+check: liberty dcalc-check yosys-mapping timed-paths timed-paths-spef
 	$(TCLSH) tests/all.tcl
 
 # the flows read the library that liberty writes
@@ -245,6 +245,17 @@ timed-paths: $(CELLS:%=$(BUILD)/extracted/%.spice) $(PATHS_CELLS:%=$(BUILD)/extr
 	  $(TCLSH) flow/paths/flow.tcl -corner $$corner -designs "$(PATHS_DESIGNS)" -build $(BUILD) -j $(JOBS) || status=1; \
 	done; \
 	exit $$status; } 2>&1 | tee $(LOGS)/timed-paths.log || $(GATE_MISSED)
+
+# The same paths with a met1 line on every net after the launch register, from the
+# SPEF that designs/paths/spef.tcl writes. Two ngspice runs at most.
+timed-paths-spef: $(CELLS:%=$(BUILD)/extracted/%.spice) $(PATHS_CELLS:%=$(BUILD)/extracted/%.spice)
+	@mkdir -p $(LOGS); set -o pipefail; { \
+	status=0; \
+	for corner in $(SIGNED); do \
+	  $(TCLSH) flow/paths/flow.tcl -corner $$corner -designs "$(PATHS_DESIGNS)" -build $(BUILD) -j 2 -spef 1 \
+	    2>&1 | tee $(LOGS)/paths.$$corner.spef.log || status=1; \
+	done; \
+	exit $$status; } || $(GATE_MISSED)
 
 clean:
 	rm -rf $(BUILD)
