@@ -45,6 +45,22 @@ proc path_args {path} {
     return $arguments
 }
 
+# calculator's arrival at each driver pin and at the pin after its wire
+proc PinArrivals {path} {
+    set pins [lmap pin [dict get $path pins] {lindex $pin 0}]
+    set arrivals {}
+    foreach arc [dict get $path arcs] {
+        set driver [dict get $arc instance]/[dict get $arc to]
+        dict set arrivals $driver [dict get $arc arrival]
+        set index [lsearch -exact $pins $driver]
+        if {$index < 0 || $index + 1 >= [llength $pins]} {
+            error "driver pin $driver has no next pin on the path to [dict get $path capture]"
+        }
+        dict set arrivals [lindex $pins [expr {$index + 1}]] [dict get $arc pin_arrival]
+    }
+    return $arrivals
+}
+
 proc run {} {
     global root design corner written out models netlists combinational spef
 
@@ -99,6 +115,16 @@ proc run {} {
         if {$said ne ""} {
             error "read_spef $spef: $said"
         }
+
+        # With both libraries read and a SPEF annotated, sta 3.1 ends with a segmentation
+        # fault when a property query such as arrival_max_rise is the first timing update,
+        # so report_checks updates the timing first.
+        sta::redirect_string_begin
+        set code [catch {report_checks} message]
+        sta::redirect_string_end
+        if {$code} {
+            error "report_checks after read_spef: $message"
+        }
     }
     foreach clock [all_clocks] {
         if {![get_property $clock is_propagated]} {
@@ -107,7 +133,7 @@ proc run {} {
     }
 
     # CALCULATOR
-    set paths [::twindle::sta::register_paths -written $library]
+    set paths [::twindle::sta::register_paths -written $library -spef $spef]
     if {$paths eq ""} {
         error "$design has no register-to-register path"
     }
@@ -124,7 +150,7 @@ proc run {} {
     foreach path $paths {
         set fastest [expr {min($fastest, [dict get [lindex [dict get $path arcs] 0] input_transition])}]
         foreach arc [dict get $path arcs] {
-            set fastest [expr {min($fastest, [dict get $arc transition])}]
+            set fastest [expr {min($fastest, [dict get $arc transition], [dict get $arc pin_transition])}]
         }
     }
 
@@ -147,8 +173,8 @@ proc run {} {
                     dict set decks $key [dict create name ${edge}_$bound path $path compare {}]
                 }
                 set compare [dict get $decks $key compare]
-                lappend compare [dict create capture $capture edge $edge bound $bound arrival [dict get $path arrival] \
-                    sta [dict get $path sta_arrival]]
+                lappend compare [dict create capture $capture edge $edge bound $bound \
+                    arrival [dict get [lindex [dict get $path arcs] end] pin_arrival] sta [dict get $path sta_arrival]]
                 dict set decks $key compare $compare
             }
         }
@@ -198,9 +224,7 @@ proc run {} {
             capture [dict create instance [get_full_name $captureInstance] cell $captureCell \
                 pin [get_property [get_pins [dict get $path capture]] lib_pin_name] outputs $outputs] \
             loads $loads pins [dict get $path pins] \
-            pin_arrivals [concat {*}[lmap arc [dict get $path arcs] {
-                list [dict get $arc instance]/[dict get $arc to] [dict get $arc arrival]
-            }]] fastest [expr {$fastest * 1e-9}] \
+            pin_arrivals [PinArrivals $path] fastest [expr {$fastest * 1e-9}] \
             compare [dict get $deck compare]]
     }
 
