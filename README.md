@@ -9,7 +9,7 @@ The bench simulates the netlist that Magic extracts from the kit's layout (`sign
 | Command | Does |
 | --- | --- |
 | `make` | extracts the netlists, runs the bench and writes the signed library `build/lib/twindle__tt_025C_1v80.lib`, with one file per cell beside it |
-| `make check` | builds the signed library as `make` does, runs `dcalc-check`, `yosys-mapping` and `timed-paths` with their output in `build/logs/`, and then the unit tests (`tclsh tests/all.tcl`), whose last line is `N passed, N failed` |
+| `make check` | builds the signed library as `make` does, runs `dcalc-check`, `yosys-mapping`, `timed-paths` and `timed-paths-spef` with their output in `build/logs/`, and then the unit tests (`tclsh tests/all.tcl`), whose last line is `N passed, N failed` |
 | `make signoff` | runs `signoff run signoff/twindle.toml` on the library just built |
 | `make study` | runs the whole users' corner study outside CI, one step after the other (note Users' corner study) |
 | `make study-ss` | runs the bench at ss_n40C_1v28, which misses the kit median and is a study (`study-ss-sample` runs the three cells that CI runs) |
@@ -31,8 +31,9 @@ The bench simulates the netlist that Magic extracts from the kit's layout (`sign
 | `make calculator-benchmark` | times the calculator against `sta` on the shipped tt file and writes `doc/calculator_benchmark.rst` |
 | `make yosys-mapping` | maps `designs/mapping/counter.v` with Yosys onto each written library and reads the netlist into `sta` (note Yosys mapping check) |
 | `make timed-paths` | times the three paths of `designs/paths/` with the calculator, runs them in ngspice from `write_path_spice` decks and holds every arrival to 10 % (note Timed paths) |
+| `make timed-paths-spef` | the same with a met1 line on every net after the launch register, from `designs/paths/DESIGN.spef`, which `designs/paths/spef.tcl` writes (note Timed paths, section Wires) |
 
-Either `make` or `make check` can come first on a fresh clone. A missed gate of the three flows does not stop `make check`, because the tests read the logs and count the miss as a failed test. `make JOBS=N` sets the number of ngspice processes (default `nproc`). Each process runs single-threaded in its own folder under `build/run/`, and finished chunks are kept, so an interrupted run resumes where it stopped.
+Either `make` or `make check` can come first on a fresh clone. A missed gate of the four flows does not stop `make check`, because the tests read the logs and count the miss as a failed test. `make JOBS=N` sets the number of ngspice processes (default `nproc`). Each process runs single-threaded in its own folder under `build/run/`, and finished chunks are kept, so an interrupted run resumes where it stopped.
 
 ## Required tools
 
