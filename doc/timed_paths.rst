@@ -49,7 +49,7 @@ Calculator
 
    * - Command
      - Returns
-   * - ``register_paths ?-written LIBRARY? ?-count N?``
+   * - ``register_paths ?-written LIBRARY? ?-count N? ?-spef FILE?``
      - one dict per register-to-register path that ``find_timing_paths`` gives in max and min analysis (up to N per group and endpoint, 1000 by default), timed again by the calculator. The dict holds analysis (late or early), capture, edge, arrival, launch, launch_cell, clock, clock_edge, sta_arrival, the pins with their edges, and for every cell arc its input transition, load, delay, transition, arrival and library.
    * - ``extremes PATHS``
      - capture pin, edge and ``worst`` or ``least`` to a path. The worst is the largest late arrival and the least the smallest early one.
@@ -58,7 +58,7 @@ Calculator
    * - ``report_paths ARRIVALS``
      - a text table of every arc of the worst and least path of each capture pin and edge
 
-The walk starts at the clock port at time 0 with sta's slew there, which in propagated mode is the ``set_input_transition`` of the port. OpenSTA 3.1 ignores ``set_clock_transition`` on a propagated clock (DR-2), and the path flow refuses a design with an ideal clock. sta gives the edges of the data pins only. The clock pins take theirs from the launch edge of the register (rising_edge or falling_edge), back through the sense of every clock-path arc. Every cell arc is timed with ``twindle::arc_delay`` from the transition that reached its input and the load from ``twindle::sta::net_load``. Wires add no delay.
+The walk starts at the clock port at time 0 with sta's slew there, which in propagated mode is the ``set_input_transition`` of the port. OpenSTA 3.1 ignores ``set_clock_transition`` on a propagated clock (DR-2), and the path flow refuses a design with an ideal clock. sta gives the edges of the data pins only. The clock pins take theirs from the launch edge of the register (rising_edge or falling_edge), back through the sense of every clock-path arc. Every cell arc is timed with ``twindle::arc_delay`` from the transition that reached its input and the load from ``twindle::sta::net_load``. Wires add no delay, except on the nets of a SPEF given with ``-spef`` (section Wires, and the note Calculator under SPEF loads).
 
 With ``-written``, the launch register, the capture register and every clocked cell on the clock path (a cell with a ``clock : true`` pin) must be timed from that library, or the command stops. A copy of the written library without dlclkp_1 stops the export of ``gated_clock`` (test ``library-1.1``). The scripts read the shipped library first and the written one last, in sta and in the calculator (DR-3).
 
@@ -69,7 +69,7 @@ Decks
 
 * The kit's netlists and the extracted ones stop the reader of ``write_path_spice`` with error 1605, because it takes the token after each ``X`` statement from the next line. We pass shells with the ports of the extracted netlists, and the ``.include`` of the shell file becomes an ``.include`` of the extracted netlists of every cell in the deck.
 * ``write_path_spice`` ties side inputs low. GATE of dlclkp_1 and RESET_B of dfrtp_4 are held at VDD wherever the cell is placed, load cells included. The launch D is tied to the final value, so its source becomes a PWL that sets the opposite state for the first clock edge and flips halfway through the low phase before the second.
-* Net resistors of 1e-4 ohm stop the transient with a timestep error, and become 1 ohm.
+* For a net without parasitics ``write_path_spice`` writes a resistor of exactly ``1.000e-04`` ohm from the driver pin to each load pin, and the same for a load pin that an annotated network does not reach. These shorts stop the transient with a timestep error and become 1 ohm. Every other resistor is kept, and the repaired deck notes both counts.
 * The ``set_load`` of each net on the path is placed as a capacitor at the pin that drives it. A copy of the capture register is placed on the capture pin with its other inputs low, as ``write_path_spice`` places its own load cells. The ``.tran`` and ``.print`` lines give way to a ``.control`` block with the measures.
 
 The repaired deck runs one transient up to half a period past the second clock edge, single-threaded (``OMP_NUM_THREADS=1`` and ``set num_threads=1``). The step limit is one twentieth of the fastest transition of the design or the clock transition, whichever is smaller, which is the bench's rule. Every measure opens where the launch D flips. The arrival runs from the 50 % crossing of ``clk`` on the second edge to the 50 % crossing of the capture pin in the direction of the path. Each pin of the path is measured the same way for the record. Halving the step limit on the ``latch_cone`` fall worst deck moved its arrival by less than 0.01 ps.
@@ -147,12 +147,210 @@ All twelve arrivals are within the bound, and the calculator is early on every o
 
 The error therefore grows with the number of combinational cells on a path, and ``latch_cone``, with five of them, is the closest to the bound.
 
+Wires
+-----
+
+``make timed-paths-spef`` runs the same designs with a met1 line on every net after the launch register, and on the gated clock ``gclk``. ``designs/paths/spef.tcl`` writes the SPEF of each design to ``designs/paths/DESIGN.spef`` (IEEE 1481, in ns, fF and ohm, with a name map). Every line is uniform at 0.8929 ohm/um and 0.172375 fF/um, the met1 values of the OpenROAD flow's sky130hd platform, and is cut into ten pi segments. ``gclk`` has two loads, so it runs 100 um to a branch point and from there 100 um to ``launch/CLK`` and 200 um to ``capture/CLK``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Net
+     - Driver
+     - Length (um)
+     - R (ohm)
+     - C (fF)
+   * - reset_launch
+     - ``launch_q``
+     - dfrtp_4 Q
+     - 800
+     - 714.32
+     - 137.90
+   * - reset_launch
+     - ``n1``
+     - inv_1 Y
+     - 100
+     - 89.29
+     - 17.24
+   * - reset_launch
+     - ``n2``
+     - nand2_1 Y
+     - 200
+     - 178.58
+     - 34.48
+   * - reset_launch
+     - ``n3``
+     - buf_2 X
+     - 300
+     - 267.87
+     - 51.71
+   * - gated_clock
+     - ``gclk``
+     - dlclkp_1 GCLK
+     - 100, then 100 and 200
+     - 357.16
+     - 68.95
+   * - gated_clock
+     - ``launch_q``
+     - dfxtp_1 Q
+     - 500
+     - 446.45
+     - 86.19
+   * - gated_clock
+     - ``n1``
+     - inv_1 Y
+     - 200
+     - 178.58
+     - 34.48
+   * - gated_clock
+     - ``n2``
+     - nand2_1 Y
+     - 150
+     - 133.94
+     - 25.86
+   * - gated_clock
+     - ``n3``
+     - inv_1 Y
+     - 100
+     - 89.29
+     - 17.24
+   * - latch_cone
+     - ``latch_q``
+     - dlxtp_1 Q
+     - 300
+     - 267.87
+     - 51.71
+   * - latch_cone
+     - ``side_q``
+     - dfxtp_1 Q
+     - 700
+     - 625.03
+     - 120.66
+   * - latch_cone
+     - ``n1``
+     - inv_1 Y
+     - 100
+     - 89.29
+     - 17.24
+   * - latch_cone
+     - ``n2``
+     - nand2_1 Y
+     - 150
+     - 133.94
+     - 25.86
+   * - latch_cone
+     - ``n3``
+     - inv_1 Y
+     - 200
+     - 178.58
+     - 34.48
+   * - latch_cone
+     - ``n4``
+     - nand2_1 Y
+     - 250
+     - 223.23
+     - 43.09
+   * - latch_cone
+     - ``n5``
+     - buf_2 X
+     - 400
+     - 357.16
+     - 68.95
+
+The wires make the paths two to five times slower than the lumped ones, and at the lumped periods the capture pin would not settle before the measures close. Each design therefore has constraints of its own, ``DESIGN.spef.sdc``, with a period of 6 ns (``reset_launch``), 8 ns (``gated_clock``) or 9 ns (``latch_cone``). They carry no ``set_load``, because OpenSTA 3.1 drops the parasitics of a net that has one. With the SPEF read and the lumped constraints, ``report_checks`` gave ``n3`` of ``reset_launch`` 0.0218 pF (its ``set_load`` and the capture D pin) and no wire delay. The calculator stops on such a net.
+
+``flow.tcl -spef 1`` reads the SPEF in ``sta`` right after the constraints, fails on any message of ``read_spef``, and passes the same file to ``register_paths -spef``. It writes to ``build/paths/CORNER.spef/`` and ``make`` keeps its output in ``build/logs/paths.CORNER.spef.log``. Each log line also gives sta's own arrival, from its default delay calculator. The ``set_load`` of each net is read before the SPEF, because sta then reports the SPEF capacitance as the wire capacitance of an annotated net. A ``set_load`` capacitor is placed at the driver pin in both runs, so on a net with a SPEF it would sit ahead of the wire.
+
+With the SPEF annotated, ``write_path_spice`` writes the whole network of each stage's net into that stage: every resistor and every grounded capacitor, with the pins as nodes and the inner nodes named ``NET:INDEX``. It prints values to four digits (1.72375 fF becomes ``1.724e-15``). Only the clock port nets have no SPEF, so the shorts are those of ``clk``: 2 in the ``reset_launch`` decks, 1 in ``gated_clock`` and 3 in ``latch_cone``, against 40, 70 and 30 or 60 parasitic resistors. The arrival is measured at the capture pin, after the last wire, and the calculator's arrival is the ``pin_arrival`` of the last arc. The pin files give both at every driver and load pin.
+
+Two hazards of OpenSTA 3.1 with a SPEF are known, and the scripts depend on neither:
+
+* With both libraries and the SPEF of any of the three designs read, ``get_property [get_pins capture/D] arrival_max_rise`` as the first timing update ended ``sta`` with exit status 139. On ``reset_launch`` a ``find_timing_paths`` first avoided it. The export runs ``report_checks`` right after ``read_spef``, and a crash of the export fails the flow.
+* ``dmp_ceff_two_pole`` has been seen to report no wire delay. On ``reset_launch`` with this SPEF it did give one (50.7 ps on ``launch_q``, against 48.4 ps from ``dmp_ceff_elmore`` and 54.9 ps from ``arnoldi``), but sta's arrivals in the log come from its default, ``dmp_ceff_elmore``.
+
+The figures come from ``taskset -c 0,1 make timed-paths-spef JOBS=2`` on 2026-12-21 at tt_025C_1v80, at commit 9601071. The flow took 66 s on 2 cores, of which 60 s were the eight ngspice runs on two workers, on a machine shared with other runs. The error is that of the calculator against ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Edge at ``capture/D``
+     - Bound
+     - ngspice (ns)
+     - Calculator (ns)
+     - Error
+     - sta (ns)
+   * - reset_launch
+     - fall
+     - worst and least
+     - 1.6861
+     - 1.5033
+     - -10.84 %
+     - 1.5226 and 1.5213
+   * - reset_launch
+     - rise
+     - worst and least
+     - 1.6699
+     - 1.5624
+     - -6.44 %
+     - 1.5765 and 1.5762
+   * - gated_clock
+     - fall
+     - worst and least
+     - 2.7456
+     - 2.6675
+     - -2.84 %
+     - 2.6671 and 2.6629
+   * - gated_clock
+     - rise
+     - worst and least
+     - 2.5240
+     - 2.2740
+     - -9.91 %
+     - 2.2829 and 2.2769
+   * - latch_cone
+     - fall
+     - worst
+     - 2.3013
+     - 2.2293
+     - -3.13 %
+     - 2.2394
+   * - latch_cone
+     - fall
+     - least
+     - 2.3419
+     - 1.9723
+     - -15.78 %
+     - 1.9739
+   * - latch_cone
+     - rise
+     - worst
+     - 2.4699
+     - 2.2747
+     - -7.90 %
+     - 2.2803
+   * - latch_cone
+     - rise
+     - least
+     - 1.8950
+     - 1.7074
+     - -9.90 %
+     - 1.7217
+
+Three of the twelve arrivals miss the 10 % bound (``reset_launch`` fall, worst and least, and ``latch_cone`` fall least), so the gate fails and ``make check`` counts the miss in the tests ``flow-2.1`` and ``flow-2.2``. With wires the least path of ``latch_cone`` falls later in ngspice than the worst one, because the calculator ranks the paths. The calculator lies within 1.3 % of sta on every arrival. The pin measures show where the difference comes from:
+
+* The written registers and the wires agree with ngspice. dfrtp_4 reaches ``launch/Q`` of ``reset_launch`` at 0.6691 ns in ngspice and 0.6647 ns in the calculator on the rising path, and the 800 um line to ``u1/A`` takes 51.9 ps and 51.0 ps (49.8 ps and 50.8 ps falling). The latch of ``latch_cone`` reaches its Q at 0.4874 ns against 0.4857 ns, and its 300 um line takes 7.6 ps against 7.5 ps.
+* The shipped tables of inv_1, nand2_1 and buf_2 are faster than the extracted netlists, and more so at the loads of the wires. On the ``latch_cone`` fall least path the calculator's delay of each of the five gates is 13 to 27 % shorter than in ngspice. The largest difference is on ``u3`` (inv_1 rising into 36.5 fF of effective capacitance), which takes 0.4251 ns in ngspice and 0.3096 ns in the calculator.
+
+The same decks timed with the bench's own tables of the three gates (``tclsh flow/paths/flow.tcl -corner tt_025C_1v80 -spef 1 -study 1 -combinational build/lib/twindle_comb__tt_025C_1v80.lib``, run on 2026-12-21 at the same commit) come within 5.68 % on all twelve arrivals, with the largest error again on ``latch_cone`` fall least. The miss therefore lies in the shipped gate tables at these loads and not in the wires. The gate keeps the shipped tables, as the specification requires of the gated paths.
+
 Files
 -----
 
-``make timed-paths`` writes to ``build/paths/CORNER/``: ``arrivals.tsv`` with the table above, and for each design ``calculator.txt`` (every arc of the calculator's paths), the written decks ``EDGE_BOUND_1.sp`` with their shell files, the repaired decks ``EDGE_BOUND.sp`` with their ``.cells.spice``, and ``EDGE_BOUND.pins.txt`` with the arrival at every pin in both. The ngspice logs are in ``run/wNN/``.
+``make timed-paths`` writes to ``build/paths/CORNER/`` and ``make timed-paths-spef`` to ``build/paths/CORNER.spef/``: ``arrivals.tsv`` with the table above, and for each design ``calculator.txt`` (every arc of the calculator's paths), the written decks ``EDGE_BOUND_1.sp`` with their shell files, the repaired decks ``EDGE_BOUND.sp`` with their ``.cells.spice``, and ``EDGE_BOUND.pins.txt`` with the arrival at every pin in both. The ngspice logs are in ``run/wNN/``.
 
 Tests
 -----
 
-``tests/paths.test`` repairs a canned deck of a dlclkp_1, dfrtp_4, inv_1 and dfxtp_1 path (``tests/cases/paths/``) and checks each repair and each missing piece. It checks the switching test on the ngspice output of that deck, the 10 % bound just inside and just past it in both signs, and the worst and least pick in both orders. It compares the early arrivals of ``reset_launch`` with sta's own and runs the export against a written library without dlclkp_1. ``make check`` runs ``make timed-paths`` before the tests and keeps its output in ``build/logs/timed-paths.log``, and the test ``flow-1.1`` fails unless the summary line there reports no missed arrival and no failed step.
+``tests/paths.test`` repairs a canned deck of a dlclkp_1, dfrtp_4, inv_1 and dfxtp_1 path (``tests/cases/paths/``) and checks each repair and each missing piece. It checks the switching test on the ngspice output of that deck, the 10 % bound just inside and just past it in both signs, and the worst and least pick in both orders. It compares the early arrivals of ``reset_launch`` with sta's own and runs the export against a written library without dlclkp_1. ``make check`` runs ``make timed-paths`` before the tests and keeps its output in ``build/logs/timed-paths.log``, and the test ``flow-1.1`` fails unless the summary line there reports no missed arrival and no failed step. ``tests/wires.test`` checks the resistor repair on the canned deck with one net given a network (a 1e-4 ohm short raised, a 0.5 ohm resistor kept, a value just above the short, the short value to an inner node, a garbled line and a line without its value). It checks a 100 um line of the generator against the hand figures, nine segments and a garbled, zero or negative length, the branches of ``gclk``, that the committed SPEF files equal a fresh run of the generator and that ``sta`` reads them with no message. From the run with wires it checks the summary line of the log (``flow-2.1``), the ``reset_launch`` arrivals against the 10 % bound (``flow-2.2``), that the wires of ``reset_launch`` add more than their Elmore delay (``flow-2.3``), and the ngspice delay of its 800 um line against the Elmore delay of 51.0 ps within 20 % (``flow-2.4``). A missing log or pin file fails these tests.
