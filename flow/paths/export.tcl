@@ -25,6 +25,7 @@ foreach {name key} {design PATHS_DESIGN corner PATHS_CORNER written PATHS_LIBRAR
     set $name $env($key)
 }
 set combinational [expr {[info exists env(PATHS_COMBINATIONAL)] ? $env(PATHS_COMBINATIONAL) : ""}]
+set spef [expr {[info exists env(PATHS_SPEF)] ? $env(PATHS_SPEF) : ""}]
 
 # write_path_spice options for one path
 proc path_args {path} {
@@ -44,8 +45,24 @@ proc path_args {path} {
     return $arguments
 }
 
+# calculator's arrival at each driver pin and at the pin after its wire
+proc PinArrivals {path} {
+    set pins [lmap pin [dict get $path pins] {lindex $pin 0}]
+    set arrivals {}
+    foreach arc [dict get $path arcs] {
+        set driver [dict get $arc instance]/[dict get $arc to]
+        dict set arrivals $driver [dict get $arc arrival]
+        set index [lsearch -exact $pins $driver]
+        if {$index < 0 || $index + 1 >= [llength $pins]} {
+            error "driver pin $driver has no next pin on the path to [dict get $path capture]"
+        }
+        dict set arrivals [lindex $pins [expr {$index + 1}]] [dict get $arc pin_arrival]
+    }
+    return $arrivals
+}
+
 proc run {} {
-    global root design corner written out models netlists combinational
+    global root design corner written out models netlists combinational spef
 
     # LIBRARIES
     # The shipped library is read first and the written one after it, so sta and the
@@ -63,12 +80,52 @@ proc run {} {
     set source [file join $root designs paths $design]
     read_verilog $source.v
     link_design $design
-    # A corner whose paths outlast the design's period has constraints of its own.
+    # A corner whose paths outlast the design's period has constraints of its own, and
+    # so do the paths with wires.
     set constraints $source.sdc
-    if {[file exists $source.$corner.sdc]} {
+    if {$spef ne "" && [file exists $source.spef.sdc]} {
+        set constraints $source.spef.sdc
+    } elseif {[file exists $source.$corner.sdc]} {
         set constraints $source.$corner.sdc
     }
     read_sdc $constraints
+
+    # set_load of each net, taken before the SPEF because sta reads back the SPEF
+    # capacitance as the wire capacitance of every annotated net without a set_load
+    set setLoads {}
+    foreach net [get_nets *] {
+        set name [get_full_name $net]
+        set extra [expr {[::twindle::sta::net_load $name rise] - [::twindle::sta::net_load $name rise 0.0]}]
+        if {$extra > 0} {
+            dict set setLoads $name $extra
+        }
+    }
+
+    # PARASITICS
+    if {$spef ne ""} {
+        if {![file readable $spef]} {
+            error "$spef is missing"
+        }
+        sta::redirect_string_begin
+        set code [catch {read_spef $spef} message]
+        set said [string trim [sta::redirect_string_end]]
+        if {$code} {
+            error "read_spef $spef: $message"
+        }
+        if {$said ne ""} {
+            error "read_spef $spef: $said"
+        }
+
+        # With both libraries read and a SPEF annotated, sta 3.1 ends with a segmentation
+        # fault when a property query such as arrival_max_rise is the first timing update,
+        # so report_checks updates the timing first.
+        sta::redirect_string_begin
+        set code [catch {report_checks} message]
+        sta::redirect_string_end
+        if {$code} {
+            error "report_checks after read_spef: $message"
+        }
+    }
     foreach clock [all_clocks] {
         if {![get_property $clock is_propagated]} {
             error "clock [get_name $clock] is ideal, the calculator walks propagated clocks only"
@@ -76,7 +133,7 @@ proc run {} {
     }
 
     # CALCULATOR
-    set paths [::twindle::sta::register_paths -written $library]
+    set paths [::twindle::sta::register_paths -written $library -spef $spef]
     if {$paths eq ""} {
         error "$design has no register-to-register path"
     }
@@ -93,7 +150,7 @@ proc run {} {
     foreach path $paths {
         set fastest [expr {min($fastest, [dict get [lindex [dict get $path arcs] 0] input_transition])}]
         foreach arc [dict get $path arcs] {
-            set fastest [expr {min($fastest, [dict get $arc transition])}]
+            set fastest [expr {min($fastest, [dict get $arc transition], [dict get $arc pin_transition])}]
         }
     }
 
@@ -116,7 +173,8 @@ proc run {} {
                     dict set decks $key [dict create name ${edge}_$bound path $path compare {}]
                 }
                 set compare [dict get $decks $key compare]
-                lappend compare [dict create capture $capture edge $edge bound $bound arrival [dict get $path arrival]]
+                lappend compare [dict create capture $capture edge $edge bound $bound \
+                    arrival [dict get [lindex [dict get $path arcs] end] pin_arrival] sta [dict get $path sta_arrival]]
                 dict set decks $key compare $compare
             }
         }
@@ -141,9 +199,8 @@ proc run {} {
         foreach arc [dict get $path arcs] {
             set pin [get_pins [dict get $arc instance]/[dict get $arc to]]
             set net [get_full_name [$pin net]]
-            set extra [expr {[::twindle::sta::net_load $net rise] - [::twindle::sta::net_load $net rise 0.0]}]
-            if {$extra > 0} {
-                lappend loads [get_full_name $pin] [expr {$extra * 1e-12}]
+            if {[dict exists $setLoads $net]} {
+                lappend loads [get_full_name $pin] [expr {[dict get $setLoads $net] * 1e-12}]
             }
         }
 
@@ -167,9 +224,7 @@ proc run {} {
             capture [dict create instance [get_full_name $captureInstance] cell $captureCell \
                 pin [get_property [get_pins [dict get $path capture]] lib_pin_name] outputs $outputs] \
             loads $loads pins [dict get $path pins] \
-            pin_arrivals [concat {*}[lmap arc [dict get $path arcs] {
-                list [dict get $arc instance]/[dict get $arc to] [dict get $arc arrival]
-            }]] fastest [expr {$fastest * 1e-9}] \
+            pin_arrivals [PinArrivals $path] fastest [expr {$fastest * 1e-9}] \
             compare [dict get $deck compare]]
     }
 
