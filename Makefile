@@ -277,13 +277,13 @@ clean:
 TREND_SUPPLIES := ss_n40C_1v35 ss_n40C_1v40 ss_n40C_1v44 ss_n40C_1v60 ss_n40C_1v76
 TREND_CELLS    := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_1
 
-.PHONY: study study-ss-reference study-trend study-trend-reference study-paths-ss study-split-sample probe-output-stage
+.PHONY: study study-ss-reference study-trend study-trend-reference study-paths-ss study-paths-spef-long study-split-sample probe-output-stage
 
 # The whole study, one step after the other. The finished chunks of earlier runs are kept.
 study:
 	$(MAKE) liberty study-ss study-comb study-trend study-users
 	$(MAKE) signoff-reference study-ss-reference study-comb-reference study-trend-reference
-	$(MAKE) study-split study-paths-ss probe-output-stage plots
+	$(MAKE) study-split study-paths-ss study-paths-spef-long probe-output-stage plots
 
 # the signed library's reference CSV, which the tt histogram reads, without the rest of signoff
 .PHONY: signoff-reference
@@ -312,6 +312,17 @@ study-paths-ss: $(CELLS:%=$(BUILD)/extracted/%.spice) $(PATHS_CELLS:%=$(BUILD)/e
 	@set -o pipefail; \
 	$(TCLSH) flow/paths/flow.tcl -corner $(STUDY) -designs "$(STUDY_PATHS_DESIGNS)" -build $(BUILD) -j $(JOBS) -study 1 \
 	  -combinational $(BUILD)/lib/twindle_comb__$(STUDY).lib 2>&1 | tee $(LOGS)/paths.$(STUDY).combinational.log
+
+# The paths at tt with 100 to 400 um on the nets that the shipped gates drive, timed with
+# the shipped and with the bench's own gate tables, as a study of the shipped tables.
+study-paths-spef-long: $(CELLS:%=$(BUILD)/extracted/%.spice) $(PATHS_CELLS:%=$(BUILD)/extracted/%.spice)
+	@mkdir -p $(LOGS); set -o pipefail; \
+	$(TCLSH) flow/paths/flow.tcl -corner $(SIGNED) -designs "$(PATHS_DESIGNS)" -build $(BUILD) -j $(JOBS) -study 1 \
+	  -spef long_gate_nets 2>&1 | tee $(LOGS)/paths.$(SIGNED).spef.long_gate_nets.log
+	@set -o pipefail; \
+	$(TCLSH) flow/paths/flow.tcl -corner $(SIGNED) -designs "$(PATHS_DESIGNS)" -build $(BUILD) -j $(JOBS) -study 1 \
+	  -spef long_gate_nets -combinational $(BUILD)/lib/twindle_comb__$(SIGNED).lib \
+	  2>&1 | tee $(LOGS)/paths.$(SIGNED).combinational.spef.long_gate_nets.log
 
 # dfxtp_1 with its output stage as extracted and changed (char/probe.tcl names each variant)
 probe-output-stage: $(BUILD)/extracted/sky130_fd_sc_hd__dfxtp_1.spice

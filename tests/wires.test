@@ -139,7 +139,7 @@ test branch-1.4 {a net driven by a port fails} -body {
 
 test spef-1.1 {a design without wires fails} -body {
     ::twindle::wires::spef counter "module counter (clk); input clk; endmodule" {}
-} -returnCodes error -result {no wires are given for the design counter}
+} -returnCodes error -result {no wires are given for the design counter in the set paths}
 
 # The committed files must be exactly what the generator writes now.
 test spef-1.2 {the committed SPEF files equal a fresh run of the generator} -setup {
@@ -162,7 +162,7 @@ test spef-1.3 {every committed SPEF names its generator in its first line} -body
 
 # sta must read each file with the libraries and the constraints of the path flow and
 # say nothing, and hold the SPEF capacitance on every net of the file.
-test spef-1.4 {sta reads the committed SPEF files with no message} -setup {
+test spef-1.4 {sta reads the committed SPEF files of both sets with no message} -setup {
     set script [makeFile [string map [list @ROOT@ $root] {
         lappend auto_path @ROOT@/tcl
         package require twindle
@@ -171,25 +171,35 @@ test spef-1.4 {sta reads the committed SPEF files with no message} -setup {
         read_liberty [::twindle::kit_path liberty tt_025C_1v80]
         read_liberty @ROOT@/build/lib/twindle__tt_025C_1v80.lib
         set design $env(WIRES_DESIGN)
-        read_verilog @ROOT@/designs/paths/$design.v
+        set set $env(WIRES_SET)
+        set base @ROOT@/designs/paths/$design
+        read_verilog $base.v
         link_design $design
-        read_sdc @ROOT@/designs/paths/$design.spef.sdc
+        if {$set eq "paths"} {
+            read_sdc $base.spef.sdc
+            set spef $base.spef
+        } else {
+            read_sdc $base.$set.sdc
+            set spef $base.$set.spef
+        }
         sta::redirect_string_begin
-        read_spef @ROOT@/designs/paths/$design.spef
+        read_spef $spef
         set said [sta::redirect_string_end]
         set held 0.0
-        foreach {net spec} [dict get $::twindle::wires::nets $design] {
+        foreach {net spec} [dict get $::twindle::wires::sets $set $design] {
             set held [expr {$held + [[get_nets $net] wire_capacitance [sta::cmd_scene] max]}]
         }
         puts [format "<%s> %.4f" $said [expr {$held * 1e15}]]
     }] wires_read.tcl]
 } -body {
-    lmap design {reset_launch gated_clock latch_cone} {
-        string trim [exec env WIRES_DESIGN=$design sta -no_init -no_splash -exit $script 2>@1]
+    lmap set {paths long_gate_nets} {
+        lmap design {reset_launch gated_clock latch_cone} {
+            string trim [exec env WIRES_DESIGN=$design WIRES_SET=$set sta -no_init -no_splash -exit $script 2>@1]
+        }
     }
 } -cleanup {
     removeFile wires_read.tcl
-} -result {{<> 241.3250} {<> 232.7062} {<> 361.9875}}
+} -result {{{<> 137.9000} {<> 155.1375} {<> 172.3750}} {{<> 241.3250} {<> 232.7062} {<> 361.9875}}}
 
 # RUN WITH WIRES
 # make check runs make timed-paths-spef first and keeps its log. A missing log fails, and
@@ -223,16 +233,15 @@ test flow-2.2 {reset_launch with wires, ngspice within 10 % of the calculator on
     }
 } -result {1 1}
 
-# The wires of reset_launch add at least their Elmore delay to the lumped path. With the
-# far-end pin capacitance of the shipped tables: 714.32 ohm x (68.95 + 2.39) fF on
-# launch_q, 89.29 x (8.62 + 2.38) on n1, 178.58 x (17.24 + 1.81) on n2 and 267.87 x 25.86
-# plus the capture D on n3, together more than 60 ps.
-test flow-2.3 {reset_launch with wires is later than without by more than the Elmore delay of its wires} -body {
+# The 800 um line on launch_q of reset_launch is 714.32 ohm and 137.9 fF into the inv_1
+# A pin (2.39 fF rising), an Elmore delay of 51.0 ps, and the other nets keep their
+# lumped loads. The wired path must be later than the lumped one by more than 0.9 of it.
+test flow-2.3 {reset_launch with wires is later than without by nearly the Elmore delay of its line} -body {
     global root
     set lumped [arrivals [read_text [file join $root build logs timed-paths.log]] reset_launch]
     set wired [arrivals [spef_log] reset_launch]
     lmap edge {rise fall} {
-        expr {[lindex [dict get $wired $edge] 0] - [lindex [dict get $lumped $edge] 0] > 0.060}
+        expr {[lindex [dict get $wired $edge] 0] - [lindex [dict get $lumped $edge] 0] > 0.9 * 0.0510}
     }
 } -result {1 1}
 
@@ -249,6 +258,32 @@ test flow-2.4 {the ngspice delay of the launch_q line of reset_launch is near it
         expr {abs(($load - $driver) * 1e3 - 51.0) <= 0.2 * 51.0}
     }
 } -result {1 1}
+
+# STUDY OF THE SHIPPED GATE TABLES
+# make study-paths-spef-long runs the set long_gate_nets with the shipped and with the
+# bench's own gate tables. Its misses gate nothing and stand in signoff/pending, but each
+# run must compare all twelve arrivals, with none unmeasured and no failed step.
+proc study_summary {name} {
+    global root
+    set text [read_text [file join $root build logs paths.tt_025C_1v80.$name.log]]
+    if {![regexp -line {^paths: (\d+) arrivals compared, (\d+) missed, (\d+) unmeasured, (\d+) failed steps, largest error (\S+) %} \
+        $text -> compared missed unmeasured failed largest]} {
+        error "paths.tt_025C_1v80.$name.log has no summary line"
+    }
+    return [list $compared $missed $unmeasured $failed $largest]
+}
+
+test study-2.1 {the long gate nets run whole with the shipped and with the bench's own gate tables} -body {
+    lmap name {spef.long_gate_nets combinational.spef.long_gate_nets} {
+        lassign [study_summary $name] compared missed unmeasured failed
+        list $compared $unmeasured $failed
+    }
+} -result {{12 0 0} {12 0 0}}
+
+test study-2.2 {with the bench's own gate tables the long gate nets are within 10 %} -body {
+    lassign [study_summary combinational.spef.long_gate_nets] compared missed unmeasured failed largest
+    list $missed [expr {abs($largest) <= 10.0}]
+} -result {0 1}
 
 set failures $::tcltest::numTests(Failed)
 cleanupTests

@@ -81,10 +81,12 @@ proc run {} {
     read_verilog $source.v
     link_design $design
     # A corner whose paths outlast the design's period has constraints of its own, and
-    # so do the paths with wires.
+    # so does each set of wires (DESIGN.spef.sdc for DESIGN.spef, DESIGN.SET.sdc for
+    # DESIGN.SET.spef), because a set_load on a net replaces its parasitics in sta.
     set constraints $source.sdc
-    if {$spef ne "" && [file exists $source.spef.sdc]} {
-        set constraints $source.spef.sdc
+    set wired [expr {[file tail $spef] eq "$design.spef" ? "$source.spef.sdc" : "[file rootname $spef].sdc"}]
+    if {$spef ne "" && [file exists $wired]} {
+        set constraints $wired
     } elseif {[file exists $source.$corner.sdc]} {
         set constraints $source.$corner.sdc
     }

@@ -8,18 +8,21 @@ source [file join $here compare.tcl]
 set defaults {-corner {} -designs {reset_launch gated_clock latch_cone} -build build -j 2 -combinational {} -study 0 -spef 0}
 if {[catch {::twindle::options $argv $defaults -corner} options]} {
     puts stderr "flow.tcl: $options"
-    puts stderr "usage: flow.tcl -corner NAME \[-designs LIST\] \[-build DIR\] \[-j N\] \[-combinational LIBRARY\] \[-study 1\] \[-spef 1\]"
+    puts stderr "usage: flow.tcl -corner NAME \[-designs LIST\] \[-build DIR\] \[-j N\] \[-combinational LIBRARY\] \[-study 1\] \[-spef 1|long_gate_nets\]"
     exit 2
 }
 
 set cornerName [dict get $options -corner]
 set study [dict get $options -study]
 set wires [dict get $options -spef]
-foreach {option value} [list -study $study -spef $wires] {
-    if {$value ni {0 1}} {
-        puts stderr "flow.tcl: $option is 0 or 1, not '$value'"
-        exit 2
-    }
+if {$study ni {0 1}} {
+    puts stderr "flow.tcl: -study is 0 or 1, not '$study'"
+    exit 2
+}
+# -spef 1 reads designs/paths/DESIGN.spef, and -spef long_gate_nets the study's set
+if {$wires ni {0 1 long_gate_nets}} {
+    puts stderr "flow.tcl: -spef is 0, 1 or long_gate_nets, not '$wires'"
+    exit 2
 }
 set build [file normalize [dict get $options -build]]
 set combinational [dict get $options -combinational]
@@ -28,8 +31,10 @@ if {$combinational ne ""} {
     set combinational [file normalize $combinational]
     set out [file join $build paths $cornerName.combinational]
 }
-if {$wires} {
+if {$wires eq "1"} {
     set out $out.spef
+} elseif {$wires ne "0"} {
+    set out $out.spef.$wires
 }
 set failures {}
 set results {}
@@ -70,8 +75,10 @@ foreach design [dict get $options -designs] {
     set folder [file join $out $design]
     file delete -force $folder
     set spef ""
-    if {$wires} {
+    if {$wires eq "1"} {
         set spef [file join $root designs paths $design.spef]
+    } elseif {$wires ne "0"} {
+        set spef [file join $root designs paths $design.$wires.spef]
     }
     set environment [list PATHS_DESIGN=$design PATHS_CORNER=$cornerName PATHS_LIBRARY=$written \
         PATHS_OUT=$folder PATHS_MODELS=$models PATHS_NETLISTS=$netlists PATHS_COMBINATIONAL=$combinational \
