@@ -684,8 +684,8 @@ proc ::twindle::char::spef_net::summary {entries} {
     return "[llength $entries] figures, $misses misses; worst [join $parts {, }]"
 }
 
-# lumped holds the lumped entries and matches the entries with the transition at either
-# charge match (upper, delay), each keyed like the main entries. charges holds ceff and
+# lumped holds the lumped entries and matches the entries of either effective
+# capacitance method (thevenin, charge), each keyed like the main entries. charges holds ceff and
 # ceff_transition of each point and edge, and halvings the halving runs as
 # {label step change key}.
 proc ::twindle::char::spef_net::report {cornerName entries lumped matches charges halvings slew} {

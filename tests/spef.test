@@ -241,6 +241,33 @@ test thevenin-1.4 {the equivalent load stops at its limit and a step that is alr
         [::twindle::rc::RampFor [::twindle::rc::Lumped 1.0 0.1] 0.1 0.2 0.8]
 } -result {1 0.1 0.0}
 
+test thevenin-1.5 {the solver stops one step short of convergence, refuses a bracket without a root, and drive names the net} -body {
+    set cubic [list apply {{x} {expr {$x * $x * $x - 0.3}}}]
+    set saved $::twindle::rc::steps
+    set needed 0
+    for {set count 1} {$count <= $saved} {incr count} {
+        set ::twindle::rc::steps $count
+        if {![catch {::twindle::rc::Solve $cubic 0.0 1.0} found]} {
+            set needed $count
+            break
+        }
+    }
+    set ::twindle::rc::steps [expr {$needed - 1}]
+    set short [catch {::twindle::rc::Solve $cubic 0.0 1.0} message]
+    set ::twindle::rc::steps $saved
+    set results [list [expr {$needed > 3}] [near $found [expr {pow(0.3, 1.0 / 3)}] 1e-8] $short \
+        [string match "no convergence between * within [expr {$needed - 1}] steps" $message] \
+        [catch {::twindle::rc::Solve $cubic 0.7 1.0} message] $message]
+
+    ::twindle::forget
+    ::twindle::read_liberty [file join $cases driver.lib]
+    set path [::twindle::spef::read [file join $cases pi.inv_1.spef]]
+    set ::twindle::rc::steps 2
+    set code [catch {::twindle::drive sky130_fd_sc_hd__inv_1 A Y -edge rise -transition 0.3 -spef $path -net rc} message]
+    set ::twindle::rc::steps $saved
+    lappend results $code [string match "net rc: no convergence between * within 2 steps" $message]
+} -result {1 1 1 1 1 {no root between 0.7 and 1.0} 1 1}
+
 # DRIVE ON A TABLE WHOSE CORNERS ALL DIFFER
 # driver.lib indexes 0.01, 0.1, 0.5 ns by 0.005, 0.02, 0.06, 0.1 pF. The expected values
 # come from a second computation of the same method, which steps the circuit's state

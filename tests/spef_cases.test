@@ -464,7 +464,7 @@ test built-1.5 {the halving runs of both drivers are reported} -body {
     set lines
 } -result {{pi dfxtp_1 0.04 2 1 1} {pi inv_1 0.04 2 1 1}}
 
-test built-1.6 {both charge matches and the wire alone are reported} -body {
+test built-1.6 {both effective capacitance methods and the wire alone are reported} -body {
     set lines [report_lines]
     list [expr {"EITHER EFFECTIVE CAPACITANCE" in $lines}] [expr {"WIRE ALONE" in $lines}] \
         [llength [lsearch -all -regexp $lines {^The (thevenin|charge) method misses \d+, worst }]]

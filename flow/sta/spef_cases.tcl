@@ -297,7 +297,7 @@ proc ceff_lines {rows} {
     }
     set format "%-5s %-8s %-5s %-5s %9s %9s %9s %9s %8s %8s %9s %9s %9s %9s %9s"
     set lines [list "Pi models and effective capacitances at $corner, OpenSTA dmp_ceff_elmore (sta) and the calculator (ours)" \
-        "Ours: pi from the driving-point moments, Ceff matched at the delay threshold, Ceff tr at the upper slew threshold" "" \
+        "Ours: pi from the driving-point moments, Ceff of equal delay-threshold crossing behind the first Thevenin driver, Ceff tr the lumped load of the same transition behind the second" "" \
         [format $format case driver tr edge "total sta" ours "near sta" ours "R sta" ours "far sta" ours "Ceff dmp" ours "Ceff tr"]]
     foreach arc $arcs {
         set row $arc

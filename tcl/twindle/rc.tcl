@@ -1,6 +1,7 @@
 namespace eval ::twindle::rc {
     variable iterations 50     ;# effective capacitance iterations before a net fails
     variable tolerance 1e-6    ;# pF between two iterations
+    variable steps 200         ;# steps of a root search before it fails
 }
 
 # TREE
@@ -216,15 +217,16 @@ proc ::twindle::rc::level {response dt t} {
 # ROOT IN A BRACKET
 # Illinois form of regula falsi on a command prefix that rises through zero between low
 # and high. Stops at a relative width of tolerance (and 1e-15 absolute), or with an
-# error after 200 steps.
+# error after the given number of steps.
 proc ::twindle::rc::Solve {function low high {tolerance 1e-9}} {
+    variable steps
     set fLow [{*}$function $low]
     set fHigh [{*}$function $high]
     if {$fLow > 0 || $fHigh < 0} {
         error "no root between $low and $high"
     }
     set side 0
-    for {set count 0} {$count < 200} {incr count} {
+    for {set count 1} {$count <= $steps} {incr count} {
         if {$fHigh == $fLow} {
             return [expr {($low + $high) / 2}]
         }
@@ -252,7 +254,7 @@ proc ::twindle::rc::Solve {function low high {tolerance 1e-9}} {
             return [expr {($low + $high) / 2}]
         }
     }
-    error "no convergence between $low and $high within 200 steps"
+    error "no convergence between $low and $high within $steps steps"
 }
 
 # Time at which the response reaches a fraction of the swing.

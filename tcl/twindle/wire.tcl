@@ -47,7 +47,10 @@ proc ::twindle::drive {cell from to args} {
             set driver {}
         } else {
             set delayAt [list ::twindle::EdgeValue $cell $from $to $output delay $arguments]
-            lassign [Thevenin $pi $slew $delayAt $total $threshold $lower $upper] ceff transition ceffTransition driver
+            if {[catch {Thevenin $pi $slew $delayAt $total $threshold $lower $upper} fitted]} {
+                error "net $name: $fitted"
+            }
+            lassign $fitted ceff transition ceffTransition driver
             set iterations 0
         }
         set delay [EdgeValue $cell $from $to $output delay $arguments $ceff]

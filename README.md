@@ -9,7 +9,7 @@ The bench simulates the netlist that Magic extracts from the kit's layout (`sign
 | Command | Does |
 | --- | --- |
 | `make` | extracts the netlists, runs the bench and writes the signed library `build/lib/twindle__tt_025C_1v80.lib`, with one file per cell beside it |
-| `make check` | builds the signed library as `make` does, runs `dcalc-check`, `yosys-mapping`, `timed-paths` and `timed-paths-spef` with their output in `build/logs/`, and then the unit tests (`tclsh tests/all.tcl`), whose last line is `N passed, N failed` |
+| `make check` | builds the signed library as `make` does, runs `dcalc-check`, `yosys-mapping`, `timed-paths`, `timed-paths-spef`, `spef-opensta` and `spef-compare` with their output in `build/logs/` and `build/reports/`, and then the unit tests (`tclsh tests/all.tcl`), whose last line is `N passed, N failed` |
 | `make signoff` | runs `signoff run signoff/twindle.toml` on the library just built |
 | `make study` | runs the whole users' corner study outside CI, one step after the other (note Users' corner study) |
 | `make study-ss` | runs the bench at ss_n40C_1v28, which misses the kit median and is a study (`study-ss-sample` runs the three cells that CI runs) |
@@ -31,9 +31,14 @@ The bench simulates the netlist that Magic extracts from the kit's layout (`sign
 | `make calculator-benchmark` | times the calculator against `sta` on the shipped tt file and writes `doc/calculator_benchmark.rst` |
 | `make yosys-mapping` | maps `designs/mapping/counter.v` with Yosys onto each written library and reads the netlist into `sta` (note Yosys mapping check) |
 | `make timed-paths` | times the three paths of `designs/paths/` with the calculator, runs them in ngspice from `write_path_spice` decks and holds every arrival to 10 % (note Timed paths) |
-| `make timed-paths-spef` | the same with a met1 line on every net after the launch register, from `designs/paths/DESIGN.spef`, which `designs/paths/spef.tcl` writes (note Timed paths, section Wires) |
+| `make timed-paths-spef` | the same with a met1 line on every net that a written register or the clock gate drives, from `designs/paths/DESIGN.spef`, which `designs/paths/spef.tcl` writes (note Timed paths, section Wires) |
+| `make study-paths-spef-long` | the same with lines on the nets of the shipped gates as well, timed with the shipped and with the bench's own gate tables, as a study |
+| `make spef-cases` | runs the SPEF cases of `tests/cases/spef/` in ngspice, driven by dfxtp_1 and inv_1, and compares the calculator with them in `build/reports/spef_cases.tt_025C_1v80.txt` (note SPEF loads) |
+| `make spef-opensta`, `make spef-compare` | OpenSTA's `dmp_ceff_elmore` and `arnoldi` on the same cases, and the table of all four sources in `build/reports/spef_compare.tt_025C_1v80.txt` |
+| `make spef-benchmark` | times the calculator against `read_spef` and `report_dcalc` on every net of the routed design, outside CI |
+| `make routed` | places and routes `designs/routed/` with the OpenROAD flow and copies its netlist, constraints and SPEF back, outside CI |
 
-Either `make` or `make check` can come first on a fresh clone. A missed gate of the four flows does not stop `make check`, because the tests read the logs and count the miss as a failed test. `make JOBS=N` sets the number of ngspice processes (default `nproc`). Each process runs single-threaded in its own folder under `build/run/`, and finished chunks are kept, so an interrupted run resumes where it stopped.
+Either `make` or `make check` can come first on a fresh clone, once `make study-comb spef-cases study-paths-spef-long` has written the control-cell library, the SPEF cases and the study of the long gate nets that the SPEF checks and their tests read. A missed gate of the four flows does not stop `make check`, because the tests read the logs and count the miss as a failed test. `make JOBS=N` sets the number of ngspice processes (default `nproc`). Each process runs single-threaded in its own folder under `build/run/`, and finished chunks are kept, so an interrupted run resumes where it stopped.
 
 ## Required tools
 
@@ -45,6 +50,7 @@ Either `make` or `make check` can come first on a fresh clone. A missed gate of 
 | Yosys | the mapping check |
 | Tcl 8.6 with tcllib | bench, writer and tests |
 | gnuplot (Debian's `gnuplot-nox`) | the SVG plots of the study and their test |
+| OpenROAD flow (`$FLOW_HOME`, platform sky130hd) | the routed design and its SPEF, outside CI (`make routed`) |
 
 The signoff command is the project's sign-off. It reads the written Liberty, compares it with the kit's tables and re-simulates delays and slews on and off the grid. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, which CI prints.
 
@@ -55,6 +61,7 @@ The signoff command is the project's sign-off. It reads the written Liberty, com
 | `tcl/twindle/` | the delay calculator package (`package require twindle`, in `sta` or `tclsh`) |
 | `char/` | the bench, one file per concern (note Bench): cell descriptions (`cells/`), deck templates (`decks/`), planning, results, stamps, scheduler, Liberty writer and accuracy gates |
 | `signoff/` | signoff configurations, the locked limits and the pending list |
-| `flow/` | the flows that run the written libraries in `sta` and ngspice: `paths/` for the timed paths, `sta/` for the `report_dcalc` comparison, the library-in-use check and the calculator benchmark |
+| `flow/` | the flows that run the written libraries in `sta` and ngspice: `paths/` for the timed paths, `sta/` for the `report_dcalc` comparison, the library-in-use check, OpenSTA on the SPEF cases and the benchmarks |
+| `designs/` | the timed-path designs with their constraints and generated SPEF (`paths/`), the Yosys design (`mapping/`) and the routed design with the flow's SPEF (`routed/`) |
 | `tests/` | unit tests, `cases/` (our own inputs), `fixtures/` (files taken from elsewhere), `faults/` |
 | `doc/` | method notes, the design review table and the reports of measured runs |
