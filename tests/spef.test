@@ -477,5 +477,9 @@ test sta-1.3 {without -spef every net stays lumped} -body {
     lsort -unique [lmap line [split $output \n] {expr {[lindex $line 0] eq "arc" ? $line : [continue]}}]
 } -result {{arc 1 0.0 1}}
 
+set failures $::tcltest::numTests(Failed)
 file delete -force $scratch
 cleanupTests
+if {$failures > 0} {
+    exit 1
+}
