@@ -2,7 +2,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here load.tcl]
 
-set defaults [dict create -corner tt_025C_1v80 -cases {pi line tree} -drivers {dfxtp_1 inv_1} -transitions {0.04 0.5} \
+set defaults [dict create -corner tt_025C_1v80 -cases {pi pi5k line tree} -drivers {dfxtp_1 dfrtp_4 inv_1} -transitions {0.04 0.5} \
     -j 2 -build build -spef [file join [file dirname $here] tests cases spef] -report ""]
 if {[catch {::twindle::options $argv $defaults} options]} {
     puts stderr "spef_cases.tcl: $options"

@@ -161,9 +161,6 @@ proc ::twindle::char::spef_net::point {caseName handle netName transition corner
         error "$cell $related to $driverPin has the side states '$states', the deck takes one"
     }
     set state [::twindle::char::cells::side_state $arc [lindex $states 0]]
-    if {[dict get $state hold] ne ""} {
-        error "$cell $related to $driverPin holds [dict get $state hold], which the deck does not drive"
-    }
 
     # STIMULUS AND STEP
     set librarySlew [expr {$transition * 1e-9 / $timeScale}]
@@ -177,6 +174,11 @@ proc ::twindle::char::spef_net::point {caseName handle netName transition corner
     set rising "val=[dict get $thresholds in_rise] rise=1"
     set falling "val=[dict get $thresholds in_fall] fall=1"
     set inputs [dict create $related in]
+
+    # held pins of the side state sit on a supply, as RESET_B of dfrtp_4 on vpwr
+    foreach {pin level} [dict get $state hold] {
+        dict set inputs $pin [expr {$level ? "vpwr" : "vgnd"}]
+    }
     switch -- $deck {
         clk_to_q {
             # data ramp and intrinsic delay as the bench sizes them, from the shipped tables

@@ -271,8 +271,8 @@ test thevenin-1.5 {the solver stops one step short of convergence, refuses a bra
 # DRIVE ON A TABLE WHOSE CORNERS ALL DIFFER
 # driver.lib indexes 0.01, 0.1, 0.5 ns by 0.005, 0.02, 0.06, 0.1 pF. The expected values
 # come from a second computation of the same method, which steps the circuit's state
-# equations in time in place of the closed-form responses (numpy, 3000 steps a waveform),
-# and agree with it within 1e-5.
+# equations in time in place of the closed-form responses (numpy, 3000 steps a waveform,
+# the load pin as one more state behind its Elmore delay), and agree with it within 1e-5.
 proc drive_case {name transition {method thevenin}} {
     ::twindle::forget
     ::twindle::read_liberty [file join $::cases driver.lib]
@@ -288,16 +288,16 @@ test ceff-1.3 {the pi case off the grid in both axes: 0.3 ns and a Ceff inside 0
     set result [drive_case pi 0.3]
     list [dict get $result to_edge] [near [dict get $result ceff] 0.039777 1e-4] \
         [near [dict get $result delay] 0.254760 1e-4] [near [dict get $result transition] 0.322250 1e-4] \
-        [near [dict get $result pins load1:A wire] 0.104400 1e-4] [near [dict get $result pins load1:A transition] 0.353259 1e-4] \
-        [near [dict get $result driver rd] 4.49802 1e-4] [near [dict get $result driver transition_rd] 2.14212 1e-4]
-} -result {fall 1 1 1 1 1 1 1}
+        [near [dict get $result pins load1:A wire] 0.097880 1e-4] [near [dict get $result pins load1:A transition] 0.376062 1e-4] \
+        [near [dict get $result pins load1:A elmore] 0.104400 1e-4] [near [dict get $result driver rd] 4.49802 1e-4] [near [dict get $result driver transition_rd] 2.14212 1e-4]
+} -result {fall 1 1 1 1 1 1 1 1}
 
 test ceff-1.4 {the long line in the last interval of both axes: 0.7 ns and a Ceff beyond 0.1 pF} -body {
     # At the total of 0.174575 pF the delay would be 0.916315 ns, 2.6 % above.
     set result [drive_case line 0.7]
     list [near [dict get $result ceff] 0.168237 1e-4] [near [dict get $result delay] 0.892676 1e-4] \
-        [near [dict get $result transition] 1.124435 1e-4] [near [dict get $result pins load1:A wire] 0.078921 1e-4] \
-        [near [dict get $result pins load1:A transition] 1.129745 1e-4] [near [dict get $result total] 0.174575 1e-4]
+        [near [dict get $result transition] 1.124435 1e-4] [near [dict get $result pins load1:A wire] 0.078337 1e-4] \
+        [near [dict get $result pins load1:A transition] 1.133272 1e-4] [near [dict get $result total] 0.174575 1e-4]
 } -result {1 1 1 1 1 1}
 
 test ceff-1.5 {the long line at 0.3 ns draws less than its total capacitance} -body {
@@ -347,6 +347,82 @@ c23 u 0 @C2@
     list [near [expr {$lumped50 - 0.1e-9}] [expr {$pi50 - 0.1e-9}] 2e-3] \
         [near [expr {($high - $low) * 1e9}] [dict get $result transition] 2e-3]
 } -result {1 1}
+
+test thevenin-1.6 {a transition that does not grow with the load or a flat delay takes the total capacitance} -body {
+    set text [case_text driver.lib]
+    set path [::twindle::spef::read [file join $cases pi.inv_1.spef]]
+    set results {}
+    foreach {name old new} {
+        falling {"0.0535, 0.1329, 0.3451, 0.5580"} {"0.5580, 0.3451, 0.1329, 0.0535"}
+        flat {"0.0784, 0.1198, 0.2314, 0.3446"} {"0.1198, 0.1198, 0.1198, 0.1198"}
+    } {
+        set table [string map [list $old $new] $text]
+        if {$table eq $text} {
+            error "driver.lib has no row $old"
+        }
+        ::twindle::forget
+        ::twindle::read_liberty [variant $name.lib $table]
+        set result [lindex [::twindle::drive sky130_fd_sc_hd__inv_1 A Y -edge rise -transition 0.1 -spef $path -net rc] 0]
+        set total [dict get $result total]
+        set lumped [lindex [::twindle::arc_delay sky130_fd_sc_hd__inv_1 A Y -edge rise -transition 0.1 -load $total] 0]
+        lappend results [dict get $result driver fit] [expr {[dict get $result ceff] == $total}] \
+            [near [dict get $result delay] [dict get $lumped delay]] [near [dict get $result transition] [dict get $lumped transition]]
+    }
+    set results
+} -result {none 1 1 1 none 1 1 1}
+
+test spef-read-1.15 {a coupling capacitance listed in one net's section goes to ground in that net alone, as in sta} -body {
+    set text [string map {"4 *2:1 *1:2 2.0\n" ""} [case_text path.spef]]
+    set path [variant coupled_once.spef [string map {"*D_NET *2 36.475" "*D_NET *2 34.475"} $text]]
+    ::twindle::spef::read $path
+    list [near [dict get [::twindle::spef::net $path launch_q] caps launch_q:2] 0.0192375] \
+        [near [dict get [::twindle::spef::net $path n1] caps n1:1] 0.0172375]
+} -result {1 1}
+
+# IDEAL THEVENIN CELL
+# A table made from a driver that is exactly a 80 ps ramp behind 3 kohm. On the pi case
+# the first driver recovers it and the delay, while the second driver's resistance rule
+# puts the transition at the driver pin 40 % short. The miss is listed in
+# signoff/pending under spef:ideal_thevenin, and the test fails when the row and the
+# miss no longer go together.
+test thevenin-2.2 {an ideal Thevenin cell on the pi case, its transition a listed miss} -body {
+    set loads {0.005 0.02 0.04 0.06 0.08 0.1 0.15 0.2}
+    set delays {}
+    set slews {}
+    foreach load $loads {
+        set lumped [::twindle::rc::Lumped 3.0 $load]
+        lappend delays [format %.6f [expr {0.05 + [::twindle::rc::crossing $lumped 0.08 0.5]}]]
+        lappend slews [format %.6f [::twindle::rc::slew $lumped 0.08 0.2 0.8]]
+    }
+    set rows [list]
+    foreach table {cell_rise cell_fall rise_transition fall_transition} {
+        set values [expr {[string match cell_* $table] ? $delays : $slews}]
+        set row "\"[join $values {, }]\""
+        lappend rows "                $table (\"ideal\") {\n                    values ($row, \\\n                        $row);\n                }"
+    }
+    set text [case_text driver.lib]
+    set start [string first "                cell_rise" $text]
+    set end [string first "            \}\n        \}\n    \}" $text]
+    set ideal [string range $text 0 [expr {$start - 1}]][join $rows \n]\n[string range $text $end end]
+    set template "    lu_table_template (\"ideal\") {\n        variable_1 : \"input_net_transition\";\n        variable_2 : \"total_output_net_capacitance\";\n        index_1 (\"0.01, 0.5\");\n        index_2 (\"[join $loads {, }]\");\n    }\n"
+    set ideal [string map [list "    cell (\"sky130_fd_sc_hd__inv_1\")" "$template    cell (\"sky130_fd_sc_hd__inv_1\")"] $ideal]
+    ::twindle::forget
+    ::twindle::read_liberty [variant ideal.lib $ideal]
+    set path [::twindle::spef::read [file join $cases pi.inv_1.spef]]
+    set result [lindex [::twindle::drive sky130_fd_sc_hd__inv_1 A Y -edge rise -transition 0.1 -spef $path -net rc] 0]
+
+    # the exact waveform of the ideal cell into the pi model
+    set exact [::twindle::rc::response 3.0 [dict get $result pi]]
+    set exactDelay [expr {0.05 + [::twindle::rc::crossing $exact 0.08 0.5]}]
+    set exactSlew [::twindle::rc::slew $exact 0.08 0.2 0.8]
+    set error [expr {([dict get $result transition] - $exactSlew) / $exactSlew * 100}]
+    set listed [regexp -line {^spef:ideal_thevenin\s} [::twindle::read_text [file join $root signoff pending] pending]]
+    if {abs($error) > 5} {
+        puts "listed miss: ideal Thevenin cell on the pi case, driver-pin transition [format %.4f [dict get $result transition]] ns against [format %.4f $exactSlew] ns, [format %+.1f $error] %"
+    }
+    list [near [dict get $result driver rd] 3.0 1e-3] [near [dict get $result delay] $exactDelay 0.01] \
+        [expr {abs($error) > 5 ? ($listed ? "listed" : "unlisted miss") : ($listed ? "row without a miss" : "within")}]
+} -result {1 1 listed}
 
 # fall_transition at 0.3 ns, for the hand check of the charge method
 proc fall_transition {load} {
@@ -404,7 +480,7 @@ test cases-1.1 {the committed cases equal a fresh run of their generator} -body 
         }
     }
     list [llength [glob -directory $fresh *]] $differ
-} -result {12 {}}
+} -result {24 {}}
 
 # STA
 proc sta_paths {body} {
@@ -476,6 +552,18 @@ test sta-1.3 {without -spef every net stays lumped} -body {
     }]
     lsort -unique [lmap line [split $output \n] {expr {[lindex $line 0] eq "arc" ? $line : [continue]}}]
 } -result {{arc 1 0.0 1}}
+
+test sta-1.4 {sta holds the same wire capacitance when a coupling is listed in one section only} -body {
+    set text [string map {"4 *2:1 *1:2 2.0\n" ""} [case_text path.spef]]
+    set once [variant coupled_once.spef [string map {"*D_NET *2 36.475" "*D_NET *2 34.475"} $text]]
+    set output [sta_paths [string map [list @ONCE@ $once] {
+        read_spef @ONCE@
+        report_checks -path_delay max
+        set code [catch {llength [::twindle::sta::register_paths -spef @ONCE@]} message]
+        puts [list result $code $message [format %.4f [expr {[[get_nets n1] wire_capacitance [sta::cmd_scene] max] * 1e15}]]]
+    }]]
+    lmap line [split $output \n] {expr {[lindex $line 0] eq "result" ? $line : [continue]}}
+} -result {{result 0 4 34.4750}}
 
 set failures $::tcltest::numTests(Failed)
 file delete -force $scratch

@@ -368,9 +368,9 @@ test runner-1.2 {an unknown option fails} -body {
 } -result 2
 
 # BUILT RUN
-# The report and exchange files that make spef-cases leaves in build. Three cases, two
-# drivers and two input transitions make 12 decks, and each output edge has a delay
-# and a transition at the driver pin and at each of the five load pins of a driver.
+# The report and exchange files that make spef-cases leaves in build. Four cases, three
+# drivers and two input transitions make 24 decks, and each output edge has a delay
+# and a transition at the driver pin and at each of the six load pins of a driver.
 set spefOut [file join $build spef tt_025C_1v80]
 set report [file join $build reports spef_cases.tt_025C_1v80.txt]
 
@@ -393,7 +393,7 @@ proc report_lines {} {
 proc report_figures {} {
     set result {}
     foreach line [report_lines] {
-        if {[regexp {^(pi|line|tree)\s+(\S+)\s+(\S+)\s+(rise|fall)\s+(\S+)\s+(driver|load) (delay|arrival|transition)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s*(MISS)?$} \
+        if {[regexp {^(pi|pi5k|line|tree)\s+(\S+)\s+(\S+)\s+(rise|fall)\s+(\S+)\s+(driver|load) (delay|arrival|transition)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s*(MISS)?$} \
                 $line -> case driver transition edge pin place kind ngspice ours error pct mark]} {
             set kind [expr {$kind eq "arrival" ? "delay" : $kind}]
             dict set result [list $case $driver [expr {double($transition)}] $edge $pin $kind] [list $ngspice $ours $error $pct $mark]
@@ -402,13 +402,13 @@ proc report_figures {} {
     return $result
 }
 
-test built-1.1 {every source holds the 128 figures of the same points} -body {
+test built-1.1 {every source holds the 240 figures of the same points} -body {
     set keys {}
     foreach name {ngspice.tsv calculator.tsv calculator_lumped.tsv} {
         lappend keys [lsort [lmap row [built $name] {spef_net::Key $row}]]
     }
     list [llength [lindex $keys 0]] [expr {[lindex $keys 0] eq [lindex $keys 1]}] [expr {[lindex $keys 0] eq [lindex $keys 2]}]
-} -result {128 1 1}
+} -result {240 1 1}
 
 test built-1.2 {the report lists every figure with the values of the exchange files} -body {
     set figures [report_figures]
@@ -422,7 +422,7 @@ test built-1.2 {the report lists every figure with the values of the exchange fi
         }
     }
     list [dict size $figures] $differ
-} -result {128 {}}
+} -result {240 {}}
 
 test built-1.3 {each error and mark of the report follows from the figures of the exchange files} -body {
     set figures [report_figures]
@@ -454,15 +454,15 @@ test built-1.4 {the last line counts the figures and the marked misses} -body {
         incr marked [expr {[lindex $values 4] eq "MISS"}]
     }
     list $count [expr {$misses == $marked}]
-} -result {128 1}
+} -result {240 1}
 
-test built-1.5 {the halving runs of both drivers are reported} -body {
+test built-1.5 {the halving runs of the three drivers are reported} -body {
     set lines [lmap line [report_lines] {
         expr {[regexp {^(\S+ \S+ \S+) ns: step limit (\S+) ps and (\S+) ps, largest change (\S+) ps} $line -> label first second change]
             ? [concat $label [list $first $second [string is double -strict $change]]] : [continue]}
     }]
     set lines
-} -result {{pi dfxtp_1 0.04 2 1 1} {pi inv_1 0.04 2 1 1}}
+} -result {{pi5k dfrtp_4 0.04 2 1 1} {pi5k dfxtp_1 0.04 2 1 1} {pi5k inv_1 0.04 2 1 1}}
 
 test built-1.6 {both effective capacitance methods and the wire alone are reported} -body {
     set lines [report_lines]

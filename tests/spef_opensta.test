@@ -242,8 +242,8 @@ test crash-1.1 {a case whose sta dies fails the run and leaves no table} -constr
 # BUILT RUN
 # make spef-opensta writes the tables before the tests. A missing table fails.
 set figures {}
-foreach {case loads} {pi 1 line 1 tree 3} {
-    foreach {driver pin} {dfxtp_1 driver:Q inv_1 driver:Y} {
+foreach {case loads} {pi 1 pi5k 1 line 1 tree 3} {
+    foreach {driver pin} {dfxtp_1 driver:Q dfrtp_4 driver:Q inv_1 driver:Y} {
         foreach transition {0.04 0.5} {
             foreach edge {rise fall} {
                 set pins [list $pin]
@@ -264,7 +264,7 @@ foreach source {opensta_dmp opensta_arnoldi} {
     test built-$source-1.1 "$source has every figure of the cases and no other" -body {
         set rows [::twindle::spef_tables::read_rows [file join $built $source.tsv]]
         list [llength $figures] [expr {[lsort [dict keys $rows]] eq [lsort $figures]}]
-    } -result {128 1}
+    } -result {240 1}
 
     test built-$source-1.2 "$source: every load pin is reached after the driver pin, with a slew no faster" -body {
         set rows [::twindle::spef_tables::read_rows [file join $built $source.tsv]]
@@ -274,7 +274,7 @@ foreach source {opensta_dmp opensta_arnoldi} {
             if {[string match driver:* $pin]} {
                 continue
             }
-            set driverPin [expr {$driver eq "dfxtp_1" ? "driver:Q" : "driver:Y"}]
+            set driverPin [expr {$driver eq "inv_1" ? "driver:Y" : "driver:Q"}]
             set at [dict get $rows [list $case $driver $transition $edge $driverPin $kind]]
             if {($kind eq "delay" && $value <= $at) || ($kind eq "transition" && $value < $at)} {
                 lappend wrong [list $key $value $at]
@@ -321,7 +321,7 @@ test built-dmp-1.4 {dmp pi models against the calculator's} -body {
         }
     }
     list $compared $wrong
-} -result {96 {}}
+} -result {192 {}}
 
 file delete -force $scratch
 cleanupTests

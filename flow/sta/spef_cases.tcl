@@ -15,10 +15,11 @@ set parts [file join $folder opensta]
 set reports [file join $build reports]
 
 set drivers {
-    dfxtp_1 {cell sky130_fd_sc_hd__dfxtp_1 from CLK to Q clocked 1 library twindle}
-    inv_1   {cell sky130_fd_sc_hd__inv_1 from A to Y clocked 0 library twindle_comb}
+    dfxtp_1 {cell sky130_fd_sc_hd__dfxtp_1 from CLK to Q clocked 1 library twindle held {}}
+    dfrtp_4 {cell sky130_fd_sc_hd__dfrtp_4 from CLK to Q clocked 1 library twindle held {rst_n 1}}
+    inv_1   {cell sky130_fd_sc_hd__inv_1 from A to Y clocked 0 library twindle_comb held {}}
 }
-set loads {pi 1 line 1 tree 3}
+set loads {pi 1 pi5k 1 line 1 tree 3}
 set transitions {0.04 0.5}
 set calculators {opensta_dmp dmp_ceff_elmore opensta_arnoldi arnoldi}
 
@@ -73,6 +74,12 @@ proc run_case {case driverName} {
     if {$clocked} {
         create_clock -name clock -period 10 [get_ports in]
         set_propagated_clock [all_clocks]
+    }
+
+    # a held input (RESET_B of dfrtp_4) is set by case analysis, so that no path from
+    # its port competes with the one from in
+    foreach {port level} $held {
+        set_case_analysis $level [get_ports $port]
     }
     set handle [::twindle::spef::read $spef]
 

@@ -160,28 +160,57 @@ proc ::twindle::rc::pin_transition {transition delay lower upper} {
 
 # THEVENIN DRIVER
 # The driver is a saturated ramp of full time dt behind a resistance rd. A response is
-# a dict of the step-response terms: g(t) = 1 + sum of k e^(-p t).
-proc ::twindle::rc::response {rd pi} {
+# a dict of the step-response terms: g(t) = 1 + sum of k e^(-p t). With tau, it is the
+# response at a node behind one more pole of that time constant, the node's Elmore delay.
+proc ::twindle::rc::response {rd pi {tau 0.0}} {
     set c1 [dict get $pi c1]
     set r [dict get $pi r]
     set c2 [dict get $pi c2]
-    if {$r == 0 || $c2 == 0} {
-        return [Lumped $rd [expr {$c1 + $c2}]]
+    if {$rd * ($c1 + $c2) == 0} {
+        error "a driver of [expr {$rd * 1e3}] ohm into [expr {($c1 + $c2) * 1e3}] fF has no time constant"
     }
 
-    # H(s) = (1 + s z) / (a s^2 + b s + 1), whose poles are real and distinct
-    set z [expr {$r * $c2}]
-    set a [expr {$rd * $r * $c1 * $c2}]
-    set b [expr {$r * $c2 + $rd * ($c1 + $c2)}]
-    if {$a == 0} {
-        return [dict create poles [list [expr {1.0 / $b}]] residues [list -1.0]]
+    # H(s) = (1 + s z) / (a s^2 + b s + 1), whose poles are real and distinct, or
+    # 1 / (1 + s rd C) for a load without resistance
+    if {$r == 0 || $c2 == 0} {
+        set zero 0.0
+        set lead [expr {$rd * ($c1 + $c2)}]
+        set poles [list [expr {1.0 / $lead}]]
+    } else {
+        set zero [expr {$r * $c2}]
+        set lead [expr {$rd * $r * $c1 * $c2}]
+        set b [expr {$r * $c2 + $rd * ($c1 + $c2)}]
+        set root [expr {sqrt($b * $b - 4 * $lead)}]
+        set poles [list [expr {($b - $root) / (2 * $lead)}] [expr {($b + $root) / (2 * $lead)}]]
     }
-    set root [expr {sqrt($b * $b - 4 * $a)}]
-    set p1 [expr {($b - $root) / (2 * $a)}]
-    set p2 [expr {($b + $root) / (2 * $a)}]
-    set k1 [expr {(1 - $p1 * $z) / ($a * -$p1 * ($p2 - $p1))}]
-    set k2 [expr {(1 - $p2 * $z) / ($a * -$p2 * ($p1 - $p2))}]
-    return [dict create poles [list $p1 $p2] residues [list $k1 $k2]]
+    if {$tau > 0} {
+        set pole [expr {1.0 / $tau}]
+
+        # a pole that meets one of the driver's is moved by a part in a million
+        foreach other $poles {
+            if {abs($pole - $other) <= 1e-6 * $other} {
+                set pole [expr {$pole * (1 + 1e-6)}]
+            }
+        }
+        lappend poles $pole
+        set lead [expr {$lead * $tau}]
+    }
+    return [Residues $zero $lead $poles]
+}
+
+# Step-response residues of (1 + s zero) / (lead x product of (s + p)).
+proc ::twindle::rc::Residues {zero lead poles} {
+    set residues {}
+    foreach p $poles {
+        set denominator [expr {$lead * -$p}]
+        foreach other $poles {
+            if {$other != $p} {
+                set denominator [expr {$denominator * ($other - $p)}]
+            }
+        }
+        lappend residues [expr {(1 - $p * $zero) / $denominator}]
+    }
+    return [dict create poles $poles residues $residues]
 }
 
 proc ::twindle::rc::Lumped {rd c} {
@@ -189,6 +218,15 @@ proc ::twindle::rc::Lumped {rd c} {
         return [dict create poles {} residues {}]
     }
     return [dict create poles [list [expr {1.0 / ($rd * $c)}]] residues [list -1.0]]
+}
+
+# A ramp of full time dt through one pole of time constant tau (a node whose Elmore
+# delay is tau behind an ideal source).
+proc ::twindle::rc::Behind {tau} {
+    if {$tau <= 0} {
+        return [dict create poles {} residues {}]
+    }
+    return [dict create poles [list [expr {1.0 / $tau}]] residues [list -1.0]]
 }
 
 # Fraction of the swing at time t for a ramp of full time dt that starts at 0.

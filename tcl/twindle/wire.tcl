@@ -59,8 +59,16 @@ proc ::twindle::drive {cell from to args} {
         set delays [rc::elmore $tree]
         set pins {}
         foreach node [dict get $net loads] {
-            set wire [dict get $delays $node]
-            dict set pins $node [dict create wire $wire transition [rc::pin_transition $transition $wire $lower $upper]]
+            set elmore [dict get $delays $node]
+            if {[dict exists $driver transition_rd]} {
+                if {[catch {LoadPin $pi $driver $elmore $threshold $lower $upper} pin]} {
+                    error "net $name: load $node: $pin"
+                }
+                dict set pins $node [dict merge $pin [dict create elmore $elmore]]
+            } else {
+                dict set pins $node [dict create wire $elmore elmore $elmore \
+                    transition [rc::pin_transition $transition $elmore $lower $upper]]
+            }
         }
         lappend results [dict create to_edge $output delay $delay transition $transition ceff $ceff \
             ceff_transition $ceffTransition total $total pi $pi driver $driver iterations $iterations pins $pins]
@@ -81,17 +89,43 @@ proc ::twindle::Thevenin {pi slew delay total threshold lower upper} {
     if {[dict get $pi r] == 0 || [dict get $pi c2] == 0} {
         return [list $total [{*}$slew $total] $total {}]
     }
+
+    # A table whose transition does not grow from half the total to the total, or whose
+    # delay does not grow at the total, has no driver behind a resistance, and the net
+    # is taken at its total capacitance.
     set half [expr {$total / 2}]
-    lassign [rc::fit $half [{*}$slew $half] $total [{*}$slew $total] $lower $upper] rd dt fit
+    set slewHalf [{*}$slew $half]
+    set slewTotal [{*}$slew $total]
+    set slope [rc::slope $delay $total]
+    if {$slewTotal <= $slewHalf || $slope <= 0} {
+        return [list $total $slewTotal $total [dict create fit none]]
+    }
+
+    lassign [rc::fit $half $slewHalf $total $slewTotal $lower $upper] rd dt fit
     set crossing [rc::crossing [rc::response $rd $pi] $dt $threshold]
     set ceff [rc::equivalent $rd $dt $crossing $total [list ::twindle::rc::crossing_of $threshold]]
 
-    set edgeRd [expr {log(1.0 / $threshold) * [rc::slope $delay $total]}]
+    set edgeRd [expr {log(1.0 / $threshold) * $slope}]
     set edgeDt [rc::RampFor [rc::Lumped $edgeRd $ceff] [{*}$slew $ceff] $lower $upper]
     set transition [rc::slew [rc::response $edgeRd $pi] $edgeDt $lower $upper]
     set ceffTransition [rc::equivalent $edgeRd $edgeDt $transition [expr {10 * $total}] [list ::twindle::rc::slew_of $lower $upper]]
     return [list $ceff $transition $ceffTransition [dict create rd $rd ramp $dt fit $fit crossing $crossing \
         transition_rd $edgeRd transition_ramp $edgeDt]]
+}
+
+# LOAD PIN WAVEFORM
+# The second driver's waveform behind one more pole of the node's Elmore delay. The wire
+# delay is the time between the two crossings of the delay threshold, and the transition
+# is that of the node's waveform.
+proc ::twindle::LoadPin {pi driver elmore threshold lower upper} {
+    set rd [dict get $driver transition_rd]
+    set dt [dict get $driver transition_ramp]
+    if {$elmore <= 0} {
+        return [dict create wire 0.0 transition [rc::slew [rc::response $rd $pi] $dt $lower $upper]]
+    }
+    set at [rc::response $rd $pi $elmore]
+    set wire [expr {[rc::crossing $at $dt $threshold] - [rc::crossing [rc::response $rd $pi] $dt $threshold]}]
+    return [dict create wire $wire transition [rc::slew $at $dt $lower $upper]]
 }
 
 # One output edge of arc_delay at a load.

@@ -12,6 +12,7 @@ set met1_ff_per_um 0.172375
 
 set drivers {
     sky130_fd_sc_hd__dfxtp_1 {pin Q inputs {CLK in D d}}
+    sky130_fd_sc_hd__dfrtp_4 {pin Q inputs {CLK in D d RESET_B rst_n}}
     sky130_fd_sc_hd__inv_1 {pin Y inputs {A in}}
 }
 
@@ -42,6 +43,7 @@ proc line {capsVar resistorsVar from to length count first} {
 
 # CASES
 # pi: one resistor between two capacitors, in pF and kohm
+# pi5k: the same with 5 kohm, which shields the far capacitor more
 # line: 1 mm of met1 in 20 segments to one load
 # tree: a 100 um trunk and branches of 50, 200 and 400 um to three loads
 proc network {name driverPin} {
@@ -52,6 +54,12 @@ proc network {name driverPin} {
             dict set caps $driverPin 0.005
             dict set caps *3:A 0.050
             lappend resistors [list $driverPin *3:A 2.0]
+            return [list loads 1 units {PF KOHM} caps $caps resistors $resistors]
+        }
+        pi5k {
+            dict set caps $driverPin 0.005
+            dict set caps *3:A 0.050
+            lappend resistors [list $driverPin *3:A 5.0]
             return [list loads 1 units {PF KOHM} caps $caps resistors $resistors]
         }
         line {
@@ -70,7 +78,7 @@ proc network {name driverPin} {
 }
 
 # SPEF AND NETLIST
-foreach name {pi line tree} {
+foreach name {pi pi5k line tree} {
     dict for {cell driver} $drivers {
         set short [string map {sky130_fd_sc_hd__ ""} $cell]
         set pin [dict get $driver pin]
@@ -88,8 +96,10 @@ foreach name {pi line tree} {
             lappend lines "*[expr {$load + 2}] load$load"
         }
         lappend lines "" *PORTS "in I"
-        if {[dict exists $driver inputs D]} {
-            lappend lines "d I"
+        foreach {input port} [dict get $driver inputs] {
+            if {$port ne "in"} {
+                lappend lines "$port I"
+            }
         }
         for {set load 1} {$load <= $count} {incr load} {
             lappend lines "out$load O"
@@ -121,8 +131,10 @@ foreach name {pi line tree} {
 
         # netlist
         set ports [list in]
-        if {[dict exists $driver inputs D]} {
-            lappend ports d
+        foreach {input port} [dict get $driver inputs] {
+            if {$port ne "in"} {
+                lappend ports $port
+            }
         }
         set outputs {}
         for {set load 1} {$load <= $count} {incr load} {
