@@ -268,6 +268,16 @@ test thevenin-1.5 {the solver stops one step short of convergence, refuses a bra
     lappend results $code [string match "net rc: no convergence between * within 2 steps" $message]
 } -result {1 1 1 1 1 {no root between 0.7 and 1.0} 1 1}
 
+test thevenin-1.7 {the wire of an input port, by hand} -body {
+    # Behind a step a pole of 0.1 ns puts 50 % at 0.1 ln 2 and the 20 to 80 % time at
+    # 0.1 ln 4. Behind a ramp ten times slower than the pole the lag tends to the pole.
+    set step [::twindle::rc::port_wire 0.0 0.1 0.5 0.2 0.8]
+    set slow [::twindle::rc::port_wire 6.0 0.1 0.5 0.2 0.8]
+    list [near [dict get $step delay] [expr {0.1 * log(2)}] 1e-7] [near [dict get $step transition] [expr {0.1 * log(4)}] 1e-7] \
+        [near [dict get $slow delay] 0.1 1e-6] [near [dict get $slow transition] 6.0 1e-3] \
+        [::twindle::rc::port_wire 0.2 0.0 0.5 0.2 0.8]
+} -result {1 1 1 1 {delay 0.0 transition 0.2}}
+
 # DRIVE ON A TABLE WHOSE CORNERS ALL DIFFER
 # driver.lib indexes 0.01, 0.1, 0.5 ns by 0.005, 0.02, 0.06, 0.1 pF. The expected values
 # come from a second computation of the same method, which steps the circuit's state

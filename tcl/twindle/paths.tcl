@@ -365,6 +365,8 @@ proc ::twindle::sta::PortLoads {spef netName} {
 }
 
 # INPUT PORT WIRE
+# The port is an ideal ramp of its transition, and the pin sits behind one pole of its
+# Elmore delay.
 proc ::twindle::sta::PortWire {spef port first edge transition} {
     if {$spef eq "" || ![$port is_top_level_port]} {
         return ""
@@ -383,7 +385,8 @@ proc ::twindle::sta::PortWire {spef port first edge transition} {
     set header [::twindle::header [::twindle::library_of [get_property [$first instance] ref_name]]]
     set lower [expr {[dict get $header slew_lower_threshold_pct_$edge] / 100.0}]
     set upper [expr {[dict get $header slew_upper_threshold_pct_$edge] / 100.0}]
-    return [dict create delay $delay transition [::twindle::rc::pin_transition $transition $delay $lower $upper]]
+    set threshold [expr {[dict get $header input_threshold_pct_$edge] / 100.0}]
+    return [::twindle::rc::port_wire $transition $delay $threshold $lower $upper]
 }
 
 # REPORT

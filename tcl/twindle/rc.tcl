@@ -389,3 +389,16 @@ proc ::twindle::rc::slope {value load} {
     set step [expr {0.05 * $load}]
     expr {([{*}$value [expr {$load + $step}]] - [{*}$value [expr {$load - $step}]]) / (2 * $step)}
 }
+
+# PORT WIRE
+# Wire delay and transition at a node of Elmore delay elmore behind an ideal ramp whose
+# slew-threshold transition is transition.
+proc ::twindle::rc::port_wire {transition elmore threshold lower upper} {
+    if {$elmore <= 0} {
+        return [dict create delay 0.0 transition $transition]
+    }
+    set dt [expr {$transition / ($upper - $lower)}]
+    set behind [Behind $elmore]
+    return [dict create delay [expr {[crossing $behind $dt $threshold] - $threshold * $dt}] \
+        transition [slew $behind $dt $lower $upper]]
+}
