@@ -360,9 +360,15 @@ plots:
 # ROUTED DESIGN
 # Runs the OpenROAD flow outside CI and copies its final netlist, SDC and SPEF into
 # designs/routed. ROUTED_WORK names the work folder.
-.PHONY: routed
+.PHONY: routed routed-paths
 routed:
 	bash designs/routed/run.sh
+
+# The calculator's register paths on the routed design with its SPEF, against sta's own
+# arrivals, outside CI.
+routed-paths:
+	@mkdir -p $(REPORTS); set -o pipefail; \
+	$(STA) flow/sta/routed_paths.tcl 2>&1 | tee $(REPORTS)/routed_paths.$(SIGNED).txt
 
 # SPEF CASES
 # OpenSTA's figures on the pi, line and tree cases, read with the written and the bench's

@@ -125,7 +125,7 @@ Paths
 SPEF loads
 ----------
 
-A net with a SPEF section is timed as an RC tree. ``spef::read PATH`` makes one pass over the file, reads the header (``*T_UNIT``, ``*C_UNIT``, ``*R_UNIT``, ``*DIVIDER``, ``*DELIMITER``), the ``*NAME_MAP`` and the ``*PORTS``, and notes the line of every ``*D_NET``. ``spef::net PATH NAME`` parses one net when it is first asked for: its ``*CONN``, ``*CAP`` and ``*RES`` lines, in pF and kohm. A coupling capacitance is taken to ground at each end that lies in the net, as OpenSTA does without crosstalk analysis. The driver is the one instance output or input port of the net, and a bidirectional pin is a load. A truncated file, an unknown name-map index, an unknown unit, a garbled value, a resistor to a node outside the net, a loop, a node that no resistor joins to the driver, or a net of no driver or two stops with ``PATH:LINE: message``. Reduced nets (``*R_NET``), inductances and block comments are refused. A net without resistors is one node at the driver.
+A net with a SPEF section is timed as an RC tree. ``spef::read PATH`` makes one pass over the file, reads the header (``*T_UNIT``, ``*C_UNIT``, ``*R_UNIT``, ``*DIVIDER``, ``*DELIMITER``), the ``*NAME_MAP`` and the ``*PORTS``, and notes the line of every ``*D_NET``. ``spef::net PATH NAME`` parses one net when it is first asked for: its ``*CONN``, ``*CAP`` and ``*RES`` lines, in pF and kohm. A coupling capacitance goes to ground at its node in each net whose section lists it, so a capacitance listed in one section counts in that net alone, as in OpenSTA without crosstalk analysis (review R-6). The driver is the one instance output or input port of the net, and a bidirectional pin is a load. A truncated file, an unknown name-map index, an unknown unit, a garbled value, a resistor to a node outside the net, a loop, a node that no resistor joins to the driver, or a net of no driver or two stops with ``PATH:LINE: message``. Reduced nets (``*R_NET``), inductances and block comments are refused. A net without resistors is one node at the driver.
 
 For one arc the calculator adds the pin capacitance of every load pin (rise or fall for the output edge, as for a lumped load) and any ``set_load`` of an output port at its node, and then:
 
@@ -133,13 +133,13 @@ For one arc the calculator adds the pin capacitance of every load pin (rise or f
 2. The pi model is C2 = y2^2/y3, C1 = y1 - C2 and R = -y3^2/y2^3 (``rc::pi``, after O'Brien and Savarino).
 3. The driver is a saturated ramp behind a resistance Rd, fitted so that a lumped load at half the total capacitance and at the total has the table's transition at each (``rc::fit``). Its waveform into the pi model has a closed form with two real poles (``rc::response``), and the effective capacitance is the lumped load whose waveform behind the same driver crosses the delay threshold at the same time (``rc::equivalent``). The delay is the table value there, after Dartu, Menezes and Pileggi.
 4. The transition at the driver pin is the 20 to 80 % time of the pi waveform behind a second driver, whose resistance is ln(1/threshold) times the slope of the delay table at the total, as OpenSTA's ``dmp_ceff_elmore`` takes it, and whose ramp gives the table's transition into the effective capacitance. The table is not looked up for it, because a resistive load leaves a slow tail that no lumped load has, so the transition can lie above the table's value at the total. ``ceff_transition`` reports the lumped load with the same transition behind that driver.
-5. The wire delay to each load pin is its Elmore delay (``rc::elmore``). The load-pin transition is the root of the sum of squares of the driver's transition and the wire's step-response transition, which for one pole is ln((1 - lower)/(1 - upper)) times the Elmore delay, so ln 4 for thresholds of 20 and 80 %. The thresholds are read from the library header. A library whose ``slew_derate_from_library`` is not 1 is refused.
+5. Each load pin is taken behind one more pole, whose time constant is its Elmore delay from the driver (``rc::elmore``), on the second driver's waveform (``LoadPin``). The wire delay is the time between the delay-threshold crossings at the driver pin and at the load pin, and the load-pin transition is the 20 to 80 % time there. The thresholds are read from the library header, and a library whose ``slew_derate_from_library`` is not 1 is refused. For a slow driver the wire delay tends to the Elmore delay and for a step to ln 2 of it, where the Elmore delay alone put the load-pin arrival of an inv_4 on the 2 kohm pi 17 % late in the review's runs (R-1).
 
-The two drivers were chosen among three rules by their figures against ngspice on the cases of ``tests/cases/spef`` (note SPEF loads), so those cases are not unseen for the method. A net whose pi model has no resistance or no far capacitance takes the total. ``::twindle::effective_method`` set to ``charge`` replaces steps 3 and 4 by a charge match of a ramp of the table's transition (Qian, Pullela and Pillage), iterated from the total until two values agree within 1e-6 pF and stopped with the net's name after 50 iterations, with the transition at the load matched up to the upper slew threshold. It is kept for the comparison in the note SPEF loads.
+The two drivers were chosen among three rules by their figures against ngspice on the cases of ``tests/cases/spef`` (note SPEF loads), so those cases are not unseen for the method. A net whose pi model has no resistance or no far capacitance takes the total, and so does a table whose transition does not grow from half the total to the total or whose delay does not grow at the total (review R-5); its load pins then take the Elmore delay and the root of the sum of squares of the driver's transition and ln((1 - lower)/(1 - upper)) times the Elmore delay. Every root search stops after 200 steps with the net's name. ``::twindle::effective_method`` set to ``charge`` replaces steps 3 to 5 by a charge match of a ramp of the table's transition (Qian, Pullela and Pillage), iterated from the total until two values agree within 1e-6 pF and stopped with the net's name after 50 iterations, with the transition at the load matched up to the upper slew threshold. It is kept for the comparison in the note SPEF loads.
 
-``twindle::drive CELL FROM TO -edge rise|fall -transition NS -spef PATH -net NAME ?-loads {NODE {CELL PIN}}? ?-extra {NODE PF}? ?-analysis late|early? ?-library NAME?`` gives, per output edge, delay and transition at the driver pin, ``ceff``, ``ceff_transition``, ``total``, the pi model, the drivers (``rd``, ``ramp``, ``transition_rd``, ``transition_ramp``, in kohm and ns), the iteration count of the charge method, and for every load node the ``wire`` delay and the ``transition`` there. A load pin takes its cell from ``-loads`` or else from the ``*D`` field of its connection.
+``twindle::drive CELL FROM TO -edge rise|fall -transition NS -spef PATH -net NAME ?-loads {NODE {CELL PIN}}? ?-extra {NODE PF}? ?-analysis late|early? ?-library NAME?`` gives, per output edge, delay and transition at the driver pin, ``ceff``, ``ceff_transition``, ``total``, the pi model, the drivers (``rd``, ``ramp``, ``transition_rd``, ``transition_ramp``, in kohm and ns), the iteration count of the charge method, and for every load node the ``wire`` delay, the ``transition`` there and its ``elmore`` delay. A load pin takes its cell from ``-loads`` or else from the ``*D`` field of its connection.
 
-In ``sta``, ``register_paths -spef FILE`` (and ``path_arrivals``) times every net that has a section in FILE this way, and every other net as a lumped load. The calculator reads FILE itself and does not ask sta for its parasitics. sta must hold the same network, so a script reads the same file with ``read_spef``, and the calculator compares the wire capacitance that sta holds for each net with the sum of the SPEF's and stops on a difference. In OpenSTA 3.1 a ``set_load`` on a net after ``read_spef`` replaces its parasitics, and the check then stops with the net's name. A clock port's net adds its Elmore delay and degrades the port's transition, because a port has no table. Each arc of a path gains ``ceff`` beside ``load`` (the total), ``wire``, ``pin_transition`` and ``pin_arrival`` at the next pin of the path, and the arrival of the path is the one at the capture pin. ``report_paths`` prints them.
+In ``sta``, ``register_paths -spef FILE`` (and ``path_arrivals``) times every net that has a section in FILE this way, and every other net as a lumped load. The calculator reads FILE itself and does not ask sta for its parasitics. sta must hold the same network, so a script reads the same file with ``read_spef``, and the calculator compares the wire capacitance that sta holds for each net with the sum of the SPEF's and stops on a difference. In OpenSTA 3.1 a ``set_load`` on a net after ``read_spef`` replaces its parasitics, and the check then stops with the net's name. A clock port's net is driven by an ideal ramp of the port's transition, and each pin sits behind one pole of its Elmore delay (``rc::port_wire``), because a port has no table. Each arc of a path gains ``ceff`` beside ``load`` (the total), ``wire``, ``pin_transition`` and ``pin_arrival`` at the next pin of the path, and the arrival of the path is the one at the capture pin. ``report_paths`` prints them.
 
 Limits
 ------

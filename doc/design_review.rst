@@ -152,3 +152,58 @@ Measured chunk times put the extracted view of six cells at both corners at abou
      - low
      - The whole ``.ci/run`` is timed on 2 cores and the figure is in the bench report. A time-out in seconds was not added, because limits are counts.
      - The timed run in the Bench report.
+
+Review of the SPEF method
+-------------------------
+
+The effective capacitance of the plan (a charge match of a ramp of the table's transition) missed 34 of the first 128 figures of the SPEF cases against ngspice, so the method was changed to two Thevenin drivers (note Calculator, SPEF loads). One reviewer was given only the specification and the plan with the changed method, after the first version of the change was built. The reviewer built the method again in short runs on the kit's plain inv_1 and inv_4 netlists, each with a 31-point table of its own, on pi nets of 2 and 5 kohm, and checked a coupling case in ``sta``. The figures of R-1 to R-8 come from those runs. The rows give the fix that was made and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-1
+     - An inv_4 driving the 2 kohm pi at 0.04 ns, output falling. The wire takes 82.7 ps in ngspice against an Elmore delay of 100 ps, so the load-pin arrival is 17.4 % late (30.5 % on a 5 kohm pi). The judged drivers had 1x output stages only.
+     - high
+     - Each load pin is taken behind one pole of its Elmore delay on the second driver's waveform, and the clock-port net behind one pole on an ideal ramp. dfrtp_4, whose output stage is that of inv_4, drives every case.
+     - ``make spef-cases``: the load arrivals of dfrtp_4 on the pi and the 5 kohm pi lie within the bound, and the worst load arrival of all 240 figures is -6.54 %. ``tests/spef.test`` ``ceff-1.3``, ``ceff-1.4`` (against a second computation) and ``thevenin-1.7`` (the port by hand).
+   * - R-2
+     - The root sum of squares for the load-pin transition gave inv_1 at 0.04 ns falling 278.8 ps against 296.6 ps (-6.0 %), and 12 of 24 cases beyond 5 %.
+     - medium
+     - The load-pin transition is the 20 to 80 % time of the waveform of R-1. The remaining misses are listed.
+     - ``make spef-cases``: the misses on load-pin transitions stand under ``spef:cases`` (worst +12.24 % on the 5 kohm pi, +8.7 % for dfrtp_4 on the line).
+   * - R-3
+     - A table made from an ideal driver (80 ps behind 3 kohm): the first driver recovers it and the delay, while the second driver's resistance (ln 2 times the delay slope) gives a driver-pin transition 40.6 % short on the 2 kohm pi.
+     - medium
+     - None found. None of the reviewer's alternatives (the slope over ln 2, the transition slope over ln 4, the first driver) passed on real cells. The rule stays a measured correction, and the miss is listed.
+     - ``tests/spef.test`` ``thevenin-2.2`` (-40.7 %), listed under ``spef:ideal_thevenin``, and the driver-pin rows of the 5 kohm pi in ``make spef-cases``.
+   * - R-4
+     - Under strong shielding the first driver is pessimistic: inv_1 at 0.04 ns falling on a 5 kohm pi, 59.9 ps against 48.2 ps at the driver pin (+24 %).
+     - medium
+     - The 5 kohm pi is a case of its own, judged at the driver pin and at the load pin apart.
+     - ``make spef-cases``: the driver delay of inv_1 there is -9.45 % in our calculator (ngspice 52.1 ps), listed under ``spef:cases``.
+   * - R-5
+     - A table whose transition falls with the load (xor3_1 C to X fall_transition at tt and 1.5 ns, 102.20 ps at 0.5 fF and 101.31 ps at 1.295 fF) leaves no driver of non-negative resistance, and a flat delay table gives a resistance of 0.
+     - low
+     - Such a net takes its total capacitance, the table's transition there and the Elmore delay to its load pins.
+     - ``tests/spef.test`` ``thevenin-1.6`` with a falling and a flat table.
+   * - R-6
+     - With 10 fF of coupling listed only in net a's section, ``report_net`` in sta gives 15 fF on a and 5 fF on b, where grounding at both ends would give b 15 fF and stop the capacitance check.
+     - low
+     - None needed in the reader, which parses each net's own section and so grounds a coupling at the node of the net that lists it, as sta does. The note Calculator now says so.
+     - ``tests/spef.test`` ``spef-read-1.15`` and ``sta-1.4`` (the same wire capacitance in sta and the calculator with the coupling listed once), and ``spef-read-1.3`` with it listed twice.
+   * - R-7
+     - The own cases are held to 5 % or 2 ps as listed misses, so a 17 % error never fails CI, while the specification holds direct runs to that bound.
+     - medium
+     - None. The issue of the SPEF loads makes the timed paths with wires the gate and the own cases a listed comparison, with every miss in ``signoff/pending``.
+     - ``make timed-paths-spef`` in ``make check`` and the ``spef:cases`` row printed by CI.
+   * - R-8
+     - The Budgets table of the plan gives 50 min on 2 cores for CI after constraints and SPEF, where its own lines add up to 58 min.
+     - low
+     - The plan is not ours to edit. Each issue measures the whole ``.ci/run`` on 2 cores.
+     - The CI time in the Bench report and in the closing note.

@@ -203,7 +203,7 @@ Two hazards of OpenSTA 3.1 with a SPEF are known, and the scripts depend on neit
 * With both libraries and the SPEF of any of the three designs read, ``get_property [get_pins capture/D] arrival_max_rise`` as the first timing update ended ``sta`` with exit status 139. On ``reset_launch`` a ``find_timing_paths`` first avoided it. The export runs ``report_checks`` right after ``read_spef``, and a crash of the export fails the flow.
 * ``dmp_ceff_two_pole`` has been seen to report no wire delay. On ``reset_launch`` with a SPEF on all its nets it did give one (50.7 ps on ``launch_q``, against 48.4 ps from ``dmp_ceff_elmore`` and 54.9 ps from ``arnoldi``), but sta's arrivals in the log come from its default, ``dmp_ceff_elmore``.
 
-The figures come from ``make timed-paths-spef JOBS=4`` on 2026-12-21 at tt_025C_1v80, at commit aaafa19. The eight ngspice runs took 49.6 s on two workers. The error is that of the calculator against ngspice.
+The figures come from the ``.ci/run`` on 2 cores (``taskset -c 0,1``) on 2026-12-21 at commit 2d0b015, at tt_025C_1v80. The error is that of the calculator against ngspice.
 
 .. list-table::
    :header-rows: 1
@@ -219,36 +219,36 @@ The figures come from ``make timed-paths-spef JOBS=4`` on 2026-12-21 at tt_025C_
      - fall
      - worst and least
      - 1.0667
-     - 1.0163
-     - -4.73 %
+     - 1.0159
+     - -4.76 %
      - 1.0165 and 1.0159
    * - reset_launch
      - rise
      - worst and least
      - 1.0136
-     - 1.0085
-     - -0.50 %
+     - 1.0078
+     - -0.57 %
      - 1.0051 and 1.0015
    * - gated_clock
      - fall
      - worst and least
      - 1.9705
-     - 1.9920
-     - +1.09 %
+     - 1.9917
+     - +1.08 %
      - 1.9849 and 1.9822
    * - gated_clock
      - rise
      - worst and least
      - 1.7270
-     - 1.6681
-     - -3.41 %
+     - 1.6684
+     - -3.39 %
      - 1.6640 and 1.6617
    * - latch_cone
      - fall
      - worst
      - 1.5351
-     - 1.5296
-     - -0.36 %
+     - 1.5295
+     - -0.37 %
      - 1.5221
    * - latch_cone
      - fall
@@ -261,8 +261,8 @@ The figures come from ``make timed-paths-spef JOBS=4`` on 2026-12-21 at tt_025C_
      - rise
      - worst
      - 1.1361
-     - 1.1056
-     - -2.69 %
+     - 1.1055
+     - -2.70 %
      - 1.0982
    * - latch_cone
      - rise
@@ -272,14 +272,14 @@ The figures come from ``make timed-paths-spef JOBS=4`` on 2026-12-21 at tt_025C_
      - -0.96 %
      - 1.0657
 
-All twelve arrivals are within the bound. The written registers and the wires agree with ngspice. dfrtp_4 reaches ``launch/Q`` of ``reset_launch`` at 0.6691 ns in ngspice and 0.6756 ns in the calculator on the rising path, and the 800 um line to ``u1/A`` takes 52.1 ps and 50.9 ps. On ``gated_clock`` the clock gate reaches ``GCLK`` at 0.6520 ns against 0.6573 ns, and the branches of ``gclk`` take 6.8 ps and 6.7 ps to ``launch/CLK``. The largest error, on ``latch_cone`` fall least, comes from the five shipped gates of the latch path, as without wires.
+All twelve arrivals are within the bound. The written registers and the wires agree with ngspice. dfrtp_4 reaches ``launch/Q`` of ``reset_launch`` at 0.6691 ns in ngspice and 0.6756 ns in the calculator on the rising path, and the 800 um line to ``u1/A`` takes 52.1 ps and 49.9 ps. On ``gated_clock`` the clock gate reaches ``GCLK`` at 0.6520 ns against 0.6573 ns, and the branches of ``gclk`` take 6.8 ps and 6.7 ps to ``launch/CLK``. The largest error, on ``latch_cone`` fall least, comes from the five shipped gates of the latch path, as without wires.
 
 Long gate nets
 ~~~~~~~~~~~~~~
 
 The set ``long_gate_nets`` of the same generator (``designs/paths/DESIGN.long_gate_nets.spef`` with ``DESIGN.long_gate_nets.sdc``) gives the nets of the shipped gates 100 to 400 um of met1 as well: ``n1`` to ``n3`` of ``reset_launch`` 100, 200 and 300 um, of ``gated_clock`` 200, 150 and 100 um, and ``n1`` to ``n5`` of ``latch_cone`` 100, 150, 200, 250 and 400 um. ``make study-paths-spef-long`` times it with the shipped gate tables and again with the bench's own (``-combinational``), and ``.ci/run`` runs it as a study. Its misses gate nothing and stand in ``signoff/pending`` under ``study:paths_long_gate_nets``.
 
-In ``make study-paths-spef-long JOBS=4`` on 2026-12-21 at commit aaafa19, eleven of the twelve arrivals were within 10 % with the shipped gate tables. ``latch_cone`` fall least missed at -15.22 % (ngspice 2.3419 ns, calculator 1.9854 ns). On that path the registers and the wires agree with ngspice as on the set ``paths``, and each of the five gates is 12 to 27 % faster in the shipped tables than in the extracted netlists at these loads. The largest is ``u3`` (inv_1 rising into 37 fF), which takes 0.4251 ns in ngspice and 0.3111 ns in the calculator. With the bench's own gate tables the same twelve arrivals lie between -1.03 and -5.11 %. The miss therefore lies in the shipped gate tables at these loads and not in the wires.
+In the same run, eleven of the twelve arrivals were within 10 % with the shipped gate tables. ``latch_cone`` fall least missed at -15.23 % (ngspice 2.3419 ns, calculator 1.9853 ns). On that path the registers and the wires agree with ngspice as on the set ``paths``, and each of the five gates is 12 to 27 % faster in the shipped tables than in the extracted netlists at these loads. The largest is ``u3`` (inv_1 rising into 37 fF), which takes 0.4251 ns in ngspice and 0.3111 ns in the calculator. With the bench's own gate tables the same twelve arrivals lie between -1.03 and -5.12 %. The miss therefore lies in the shipped gate tables at these loads and not in the wires.
 
 An earlier set of ours gave the gates' nets 30 to 50 um of met1 and kept the registers' lines. There ``latch_cone`` fall least missed too, at -11.12 % (``make timed-paths-spef JOBS=4`` on 2026-12-21 before commit aaafa19), with its gates 12 to 27 % fast in the same way, so the set ``paths`` leaves the gates' nets lumped. The gate thus holds the calculator's wires to 10 % on the nets of the written cells, and the study shows what the shipped gate tables do on long nets.
 

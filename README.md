@@ -1,6 +1,6 @@
 # Twindle
 
-Twindle characterises six sky130_fd_sc_hd sequential cells in ngspice and writes NLDM Liberty for them, at the kit's typical corner (tt_025C_1v80) and at the lowest supply among the kit's shipped hd corners (ss_n40C_1v28). The cells are dfxtp_1, dfrtp_4, sdfxtp_1 and edfxtp_1 (CLK to Q), dlxtp_1 (D to Q and GATE to Q) and dlclkp_1 (CLK to GCLK). The tt library is signed. The ss tables miss the kit median and are kept as a study, listed in `signoff/pending`. The Tcl delay calculator in `tcl/twindle` reads these tables and the shipped ones, inside `sta` or `tclsh`, agrees with `report_dcalc`, and times register-to-register paths, which agree with ngspice within 10 % (see the note Timed paths).
+Twindle characterises six sky130_fd_sc_hd sequential cells in ngspice and writes NLDM Liberty for them, at the kit's typical corner (tt_025C_1v80) and at the lowest supply among the kit's shipped hd corners (ss_n40C_1v28). The cells are dfxtp_1, dfrtp_4, sdfxtp_1 and edfxtp_1 (CLK to Q), dlxtp_1 (D to Q and GATE to Q) and dlclkp_1 (CLK to GCLK). The tt library is signed. The ss tables miss the kit median and are kept as a study, listed in `signoff/pending`. The Tcl delay calculator in `tcl/twindle` reads these tables and the shipped ones, inside `sta` or `tclsh`, agrees with `report_dcalc`, and times register-to-register paths, which agree with ngspice within 10 % (see the note Timed paths). It reads SPEF and times RC nets with an effective capacitance and a wire delay to each load pin (note SPEF loads).
 
 The bench simulates the netlist that Magic extracts from the kit's layout (`signoff extract`), with the combined sky130 model library. Thresholds, slew derate and units are read from the shipped Liberty header of the same corner and written back unchanged. The input-transition index is the shipped one of each arc, and the load index is the log-spaced sweep of 1, 2.951, 8.705, 25.69, 75.79 and 223.6 fF. Every table value comes from our own ngspice runs.
 
@@ -33,9 +33,10 @@ The bench simulates the netlist that Magic extracts from the kit's layout (`sign
 | `make timed-paths` | times the three paths of `designs/paths/` with the calculator, runs them in ngspice from `write_path_spice` decks and holds every arrival to 10 % (note Timed paths) |
 | `make timed-paths-spef` | the same with a met1 line on every net that a written register or the clock gate drives, from `designs/paths/DESIGN.spef`, which `designs/paths/spef.tcl` writes (note Timed paths, section Wires) |
 | `make study-paths-spef-long` | the same with lines on the nets of the shipped gates as well, timed with the shipped and with the bench's own gate tables, as a study |
-| `make spef-cases` | runs the SPEF cases of `tests/cases/spef/` in ngspice, driven by dfxtp_1 and inv_1, and compares the calculator with them in `build/reports/spef_cases.tt_025C_1v80.txt` (note SPEF loads) |
+| `make spef-cases` | runs the SPEF cases of `tests/cases/spef/` in ngspice, driven by dfxtp_1, dfrtp_4 and inv_1, and compares the calculator with them in `build/reports/spef_cases.tt_025C_1v80.txt` (note SPEF loads) |
 | `make spef-opensta`, `make spef-compare` | OpenSTA's `dmp_ceff_elmore` and `arnoldi` on the same cases, and the table of all four sources in `build/reports/spef_compare.tt_025C_1v80.txt` |
 | `make spef-benchmark` | times the calculator against `read_spef` and `report_dcalc` on every net of the routed design, outside CI |
+| `make routed-paths` | times the register paths of the routed design with its SPEF and compares them with sta's own arrivals, outside CI |
 | `make routed` | places and routes `designs/routed/` with the OpenROAD flow and copies its netlist, constraints and SPEF back, outside CI |
 
 Either `make` or `make check` can come first on a fresh clone, once `make study-comb spef-cases study-paths-spef-long` has written the control-cell library, the SPEF cases and the study of the long gate nets that the SPEF checks and their tests read. A missed gate of the four flows does not stop `make check`, because the tests read the logs and count the miss as a failed test. `make JOBS=N` sets the number of ngspice processes (default `nproc`). Each process runs single-threaded in its own folder under `build/run/`, and finished chunks are kept, so an interrupted run resumes where it stopped.
