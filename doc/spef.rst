@@ -1,7 +1,7 @@
 SPEF loads
 ==========
 
-The calculator times a net with a SPEF section as an RC tree. It reduces the tree seen from the driver to a pi model, finds an effective capacitance from the driver's NLDM tables, and adds the Elmore delay and a degraded transition at each load pin. The method is described in the note Calculator, under SPEF loads. Here we describe how it is judged: against ngspice on our own small nets, against OpenSTA on the same nets and on a routed design, and on the timed paths with wires (note Timed paths, section Wires).
+The calculator times a net with a SPEF section as an RC tree. It reduces the tree seen from the driver to a pi model, finds an effective capacitance from the driver's NLDM tables, and takes each load pin behind one pole of its Elmore delay on the driver's waveform. The method is described in the note Calculator, under SPEF loads. Here we describe how it is judged: against ngspice on our own small nets, against OpenSTA on the same nets and on a routed design, and on the timed paths with wires (note Timed paths, section Wires).
 
 Cases
 -----
@@ -41,7 +41,7 @@ A figure misses when it lies more than 5 % or 2 ps, whichever is larger, from ng
 Results
 -------
 
-The figures below come from ``make spef-cases spef-opensta spef-compare JOBS=6`` on 2026-12-21 at commit 7cecf37, whose calculator is that of the last commit for these nets. The report of the run is ``build/reports/spef_compare.tt_025C_1v80.txt``. The farthest load pin is ``load1:A``, or ``load3:A`` of the tree.
+The figures below come from ``make spef-cases spef-opensta spef-compare JOBS=6`` on 2026-12-21 at commit 7cecf37. The ``.ci/run`` at commit 2d0b015 wrote the same exchange files to the last digit. The report of the run is ``build/reports/spef_compare.tt_025C_1v80.txt``. The farthest load pin is ``load1:A``, or ``load3:A`` of the tree.
 
 .. list-table:: Figures beyond 5 % or 2 ps of ngspice, out of 240
    :header-rows: 1

@@ -203,7 +203,7 @@ Two hazards of OpenSTA 3.1 with a SPEF are known, and the scripts depend on neit
 * With both libraries and the SPEF of any of the three designs read, ``get_property [get_pins capture/D] arrival_max_rise`` as the first timing update ended ``sta`` with exit status 139. On ``reset_launch`` a ``find_timing_paths`` first avoided it. The export runs ``report_checks`` right after ``read_spef``, and a crash of the export fails the flow.
 * ``dmp_ceff_two_pole`` has been seen to report no wire delay. On ``reset_launch`` with a SPEF on all its nets it did give one (50.7 ps on ``launch_q``, against 48.4 ps from ``dmp_ceff_elmore`` and 54.9 ps from ``arnoldi``), but sta's arrivals in the log come from its default, ``dmp_ceff_elmore``.
 
-The figures come from the ``.ci/run`` on 2 cores (``taskset -c 0,1``) on 2026-12-21 at commit 2d0b015, at tt_025C_1v80. The error is that of the calculator against ngspice.
+The figures come from the ``.ci/run`` on 2 cores (``taskset -c 0,1``) on 2026-12-21 at commit 2d0b015, at tt_025C_1v80, where the eight ngspice runs took 41.6 s on two workers. The error is that of the calculator against ngspice.
 
 .. list-table::
    :header-rows: 1
