@@ -232,7 +232,7 @@ The six cells at both corners add up to about 7240 chunk-seconds, about 60 minut
 
 The users' corner study added fixed samples to CI: dfxtp_1 joined the ss sample for the timed paths at ss, and the control cells at both corners, the users' points of dfxtp_1, dfrtp_4 and dlclkp_1 at ss and of dlclkp_1 at tt, and the paths reset_launch and gated_clock at ss run on every landing. The whole ``.ci/run`` then took 34 min 26 s on 2 cores (``taskset -c 0,1``, at commit 5db701f on 2026-12-21, 725 tests passed) while other runs used the remaining cores of the machine.
 
-The SPEF loads added the 24 ngspice decks of the SPEF cases (74.7 s on 2 workers in CI), the timed paths with wires (41.6 s), the study of the long gate nets with the shipped and the bench's own gate tables (25.5 s and 24.7 s), OpenSTA's figures on the cases and 160 more tests. The whole ``.ci/run`` then took 35 min 47 s on 2 cores (``taskset -c 0,1``, at commit 2d0b015 on 2026-12-21, 891 tests passed, SIGNOFF OPEN) while other runs used the remaining cores of the machine.
+The SPEF loads added the 24 ngspice decks of the SPEF cases (74.7 s on 2 workers in CI), the timed paths with wires (41.6 s), the study of the long gate nets with the shipped and the bench's own gate tables (25.5 s and 24.7 s), OpenSTA's figures on the cases and 164 more tests. The whole ``.ci/run`` then took 35 min 47 s on 2 cores (``taskset -c 0,1``, at commit 2d0b015 on 2026-12-21, 891 tests passed, SIGNOFF OPEN) while other runs used the remaining cores of the machine.
 
 .. list-table:: Parts of that run on 2 workers
    :header-rows: 1

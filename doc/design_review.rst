@@ -101,7 +101,7 @@ A later review worked through the parts on the users' corner, combinational cell
      - The CI measured at 27 min on 2 cores, with constraints (4752 transients at about 1.2 s and 132 model loads) and SPEF on top, came to about 84 min against 60.
      - high
      - Whatever runs too long for CI runs outside it, with a fixed sample in CI, and each issue measures the whole ``.ci/run`` on 2 cores. The users' corner study runs whole with ``make study`` and samples in CI the ss bench of three cells, the control cells at both corners, the users' points of four cell and corner pairs and two timed paths at ss. The committed constraint results with their stamps and a sample rerun belong to the constraints, which are not built yet.
-     - The whole ``.ci/run`` on 2 cores (``taskset -c 0,1``) took 34 min 26 s at commit 5db701f on 2026-12-21, with 725 tests passed (Bench report, Run time).
+     - The whole ``.ci/run`` on 2 cores (``taskset -c 0,1``) took 34 min 26 s at commit 5db701f on 2026-12-21, with 725 tests passed, and 35 min 47 s at commit 2d0b015 with the SPEF checks, with 891 tests passed (Bench report, Run time).
    * - DR-13
      - Once inv_1 is written it would sit in ``twindle__tt_025C_1v80.lib``, which the path flow reads last, so OpenSTA and the calculator would time the combinational cells of the gated paths with our tables, where the specification keeps the shipped ones.
      - medium
