@@ -520,6 +520,12 @@ proc ::twindle::char::spef_net::read_figures {path} {
                 error "$path:$line: $column '[dict get $row $column]' is not a number"
             }
         }
+        if {!([dict get $row transition] > 0)} {
+            error "$path:$line: transition '[dict get $row transition]' is not positive"
+        }
+        if {![regexp {^[^:\s]+:[^:\s]+$} [dict get $row pin]]} {
+            error "$path:$line: pin '[dict get $row pin]' is not INSTANCE:PIN"
+        }
         if {[dict get $row output_edge] ni {rise fall}} {
             error "$path:$line: output edge '[dict get $row output_edge]' is not rise or fall"
         }

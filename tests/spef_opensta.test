@@ -134,37 +134,48 @@ test rows-1.2 {a transition written another way joins the same row} -body {
 test rows-1.3 {a garbled value fails} -body {
     set folder [variant calculator [string map {0.625000 0.62S000} [read_case ../spef_compare/calculator.tsv]]]
     ::twindle::spef_tables::read_rows [file join $folder calculator.tsv]
-} -returnCodes error -match glob -result {*calculator.tsv:4: garbled value '0.62S000'}
+} -returnCodes error -match glob -result {*calculator.tsv:4: value '0.62S000' is not a number}
 
 test rows-1.4 {a line with a missing field fails} -body {
     set folder [variant calculator [string map {"delay\t0.625000" "0.625000"} [read_case ../spef_compare/calculator.tsv]]]
     ::twindle::spef_tables::read_rows [file join $folder calculator.tsv]
-} -returnCodes error -match glob -result {*calculator.tsv:4: garbled line *, 7 fields are needed}
+} -returnCodes error -match glob -result {*calculator.tsv:4: 6 fields, 7 expected}
 
 test rows-1.5 {a second row of one key fails} -body {
     set text [read_case ../spef_compare/calculator.tsv]
     set folder [variant calculator $text[lindex [split $text \n] 1]\n]
     ::twindle::spef_tables::read_rows [file join $folder calculator.tsv]
-} -returnCodes error -match glob -result {*calculator.tsv:6: second row of pi inv_1 0.04 rise driver:Y delay}
+} -returnCodes error -match glob -result {*calculator.tsv:6: second row of pi inv_1 0.04 rise driver:Y delay, the first is on line 2}
 
 test rows-1.6 {a wrong header fails} -body {
     set folder [variant calculator [string map {output_edge edge} [read_case ../spef_compare/calculator.tsv]]]
     ::twindle::spef_tables::read_rows [file join $folder calculator.tsv]
-} -returnCodes error -match glob -result {*calculator.tsv:1: header is not *}
+} -returnCodes error -match glob -result {*calculator.tsv: the header is not *}
 
 test rows-1.7 {a table with no rows fails} -body {
     set folder [variant calculator "case\tdriver\ttransition\toutput_edge\tpin\tkind\tvalue\n"]
     ::twindle::spef_tables::read_rows [file join $folder calculator.tsv]
-} -returnCodes error -match glob -result {*calculator.tsv: no rows}
+} -returnCodes error -match glob -result {*calculator.tsv: no figures}
 
 test rows-1.8 {a missing table fails} -body {
     ::twindle::spef_tables::read_rows [file join [variant opensta_dmp ""] opensta_dmp.tsv]
-} -returnCodes error -match glob -result {*opensta_dmp.tsv: cannot read the exchange table}
+} -returnCodes error -match glob -result {*opensta_dmp.tsv: cannot read the figure table}
 
 test rows-1.9 {an unknown kind fails} -body {
     set folder [variant calculator [string map {"load1:A\ttransition" "load1:A\tslew"} [read_case ../spef_compare/calculator.tsv]]]
     ::twindle::spef_tables::read_rows [file join $folder calculator.tsv]
 } -returnCodes error -match glob -result {*calculator.tsv:5: kind 'slew' is not delay or transition}
+
+test rows-1.10 {a transition of zero and a pin without its instance fail, a small positive transition passes} -body {
+    set text [read_case ../spef_compare/calculator.tsv]
+    set results {}
+    foreach {from to} {"\t0.04\t" "\t0\t" "\t0.04\t" "\t1e-6\t" load1:A load1A} {
+        set folder [variant calculator [string map [list $from $to] $text]]
+        lappend results [catch {dict size [::twindle::spef_tables::read_rows [file join $folder calculator.tsv]]} message] \
+            [regsub {^.*calculator.tsv:\d+: } $message {}]
+    }
+    set results
+} -result {1 {transition '0' is not positive} 0 4 1 {pin 'load1A' is not INSTANCE:PIN}}
 
 # JOIN
 test join-1.1 {errors against ngspice of one figure} -body {
@@ -222,7 +233,7 @@ test compare-1.2 {the comparison script fails on a missing table} -body {
     catch {exec [info nameofexecutable] [file join $root flow sta spef_compare.tcl] -folder $folder \
         -report [file join $folder report.txt] 2>@1} output
     set output
-} -match glob -result {spef-compare: FAILED: *calculator_lumped.tsv: cannot read the exchange table*}
+} -match glob -result {spef-compare: FAILED: *calculator_lumped.tsv: cannot read the figure table*}
 
 # A CRASH OF STA
 # The cases run one sta each, so a stand-in that dies on a signal must fail the run.

@@ -1,3 +1,7 @@
+if {[info commands ::twindle::char::spef_net::read_figures] eq ""} {
+    source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] char spef_net.tcl]
+}
+
 namespace eval ::twindle::spef_tables {
     variable columns {case driver transition output_edge pin kind value}
     variable kinds {delay transition}
@@ -18,61 +22,27 @@ proc ::twindle::spef_tables::key {case driver transition edge pin kind} {
     return [list $case $driver [format %.6g [expr {double($transition)}]] $edge $pin $kind]
 }
 
+# The bench's reader and writer of the exchange format, with the rows keyed here.
 proc ::twindle::spef_tables::read_rows {path} {
-    variable columns
-    variable kinds
-    set text [::twindle::read_text $path "exchange table"]
-    set lines [split [string trimright $text \n] \n]
-    if {[lindex $lines 0] ne [join $columns \t]} {
-        error "$path:1: header is not '[join $columns { }]' separated by tabs"
-    }
-
     set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [split $line \t]
-        if {[llength $fields] != [llength $columns] || "" in $fields} {
-            error "$path:$number: garbled line '$line', [llength $columns] fields are needed"
-        }
-        lassign $fields case driver transition edge pin kind value
-        if {![Number $transition] || $transition <= 0} {
-            error "$path:$number: garbled transition '$transition'"
-        }
-        if {$edge ni {rise fall}} {
-            error "$path:$number: output edge '$edge' is not rise or fall"
-        }
-        if {$kind ni $kinds} {
-            error "$path:$number: kind '$kind' is not [join $kinds { or }]"
-        }
-        if {![regexp {^[^:\s]+:[^:\s]+$} $pin]} {
-            error "$path:$number: garbled pin '$pin'"
-        }
-        if {![Number $value]} {
-            error "$path:$number: garbled value '$value'"
-        }
-        set key [key $case $driver $transition $edge $pin $kind]
-        if {[dict exists $rows $key]} {
-            error "$path:$number: second row of [join $key { }]"
-        }
-        dict set rows $key [expr {double($value)}]
-    }
-    if {$rows eq ""} {
-        error "$path: no rows"
+    foreach row [::twindle::char::spef_net::read_figures $path] {
+        dict set rows [key {*}[lmap column {case driver transition output_edge pin kind} {dict get $row $column}]] \
+            [expr {double([dict get $row value])}]
     }
     return $rows
 }
 
 proc ::twindle::spef_tables::write_rows {path rows} {
     variable columns
-    set lines [list [join $columns \t]]
+    set figures {}
     dict for {key value} $rows {
-        lappend lines [join [concat $key [list [format %.6f $value]]] \t]
+        set row {}
+        foreach column $columns field [concat $key [list $value]] {
+            dict set row $column $field
+        }
+        lappend figures $row
     }
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    ::twindle::char::spef_net::write_figures $path $figures
 }
 
 # REPORT_CHECKS PATH
