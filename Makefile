@@ -48,6 +48,40 @@ liberty: bench
 signoff: liberty
 	signoff run signoff/twindle.toml
 
+# CONSTRAINTS
+# Setup, hold, recovery and removal of the flip-flops take hours of processor time, so
+# the full run is made outside CI and its results are committed under char/results,
+# one file a chunk under the stamp of its deck and inputs. make liberty writes them into
+# the library and refuses any that is missing or stale. CI checks every stamp, runs the
+# committed bracket of every point of one pin of each timing_type again, and reruns one
+# chunk of each timing_type whole.
+FLOPS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1
+CONSTRAINT_STUDY_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4
+CONSTRAINT_SAMPLE := sky130_fd_sc_hd__dfxtp_1:D:setup_rising:rise:plain sky130_fd_sc_hd__dfxtp_1:D:setup_rising:fall:plain \
+                     sky130_fd_sc_hd__dfxtp_1:D:hold_rising:rise:plain sky130_fd_sc_hd__dfxtp_1:D:hold_rising:fall:plain \
+                     sky130_fd_sc_hd__dfrtp_4:RESET_B:recovery_rising:rise:d_high \
+                     sky130_fd_sc_hd__dfrtp_4:RESET_B:removal_rising:rise:d_high
+CONSTRAINT_RERUN  := *__dfxtp_1.D.setup_rising.rise.plain.r0 *__dfxtp_1.D.hold_rising.fall.plain.r0 \
+                     *__dfrtp_4.RESET_B.recovery_rising.rise.d_high.r0 *__dfrtp_4.RESET_B.removal_rising.rise.d_high.r0
+CONSTRAINT_FRESH  := $(BUILD)/char/constraint_rerun
+
+.PHONY: constraints constraints-study constraint-check
+constraints: extract
+	$(TCLSH) char/run.tcl -points constraints -view extracted -corners "$(SIGNED)" -cells "$(FLOPS)" -j $(JOBS) -build $(BUILD)
+
+constraints-study: extract
+	$(TCLSH) char/run.tcl -points constraints -view extracted -corners "$(STUDY)" -cells "$(CONSTRAINT_STUDY_CELLS)" \
+	  -j $(JOBS) -build $(BUILD)
+
+constraint-check: extract
+	$(TCLSH) char/check_constraints.tcl stamps -corners "$(SIGNED)" -cells "$(FLOPS)" -build $(BUILD)
+	$(TCLSH) char/check_constraints.tcl stamps -corners "$(STUDY)" -cells "$(CONSTRAINT_STUDY_CELLS)" -build $(BUILD)
+	$(TCLSH) char/check_constraints.tcl confirm -corners "$(SIGNED)" -tables "$(CONSTRAINT_SAMPLE)" -j $(JOBS) -build $(BUILD)
+	rm -rf $(CONSTRAINT_FRESH)
+	$(TCLSH) char/run.tcl -points constraints -view extracted -corners "$(SIGNED)" -cells "$(FLOPS)" -j $(JOBS) \
+	  -build $(BUILD) -results $(CONSTRAINT_FRESH) -match "$(CONSTRAINT_RERUN)"
+	$(TCLSH) char/check_constraints.tcl compare -corners "$(SIGNED)" -cells "$(FLOPS)" -fresh $(CONSTRAINT_FRESH) -build $(BUILD)
+
 # ACCURACY GATES
 # Run after signoff, whose reference CSV the kit gate reads.
 accuracy:

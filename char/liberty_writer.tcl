@@ -55,6 +55,10 @@ proc ::twindle::char::writer::states_path {view corner cell build} {
     return [file join $build lib $view $corner $cell.states.tsv]
 }
 
+proc ::twindle::char::writer::constraint_states_path {view corner cell build} {
+    return [file join $build lib $view $corner $cell.constraint_states.tsv]
+}
+
 proc ::twindle::char::writer::timing_path {view corner cell build} {
     return [file join $build char $view $corner $cell.tsv]
 }
@@ -252,7 +256,7 @@ proc ::twindle::char::writer::Simple {linesVar indent name value} {
 
 # CELL GROUP
 # The text of one cell group at an indent of four, and the names of its templates.
-proc ::twindle::char::writer::cell_group {description corner tables capacitance area} {
+proc ::twindle::char::writer::cell_group {description corner tables capacitance area {constraints {}}} {
     variable kinds
     variable storage
     set header [dict get $corner header]
@@ -340,6 +344,7 @@ proc ::twindle::char::writer::cell_group {description corner tables capacitance 
                 Simple lines 12 rise_capacitance [number [expr {$rise / $capScale}]]
                 Simple lines 12 fall_capacitance [number [expr {$fall / $capScale}]]
                 Simple lines 12 max_transition [number [expr {$maxSlew / $timeScale}]]
+                lappend templates {*}[ConstraintGroups lines $description $pin $constraints $timeScale]
             }
             output {
                 Simple lines 12 max_capacitance [number [expr {[MaxLoad $description $tables $pin] / $capScale}]]
@@ -372,7 +377,48 @@ proc ::twindle::char::writer::cell_group {description corner tables capacitance 
         lappend lines "        \}"
     }
     lappend lines "    \}"
-    return [list [join $lines "\n"] $templates]
+    return [list [join $lines "\n"] [lsort -unique $templates]]
+}
+
+# CONSTRAINT GROUPS
+# One timing group of each timing_type of an input pin, with the rise and fall tables
+# that were measured, in the order of the cell description. The names of the templates
+# used are returned.
+proc ::twindle::char::writer::ConstraintGroups {linesVar description pin constraints timeScale} {
+    upvar 1 $linesVar lines
+    if {![dict exists $description constraints $pin]} {
+        return {}
+    }
+    set entry [dict get $description constraints $pin]
+    set templates {}
+    foreach type [dict get $entry types] {
+        set kinds {}
+        foreach edge {rise fall} {
+            if {[dict exists $constraints [list $pin $type $edge]]} {
+                lappend kinds $edge [dict get $constraints [list $pin $type $edge]]
+            }
+        }
+        if {$kinds eq ""} {
+            continue
+        }
+        lappend lines "            timing () \{"
+        Simple lines 16 related_pin [dict get $entry related]
+        Simple lines 16 timing_type $type
+        foreach {edge table} $kinds {
+            set template constraint_[llength [dict get $table related]]x[llength [dict get $table constrained]]
+            lappend templates $template
+            lappend lines "                ${edge}_constraint (\"$template\") \{"
+            lappend lines "                    index_1 (\"[number_list [dict get $table related] $timeScale]\");"
+            lappend lines "                    index_2 (\"[number_list [dict get $table constrained] $timeScale]\");"
+            set rows [lmap row [dict get $table values] {
+                string cat "\"" [number_list $row $timeScale] "\""
+            }]
+            lappend lines "                    values ([join $rows ", \\\n                        "]);"
+            lappend lines "                \}"
+        }
+        lappend lines "            \}"
+    }
+    return $templates
 }
 
 # A statetable of one node and the internal pin of that node. Each row holds the
@@ -426,7 +472,11 @@ proc ::twindle::char::writer::MaxLoad {description tables pin} {
 }
 
 # LIBRARY TEXT
-proc ::twindle::char::writer::template_text {name {variables {input_net_transition total_output_net_capacitance}}} {
+proc ::twindle::char::writer::template_text {name {variables ""}} {
+    if {$variables eq ""} {
+        set variables [expr {[string match constraint_* $name] ? {related_pin_transition constrained_pin_transition}
+            : {input_net_transition total_output_net_capacitance}}]
+    }
     set lines [list "lu_table_template (\"$name\") \{"]
     set number 0
     foreach variable $variables {
@@ -499,14 +549,17 @@ proc ::twindle::char::writer::Save {path text} {
 }
 
 # ONE CELL
-# Writes the library of one cell and its states sidecar. On any problem both are
+# Writes the library of one cell and its states sidecar, with the constraint tables of
+# the committed results under the folder given, where there are any. On any problem both are
 # deleted, to keep a stale file from standing in for a cell that failed. The description
 # is read from the cells folder unless one is given.
-proc ::twindle::char::writer::write_cell {view corner cell build {description ""}} {
+proc ::twindle::char::writer::write_cell {view corner cell build {description ""} {results ""}} {
     variable kinds
     set cornerName [dict get $corner name]
     set target [cell_path $view $cornerName $cell $build]
     set sidecar [states_path $view $cornerName $cell $build]
+    set constraintSidecar [constraint_states_path $view $cornerName $cell $build]
+    file delete $constraintSidecar
     if {[catch {
         if {$description eq ""} {
             set description [::twindle::char::cells::load $cell]
@@ -526,7 +579,12 @@ proc ::twindle::char::writer::write_cell {view corner cell build {description ""
             }
         }
         set tables [arc_tables $cell $description $rows]
-        lassign [cell_group $description $corner $tables $capacitance [area $cell]] text names
+        set constraints {}
+        if {$results ne ""} {
+            set committed [::twindle::char::constraint::committed $cell $corner $view $build $results]
+            set constraints [::twindle::char::constraint::tables $cell [dict get $committed rows]]
+        }
+        lassign [cell_group $description $corner $tables $capacitance [area $cell] $constraints] text names
         set templates {}
         foreach name $names {
             dict set templates $name [template_text $name]
@@ -556,6 +614,22 @@ proc ::twindle::char::writer::write_cell {view corner cell build {description ""
     }
     Save $target $library
     ::twindle::char::rows::write $sidecar [list arc slew load {*}$kinds] $winners
+
+    # winning side state of every constraint point
+    set winners {}
+    dict for {key table} $constraints {
+        lassign $key pin type edge
+        foreach related [dict get $table related] stateRow [dict get $table states] {
+            foreach constrained [dict get $table constrained] state $stateRow {
+                lappend winners [dict create pin $pin timing_type $type edge $edge \
+                    related_transition $related constrained_transition $constrained state $state]
+            }
+        }
+    }
+    if {$winners ne ""} {
+        ::twindle::char::rows::write $constraintSidecar \
+            {pin timing_type edge related_transition constrained_transition state} $winners
+    }
     return $target
 }
 

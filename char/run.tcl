@@ -3,7 +3,8 @@ source [file join [file dirname [file normalize [info script]]] load.tcl]
 
 proc usage {problem} {
     puts stderr "run.tcl: $problem"
-    puts stderr "usage: run.tcl -view extracted|plain -corners LIST -cells LIST \[-points grid|users\] \[-j N\] \[-build DIR\]"
+    puts stderr "usage: run.tcl -view extracted|plain -corners LIST -cells LIST \[-points grid|users|constraints\] \[-j N\] \[-build DIR\]"
+    puts stderr "       \[-results DIR\] \[-match PATTERN\]"
     exit 2
 }
 
@@ -16,7 +17,7 @@ proc processor_count {} {
 
 # OPTIONS
 if {[catch {::twindle::options $argv [dict create -view extracted -corners {} -cells {} -points grid \
-        -j [processor_count] -build build] {-corners -cells}} options]} {
+        -j [processor_count] -build build -results char/results -match *] {-corners -cells}} options]} {
     usage $options
 }
 set view [dict get $options -view]
@@ -24,7 +25,7 @@ if {$view ni {extracted plain}} {
     usage "unknown view '$view'"
 }
 set points [dict get $options -points]
-if {$points ni {grid users}} {
+if {$points ni {grid users constraints}} {
     usage "unknown points '$points'"
 }
 set build [dict get $options -build]
@@ -63,10 +64,22 @@ if {[catch {
     foreach cornerName $cornerNames {
         set corner [::twindle::char::corner::load $cornerName]
         foreach cell $cells {
-            foreach chunk [::twindle::char::plan::chunks $points $cell $corner $view $build] {
+            if {$points eq "constraints"} {
+                set planned [::twindle::char::constraint::chunks $cell $corner $view [dict get $options -results]]
+            } else {
+                set planned [::twindle::char::plan::chunks $points $cell $corner $view $build]
+            }
+            foreach chunk $planned {
+                set id "$view.$cornerName.$cell.[file rootname [file tail [dict get $chunk result]]]"
+                set wanted 0
+                foreach pattern [dict get $options -match] {
+                    set wanted [expr {$wanted || [string match $pattern $id]}]
+                }
+                if {!$wanted} {
+                    continue
+                }
                 set deck [::twindle::char::decks::chunk_deck $chunk $corner $build]
                 set stamp [::twindle::char::stamp::make $deck $build [::twindle::char::decks::inputs $chunk $build]]
-                set id "$view.$cornerName.$cell.[file rootname [file tail [dict get $chunk result]]]"
                 set reason [::twindle::char::stamp::stale [dict get $chunk result] $stamp]
                 if {$reason eq ""} {
                     incr finished
@@ -75,8 +88,9 @@ if {[catch {
                 if {$reason ne "not run"} {
                     puts "bench: $id runs again, $reason"
                 }
+                set finish [expr {$points eq "constraints" ? "::twindle::char::constraint::finish" : "::twindle::char::results::finish"}]
                 lappend jobs [dict create id $id cost [::twindle::char::plan::cost $chunk] deck $deck \
-                    finish [list ::twindle::char::results::finish $chunk $corner $stamp]]
+                    finish [list $finish $chunk $corner $stamp]]
             }
         }
     }
@@ -94,6 +108,17 @@ puts "bench: ran [llength $jobs] chunks in [format %.1f [expr {([clock milliseco
 
 # ASSEMBLY
 # A cell is assembled only when all of its chunks finished, to leave no hole in a table.
+# Constraint results stay one file a chunk, where the writer reads them.
+if {$points eq "constraints"} {
+    foreach item $failed {
+        puts stderr "bench: FAILED [join $item {: }]"
+    }
+    if {[llength $failed] > 0} {
+        puts stderr "bench: [llength $failed] chunks failed"
+        exit 1
+    }
+    exit 0
+}
 set broken {}
 foreach item $failed {
     lassign $item id problem

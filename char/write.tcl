@@ -3,12 +3,13 @@ source [file join [file dirname [file normalize [info script]]] load.tcl]
 
 proc usage {problem} {
     puts stderr "write.tcl: $problem"
-    puts stderr "usage: write.tcl -view extracted|plain -corners LIST -cells LIST \[-build DIR\]"
+    puts stderr "usage: write.tcl -view extracted|plain -corners LIST -cells LIST \[-build DIR\] \[-results DIR\]"
     exit 2
 }
 
 # OPTIONS
-if {[catch {::twindle::options $argv [dict create -view extracted -corners {} -cells {} -build build] {-corners -cells}} options]} {
+if {[catch {::twindle::options $argv [dict create -view extracted -corners {} -cells {} -build build \
+        -results $::twindle::char::constraint::root] {-corners -cells}} options]} {
     usage $options
 }
 set view [dict get $options -view]
@@ -51,7 +52,7 @@ foreach cornerName [dict get $options -corners] {
         continue
     }
     foreach cell [dict get $options -cells] {
-        if {[catch {${writer}::write_cell $view $corner $cell $build} result]} {
+        if {[catch {${writer}::write_cell $view $corner $cell $build "" [dict get $options -results]} result]} {
             puts stderr "write: FAILED $cornerName $cell: $result"
             incr failures
         } else {

@@ -23,3 +23,7 @@ capacitance {
     D {CLK 0 RESET_B 1}
     RESET_B {CLK 0 D 0}
 }
+constraints {
+    D {related CLK types {setup_rising hold_rising} states {reset_released {RESET_B 1}}}
+    RESET_B {related CLK types {recovery_rising removal_rising} edges rise states {d_high {D 1}}}
+}

@@ -21,3 +21,6 @@ capacitance {
     CLK {D 0}
     D {CLK 0}
 }
+constraints {
+    D {related CLK types {setup_rising hold_rising} states {plain {}}}
+}

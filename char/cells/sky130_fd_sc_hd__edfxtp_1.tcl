@@ -23,3 +23,7 @@ capacitance {
     D {CLK 0 DE 1}
     DE {CLK 0 D 0}
 }
+constraints {
+    D {related CLK types {setup_rising hold_rising} states {enabled {DE 1}}}
+    DE {related CLK types {setup_rising hold_rising} states {d_low {D 0} d_high {D 1}}}
+}

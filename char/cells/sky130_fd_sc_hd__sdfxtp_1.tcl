@@ -29,3 +29,8 @@ capacitance {
     SCD {CLK 0 D 0 SCE 1}
     SCE {CLK 0 D 0 SCD 0}
 }
+constraints {
+    D {related CLK types {setup_rising hold_rising} states {scd_low {SCE 0 SCD 0} scd_high {SCE 0 SCD 1}}}
+    SCD {related CLK types {setup_rising hold_rising} states {d_low {SCE 1 D 0} d_high {SCE 1 D 1}}}
+    SCE {related CLK types {setup_rising hold_rising} states {d_low {D 0 SCD 1} d_high {D 1 SCD 0}}}
+}
