@@ -27,7 +27,7 @@ DCALC_LIBS    = $(REGISTER_LIBS) $(wildcard $(CORNERS:%=$(BUILD)/lib/twindle_com
 
 .PHONY: all extract bench liberty check signoff accuracy study-ss study-ss-sample study-plain study-plain-sample \
 	study-reference study-reference-full study-comb study-comb-reference study-split study-users study-users-sample \
-	plots dcalc-check library-in-use calculator-benchmark yosys-mapping timed-paths timed-paths-spef spef-cases clean
+	plots dcalc-check checks-compare library-in-use calculator-benchmark yosys-mapping timed-paths timed-paths-spef spef-cases clean
 
 all: liberty
 
@@ -184,6 +184,15 @@ dcalc-check:
 	done; \
 	echo "dcalc-check: $$runs runs, $$failed failed"; \
 	[ $$failed -eq 0 ]; } 2>&1 | tee $(LOGS)/dcalc-check.log || $(GATE_MISSED)
+
+# Setup and hold of the timed-path designs against report_checks. The shipped library
+# alone by default, or CHECKS_LIBS read after it, whose first file holds the registers.
+CHECKS_LIBS ?=
+
+checks-compare:
+	@mkdir -p $(LOGS); set -o pipefail; \
+	CHECKS_CORNER=$(SIGNED) CHECKS_LIBRARIES="$(CHECKS_LIBS)" $(STA) flow/sta/checks_compare.tcl \
+	  2>&1 | tee $(LOGS)/checks-compare.log || $(GATE_MISSED)
 
 # Registers must be timed with the written tables, and every other cell of the timed
 # paths with the shipped ones, read as the path flow reads them.

@@ -106,8 +106,12 @@ Commands
      - rise_capacitance for EDGE rise and fall_capacitance for fall, else capacitance (pF). An error if the pin has none or EDGE is neither rise nor fall.
    * - ``twindle::arcs CELL ?-library NAME?``
      - list of dicts with from (related_pin), to (the pin that holds the timing group), timing_type (combinational where absent), timing_sense (non_unate where absent), when (or ""), sdf_cond (or "") and kinds (the table groups present, such as cell_rise, cell_fall, rise_transition, fall_transition, rise_constraint)
-   * - ``twindle::table CELL FROM TO KIND ?-library NAME? ?-when EXPR?``
-     - the table as a dict of variables (in template order), index_1 and index_2 (as present) and values (a list of rows, one row for a one-axis table, one value for a scalar), in library units. Without ``-when``, a table of several groups is the one without a condition, and an error lists the conditions if there is none.
+   * - ``twindle::table CELL FROM TO KIND ?-library NAME? ?-when EXPR? ?-timing_type TYPE?``
+     - the table as a dict of variables (in template order), index_1 and index_2 (as present) and values (a list of rows, one row for a one-axis table, one value for a scalar), in library units. ``-timing_type`` keeps the groups of that type only, and a name that is not a Liberty timing_type is an error. Without ``-when``, a table of several groups is the one without a condition, and an error lists the timing types and conditions if there is none.
+   * - ``twindle::constraint CELL FROM TO TYPE -edge rise|fall ?-related_transition NS? ?-constrained_transition NS? ?-when EXPR? ?-state {PIN 0|1 ...}? ?-library NAME?``
+     - dict of value (ns), timing_type, kind (rise_constraint or fall_constraint), when, library and line of the group that gave the value. FROM is the related pin and TO the constrained pin, as in ``table``, and ``-edge`` is the edge of TO.
+   * - ``twindle::cell_kind CELL ?-library NAME?``
+     - flip_flop (an ``ff`` or ``ff_bank`` group), latch, clock_gate (``clock_gating_integrated_cell``), statetable or combinational
    * - ``twindle::lookup TABLE X1 X2``
      - the value of a table dict at input_net_transition X1 and total_output_net_capacitance X2 (library units, non-negative decimals), whatever the order of the table's variables
    * - ``twindle::arc_delay CELL FROM TO -edge rise|fall -transition NS -load PF ?-analysis late|early? ?-state {PIN 0|1 ...}? ?-library NAME?``
@@ -117,10 +121,60 @@ Commands
    * - ``twindle::when_value EXPR STATE``
      - 1, 0 or unknown, for a condition under a dict of pin values
 
+Constraints
+-----------
+
+Setup, hold, recovery, removal and pulse width groups are read like the delay groups, as rise_constraint and fall_constraint tables. Between CLK and D a flip-flop has a setup_rising and a hold_rising group with tables of the same kind, so ``table`` takes ``-timing_type`` to choose one. Where pins, kind and ``-when`` already leave one table, the option changes nothing.
+
+``constraint`` reads the rise_constraint table for a rising constrained pin and the fall_constraint table for a falling one. The axes are matched by their names, related_pin_transition and constrained_pin_transition, in either order, and each transition is given in ns. A one-axis table (min_pulse_width has related_pin_transition only) needs its own transition alone, and an axis whose transition is not given is an error. The interpolation is the delay lookup's, bilinear inside the grid and linear from the edge interval outside it.
+
+A ``when`` condition is evaluated under ``-state`` as for a delay. Where several groups stay possible, the largest value is taken for every type: setup, recovery, hold, removal, pulse width and period. A larger setup or recovery moves the required time earlier and a larger hold or removal moves it later, so the largest is the pessimistic choice in both cases. An unknown timing_type, a delay type, a missing table and a garbled value are errors.
+
 Paths
 -----
 
 ``tcl/twindle/paths.tcl`` walks the register-to-register paths of a design inside ``sta`` and times every arc on them with ``arc_delay``, from the clock port to the capture pin. Its commands and the comparison with ngspice are described in Timed paths, under Calculator and Results.
+
+Slack
+~~~~~
+
+``register_paths`` adds a ``check`` dict to every path: the setup check on a late path and the hold check on an early one (recovery and removal where the capture pin has those groups). We follow OpenSTA 3.1's single-cycle relation of one clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Key
+     - Value
+   * - status
+     - ``checked`` or ``not checked``, with the reason in ``reason``
+   * - type, timing_type, kind, when, library
+     - the check and the group that gave the constraint
+   * - edge_time
+     - the capture edge (ns), the first active edge at the capture register after the launch edge for setup and one period earlier for hold
+   * - clock_pin, clock_edge, clock_arrival, clock_transition
+     - the capture register's clock pin with the arrival after the edge and the transition there
+   * - crpr
+     - the clock reconvergence pessimism credit
+   * - data_arrival, data_transition, launch_time
+     - the arrival at the capture pin including the launch edge, and the transition there
+   * - constraint, required, slack
+     - the constraint (ns) and the results
+   * - sta_required, sta_slack
+     - sta's own values for the same path end, for the record
+
+The capture clock path is the one that sta reports for the path end, timed by the walk from the clock port in early analysis for setup and in late analysis for hold. An ideal clock reaches the register at the edge with ``set_clock_transition`` as its transition, and the walk then starts the launch path at the register's clock pin too. The constraint is looked up at the clock transition at the clock pin and the data transition at the capture pin. Setup gives::
+
+    required = edge_time + clock_arrival + crpr - constraint
+    slack    = required - data_arrival
+
+and hold adds the constraint, takes the credit off and turns the slack around (data_arrival - required). The credit is taken at the last pin that the launch and capture clock paths share, as the smaller of the spreads of late and early arrival of the two edges there, which is the rule of OpenSTA's ``CheckCrpr`` and gave sta's credit on the case design of ``tests/constraint.test``. A shared clock port alone gives none, and so does an ideal clock. ``sta::crpr_enabled`` and ``sta::crpr_mode`` are read.
+
+A path is reported ``not checked``, with its reason, when its capture is no flip-flop (a latch or a clock gate), when sta ends it with a clock-gating, latch or data check, when the constraints set a clock uncertainty, a clock latency, a multicycle path, a max or min delay, a derate or a generated clock, when the port carries more than one clock, or with ``-written`` when the written library lacks the constraint group, which sta would take from the shipped cell. sta gives no Tcl access to the constraints in that list, so ``register_paths`` looks for them in the output of ``write_sdc``. None of the designs of ``designs/paths/`` sets any of them.
+
+``make checks-compare`` (``flow/sta/checks_compare.tcl``) reads the libraries as the path flow does and then each design of ``designs/paths/`` with its constraints. It parses ``report_checks -path_delay min_max -format full_clock_expanded -fields {slew cap input_pins} -digits 6`` for every path, matches each to the calculator's path by its pins and edges and holds the required time and the slack to 0.5 % of sta's value or 0.1 ps, whichever is larger. The capture edge, the credit and the constraint looked up at sta's own slews are held to the same bound. A path that is not checked, a path missing on either side and a line of the report that is not understood fail the run. ``CHECKS_LIBS`` names the written libraries, read after the shipped one, the first of which must then hold the capture registers and their constraint groups.
+
+On the shipped tt_025C_1v80 library alone, on 2026-12-21, the run compared the 16 setup and hold checks of the three designs without a failure. The largest differences were 0.144 ps on a required time, 0.0004 ps on a constraint at sta's slews and 7.93 ps on a slack. The slack takes the difference of the data arrival, because at a gate with two inputs on the path (``u4`` of ``latch_cone``) sta carries the larger or smaller slew of both inputs and the walk the slew of its own path. That 7.93 ps is 0.43 % of the slack of ``latch_cone`` max rise, within the 0.5 % bound but close to it. With the written library of that day read last (``CHECKS_LIBS=build/lib/twindle__tt_025C_1v80.lib``), every check was reported not checked and the run failed, because its cells held no constraint groups.
 
 SPEF loads
 ----------
@@ -147,9 +201,11 @@ Limits
 * Tables of three axes, ``bus`` and ``bundle`` groups and ``related_bus_pins`` are not read.
 * OpenSTA also drops a group without a condition when another group between the same pins is true under its case values. The calculator keeps such a group, so it can be more pessimistic in late analysis and more optimistic in early analysis.
 * A cell is read back from the file by its byte offsets, so a file that changes after ``read_liberty`` must be read again.
+* Latch, clock-gating and data checks, and the constraints that ``register_paths`` refuses (section Slack), are not timed.
+* The walk carries the slew of its own path, where sta merges the slews of all inputs of a gate, so a slack can differ from sta's by the difference in data arrival.
 * SPEF nets are reduced to one pi model per driver. A driver with several loads on one net sees one effective capacitance, and an input transition outside the table's grid is extrapolated in the iteration as in a lumped lookup.
 
 Tests
 -----
 
-``tests/calculator.test`` holds the checks, with its inputs in ``tests/cases/calculator/``. It runs alone (``tclsh tests/calculator.test``) and under ``tests/all.tcl``. It reads the shipped tt_025C_1v80 file from ``$PDK_ROOT`` and the written ``build/lib/twindle__tt_025C_1v80.lib``, which ``make check`` builds first, so run alone it needs ``make`` to have run. Test ``input-1.8`` runs ``sta`` on a design of one inverter, so ``sta`` must be on the PATH. ``tests/spef.test`` holds the SPEF reader, the reduction and the effective capacitance, with the moments, the pi model, the responses, the Elmore delay and the load-pin transition worked by hand, the driver figures against a second computation that steps the state equations in time and against ngspice, and runs ``sta`` on ``tests/cases/spef/path.v`` with its SPEF.
+``tests/calculator.test`` holds the checks, with its inputs in ``tests/cases/calculator/``. It runs alone (``tclsh tests/calculator.test``) and under ``tests/all.tcl``. It reads the shipped tt_025C_1v80 file from ``$PDK_ROOT`` and the written ``build/lib/twindle__tt_025C_1v80.lib``, which ``make check`` builds first, so run alone it needs ``make`` to have run. Test ``input-1.8`` runs ``sta`` on a design of one inverter, so ``sta`` must be on the PATH. ``tests/constraint.test`` holds the constraint lookup, the choice among groups, the judge and the report parser of the comparison, on the case library ``tests/cases/constraint/checks.lib``, whose setup and hold tables differ and have four different corners each. It runs ``sta`` on the case design ``crpr.v``, whose clock buffer has two ``when`` groups of different delay, so the credit is not zero there, and on ``unchecked.v`` with the shipped library, whose captures are a latch, a clock gate and an AND gate on the clock. ``tests/spef.test`` holds the SPEF reader, the reduction and the effective capacitance, with the moments, the pi model, the responses, the Elmore delay and the load-pin transition worked by hand, the driver figures against a second computation that steps the state equations in time and against ngspice, and runs ``sta`` on ``tests/cases/spef/path.v`` with its SPEF.

@@ -50,7 +50,7 @@ Calculator
    * - Command
      - Returns
    * - ``register_paths ?-written LIBRARY? ?-count N? ?-spef FILE?``
-     - one dict per register-to-register path that ``find_timing_paths`` gives in max and min analysis (up to N per group and endpoint, 1000 by default), timed again by the calculator. The dict holds analysis (late or early), capture, edge, arrival, launch, launch_cell, clock, clock_edge, sta_arrival, the pins with their edges, and for every cell arc its input transition, load, delay, transition, arrival and library.
+     - one dict per register-to-register path that ``find_timing_paths`` gives in max and min analysis (up to N per group and endpoint, 1000 by default), timed again by the calculator. The dict holds analysis (late or early), capture, edge, arrival, launch, launch_cell, clock, clock_edge, sta_arrival, the pins with their edges, for every cell arc its input transition, load, delay, transition, arrival and library, and the setup or hold check at the capture register (note Calculator, section Slack).
    * - ``extremes PATHS``
      - capture pin, edge and ``worst`` or ``least`` to a path. The worst is the largest late arrival and the least the smallest early one.
    * - ``path_arrivals ?options?``

@@ -1,5 +1,12 @@
 namespace eval ::twindle {
     variable delay_types {combinational combinational_rise combinational_fall rising_edge falling_edge preset clear}
+    variable constraint_types {setup_rising setup_falling hold_rising hold_falling recovery_rising recovery_falling
+        removal_rising removal_falling non_seq_setup_rising non_seq_setup_falling non_seq_hold_rising
+        non_seq_hold_falling min_pulse_width minimum_period}
+    variable timing_types [list {*}$delay_types {*}$constraint_types three_state_enable three_state_disable \
+        three_state_enable_rise three_state_enable_fall three_state_disable_rise three_state_disable_fall \
+        skew_rising skew_falling max_clock_tree_path min_clock_tree_path \
+        nochange_high_high nochange_high_low nochange_low_high nochange_low_low]
 }
 
 # ARCS
@@ -12,10 +19,14 @@ proc ::twindle::arcs {cell args} {
 
 # TABLE OF AN ARC
 proc ::twindle::table {cell from to kind args} {
-    set options [options $args {-library "" -when ""}]
+    set options [options $args {-library "" -when "" -timing_type ""}]
+    set type [dict get $options -timing_type]
+    if {$type ne "" && $type ni $::twindle::timing_types} {
+        error "timing_type '$type' is not a Liberty timing_type"
+    }
     set library [dict get $options -library]
     if {$library eq ""} {
-        set library [arc_library $cell $from $to]
+        set library [arc_library $cell $from $to [expr {$type eq "" ? "" : [list $type]}]]
     }
     set entry [Cell $cell $library]
     set where "[dict get $entry path]:[dict get $entry line]"
@@ -23,9 +34,14 @@ proc ::twindle::table {cell from to kind args} {
     # MATCHING GROUPS
     set found {}
     foreach arc [dict get $entry arcs] {
-        if {[dict get $arc from] eq $from && [dict get $arc to] eq $to && $kind in [dict get $arc kinds]} {
+        if {[dict get $arc from] eq $from && [dict get $arc to] eq $to && $kind in [dict get $arc kinds]
+                && ($type eq "" || [dict get $arc timing_type] eq $type)} {
             lappend found $arc
         }
+    }
+    set label "$kind from $from to $to"
+    if {$type ne ""} {
+        append label " of timing_type $type"
     }
     if {[dict exists $args -when]} {
         set when [string trim [dict get $options -when]]
@@ -33,7 +49,7 @@ proc ::twindle::table {cell from to kind args} {
             if {[string trim [dict get $arc when]] ne $when} continue
             set arc
         }]
-        set label "$kind from $from to $to when '$when'"
+        append label " when '$when'"
     } else {
         set plain [lmap arc $found {
             if {[dict get $arc when] ne ""} continue
@@ -42,7 +58,6 @@ proc ::twindle::table {cell from to kind args} {
         if {[llength $plain] == 1} {
             set found $plain
         }
-        set label "$kind from $from to $to"
     }
 
     # A SINGLE TABLE
@@ -57,9 +72,13 @@ proc ::twindle::table {cell from to kind args} {
 }
 
 # LIBRARY OF AN ARC
-proc ::twindle::arc_library {cell from to} {
+# TYPES names the timing types that make the arc, the delay types when empty.
+proc ::twindle::arc_library {cell from to {types ""}} {
+    if {$types eq ""} {
+        set types $::twindle::delay_types
+    }
     set last [library_of $cell]
-    if {[HasDelayArc $cell $from $to $last]} {
+    if {[HasArc $cell $from $to $last $types]} {
         return $last
     }
 
@@ -68,7 +87,7 @@ proc ::twindle::arc_library {cell from to} {
     # tables of the library the instance was linked to.
     foreach library [libraries] {
         if {![catch {arcs $cell -library $library}]} {
-            if {[HasDelayArc $cell $from $to $library]} {
+            if {[HasArc $cell $from $to $library $types]} {
                 return $library
             }
             break
@@ -77,11 +96,11 @@ proc ::twindle::arc_library {cell from to} {
     return $last
 }
 
-# LIBRARY HAS A DELAY ARC
-proc ::twindle::HasDelayArc {cell from to library} {
+# LIBRARY HAS AN ARC
+proc ::twindle::HasArc {cell from to library types} {
     foreach arc [arcs $cell -library $library] {
         if {[dict get $arc from] eq $from && [dict get $arc to] eq $to
-            && [dict get $arc timing_type] in $::twindle::delay_types} {
+            && [dict get $arc timing_type] in $types} {
             return 1
         }
     }
@@ -103,15 +122,7 @@ proc ::twindle::arc_delay {cell from to args} {
     if {$analysis ni {late early}} {
         error "-analysis '$analysis' is not late or early"
     }
-    set state [dict get $options -state]
-    if {[llength $state] % 2} {
-        error "-state '$state' is not a list of pins and values"
-    }
-    foreach {pin value} $state {
-        if {$value ni {0 1}} {
-            error "-state value '$value' of pin $pin is not 0 or 1"
-        }
-    }
+    set state [CheckState [dict get $options -state]]
 
     # LIBRARY UNITS
     set library [dict get $options -library]
@@ -190,6 +201,110 @@ proc ::twindle::arc_delay {cell from to args} {
         lappend results $chosen
     }
     return $results
+}
+
+# STATE OPTION
+proc ::twindle::CheckState {state} {
+    if {[llength $state] % 2} {
+        error "-state '$state' is not a list of pins and values"
+    }
+    foreach {pin value} $state {
+        if {$value ni {0 1}} {
+            error "-state value '$value' of pin $pin is not 0 or 1"
+        }
+    }
+    return $state
+}
+
+# CONSTRAINT
+proc ::twindle::constraint {cell from to type args} {
+    # OPTION CHECKS
+    set options [options $args {-edge "" -related_transition "" -constrained_transition "" \
+        -when "" -state {} -library ""} {-edge}]
+    if {$type ni $::twindle::constraint_types} {
+        error "timing_type '$type' is not a constraint type, expected one of [join $::twindle::constraint_types {, }]"
+    }
+    set edge [dict get $options -edge]
+    if {$edge ni {rise fall}} {
+        error "-edge '$edge' is not rise or fall"
+    }
+    set kind ${edge}_constraint
+    set given {}
+    foreach option {-related_transition -constrained_transition} variable {related_pin_transition constrained_pin_transition} {
+        if {[dict get $options $option] ne ""} {
+            dict set given $variable [check_quantity $option [dict get $options $option]]
+        }
+    }
+    set state [CheckState [dict get $options -state]]
+
+    # LIBRARY UNITS
+    set library [dict get $options -library]
+    if {$library eq ""} {
+        set library [arc_library $cell $from $to [list $type]]
+    }
+    set entry [Cell $cell $library]
+    set path [dict get $entry path]
+    set timeScale [dict get $entry time_scale]
+    set point [dict map {variable value} $given {expr {$value * 1e-9 / $timeScale}}]
+    set needs {related_pin_transition -related_transition constrained_pin_transition -constrained_transition}
+
+    # CANDIDATES
+    set label "$kind from $from to $to of timing_type $type"
+    if {[dict exists $args -when]} {
+        append label " when '[string trim [dict get $options -when]]'"
+    }
+    set any 0
+    set candidates {}
+    foreach arc [dict get $entry arcs] {
+        if {[dict get $arc from] ne $from || [dict get $arc to] ne $to || [dict get $arc timing_type] ne $type
+                || $kind ni [dict get $arc kinds]} {
+            continue
+        }
+        set when [dict get $arc when]
+        if {[dict exists $args -when] && [string trim $when] ne [string trim [dict get $options -when]]} {
+            continue
+        }
+        set any 1
+        set where "$path:[dict get $arc line]"
+        if {$when ne ""} {
+            if {[catch {when_value $when $state} value]} {
+                error "$where: $value"
+            }
+            if {$value eq "0"} {
+                continue
+            }
+        }
+
+        # An axis of the table must have its option, and an option without an axis is not read.
+        set table [dict get $arc tables $kind]
+        foreach variable [dict get $table variables] {
+            if {[dict exists $needs $variable] && ![dict exists $point $variable]} {
+                error "$where: $cell $label has a $variable axis, which needs [dict get $needs $variable]"
+            }
+        }
+        if {[catch {Interpolate $table {related_pin_transition constrained_pin_transition} $point} value]} {
+            error "$where: $kind: $value"
+        }
+        lappend candidates [dict create value [expr {$value * $timeScale / 1e-9}] when $when line [dict get $arc line]]
+    }
+    if {!$any} {
+        error "$path:[dict get $entry line]: $cell has no $label"
+    }
+    if {[llength $candidates] == 0} {
+        error "$path:[dict get $entry line]: -state '$state' rules out every $label"
+    }
+
+    # Where several groups stay possible the largest value is taken, whatever the check,
+    # because a larger setup, hold, recovery, removal, pulse width or period is always
+    # the more pessimistic one.
+    set chosen [lindex $candidates 0]
+    foreach candidate [lrange $candidates 1 end] {
+        if {[dict get $candidate value] > [dict get $chosen value]} {
+            set chosen $candidate
+        }
+    }
+    return [dict create value [dict get $chosen value] when [dict get $chosen when] library $library \
+        timing_type $type kind $kind line [dict get $chosen line]]
 }
 
 # LATE OR EARLY COMPARISON

@@ -276,7 +276,19 @@ proc ::twindle::Cell {cell library} {
         }
     }
 
-    set result [dict create library $library path $path line $line pins $pins arcs $arcs \
+    # STORAGE
+    set kind combinational
+    if {[attribute $group clock_gating_integrated_cell] ne ""} {
+        set kind clock_gate
+    } elseif {[children $group ff] ne "" || [children $group ff_bank] ne ""} {
+        set kind flip_flop
+    } elseif {[children $group latch] ne "" || [children $group latch_bank] ne ""} {
+        set kind latch
+    } elseif {[children $group statetable] ne ""} {
+        set kind statetable
+    }
+
+    set result [dict create library $library path $path line $line pins $pins arcs $arcs kind $kind \
         time_scale [dict get $entry time_scale] cap_scale [dict get $entry cap_scale]]
     dict set parsed $cached $result
     return $result
@@ -380,6 +392,12 @@ proc ::twindle::Table {group library} {
     }
     dict set table values $values
     return $table
+}
+
+# KIND OF CELL
+proc ::twindle::cell_kind {cell args} {
+    set options [options $args {-library ""}]
+    return [dict get [Cell $cell [dict get $options -library]] kind]
 }
 
 # PINS

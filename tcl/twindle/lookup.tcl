@@ -52,11 +52,21 @@ proc ::twindle::Span {index value} {
 proc ::twindle::lookup {table transition load} {
     set point [dict create input_net_transition [check_quantity transition $transition] \
         total_output_net_capacitance [check_quantity load $load]]
+    return [Interpolate $table [dict keys $point] $point]
+}
+
+# INTERPOLATION
+# POINT maps each variable the caller can give to its value in library units, and
+# AXES names the variables the caller reads, for the message on any other axis.
+proc ::twindle::Interpolate {table axes point} {
     set variables [dict get $table variables]
     set values [dict get $table values]
     foreach variable $variables {
+        if {$variable ni $axes} {
+            error "table axis $variable is not [join $axes { or }]"
+        }
         if {![dict exists $point $variable]} {
-            error "table axis $variable is not input_net_transition or total_output_net_capacitance"
+            error "table axis $variable has no value"
         }
     }
 

@@ -58,6 +58,8 @@ proc ::twindle::sta::register_paths {args} {
         set spef [::twindle::spef::read $spef]
     }
 
+    set written [dict get $options -written]
+    set refused [RefusedConstraints]
     set paths {}
     foreach analysis {late early} {
         set delay [dict get {late max early min} $analysis]
@@ -66,7 +68,9 @@ proc ::twindle::sta::register_paths {args} {
             if {$walk eq ""} {
                 continue
             }
-            lappend paths [Walk $walk $analysis [dict get $options -written] $spef]
+            set path [Walk $walk $analysis $written $spef]
+            dict set path check [Check $walk $path $analysis $written $spef $refused]
+            lappend paths $path
         }
     }
     return $paths
@@ -78,7 +82,17 @@ proc ::twindle::sta::path_arrivals {args} {
 
 # REGISTER PATH AND ITS EDGES
 proc ::twindle::sta::RegisterPath {pathEnd} {
-    if {![$pathEnd is_check] || [$pathEnd is_gated_clock]} {
+    # Latch and clock-gating ends are kept, so that their checks are reported as not
+    # checked. Output delays and path delays end at no register and are left out.
+    if {[$pathEnd is_gated_clock]} {
+        set end clock_gating
+    } elseif {[$pathEnd is_latch_check]} {
+        set end latch
+    } elseif {[$pathEnd is_data_check]} {
+        set end data_check
+    } elseif {[$pathEnd is_check]} {
+        set end check
+    } else {
         return ""
     }
     set path [$pathEnd path]
@@ -118,9 +132,42 @@ proc ::twindle::sta::RegisterPath {pathEnd} {
     }
     set edge [dict get {rising_edge rise falling_edge fall} $type]
 
-    # sta gives the edges of the data pins only, so the clock pins take theirs from the
-    # launch edge of the register, back through the senses of the clock-path arcs.
-    set steps [list [list $launchClock $edge]]
+    set steps [ClockSteps $clockPins $edge]
+
+    # DATA PINS
+    foreach point $points {
+        lappend steps [list [get_property $point pin] [Edge [$point edge]]]
+    }
+
+    # CLOCKS
+    # The capture clock path is the one sta chose, read from the port. Every clock
+    # defined on the launch port is kept, because the check needs exactly one.
+    set port [lindex $pins 0]
+    set clocks {}
+    foreach clock [all_clocks] {
+        foreach source [$clock sources] {
+            if {[get_full_name $source] eq [get_full_name $port]} {
+                lappend clocks $clock
+            }
+        }
+    }
+    set clock [$pathEnd target_clk]
+    set targetPath [$pathEnd target_clk_path]
+    set targetPins [expr {$targetPath in {"" NULL} ? {} : [lreverse [$targetPath pins]]}]
+    set ideal [expr {[llength $clocks] == 1 && ![[lindex $clocks 0] is_propagated]}]
+
+    set capturePin [lindex $steps end 0]
+    return [dict create steps $steps launch $launch clock_pins [llength $clockPins] \
+        capture [$capturePin instance] sta_arrival [expr {[$path arrival] * 1e9}] end $end \
+        clock $clock launch_clocks $clocks ideal $ideal target_pins $targetPins \
+        sta_required [expr {[$pathEnd data_required_time] * 1e9}] sta_slack [expr {[$pathEnd slack] * 1e9}]]
+}
+
+# CLOCK PIN EDGES
+# sta gives the edges of the data pins only, so the clock pins take theirs from the
+# edge at the register, back through the senses of the clock-path arcs.
+proc ::twindle::sta::ClockSteps {clockPins edge} {
+    set steps [list [list [lindex $clockPins end] $edge]]
     for {set index [expr {[llength $clockPins] - 1}]} {$index > 0} {incr index -1} {
         set pin [lindex $clockPins $index]
         set previous [lindex $clockPins [expr {$index - 1}]]
@@ -129,14 +176,7 @@ proc ::twindle::sta::RegisterPath {pathEnd} {
         }
         set steps [linsert $steps 0 [list $previous $edge]]
     }
-
-    # DATA PINS
-    foreach point $points {
-        lappend steps [list [get_property $point pin] [Edge [$point edge]]]
-    }
-    set end [lindex $steps end 0]
-    return [dict create steps $steps launch $launch clock_pins [llength $clockPins] \
-        capture [$end instance] sta_arrival [expr {[$path arrival] * 1e9}]]
+    return $steps
 }
 
 # CELL ARC TEST
@@ -185,10 +225,21 @@ proc ::twindle::sta::Walk {walk analysis written {spef ""}} {
     set arrival 0.0
     set arcs {}
 
+    # IDEAL CLOCK
+    # An ideal clock reaches the register at the edge with the clock's own transition,
+    # so the clock-path cells are not timed.
+    set ideal [expr {[dict exists $walk ideal] && [dict get $walk ideal]}]
+    set first 1
+    if {$ideal} {
+        set clockEdge [lindex $steps [expr {[dict get $walk clock_pins] - 1}] 1]
+        set transition [expr {[[lindex [dict get $walk launch_clocks] 0] slew $clockEdge $bound] * 1e9}]
+        set first [dict get $walk clock_pins]
+    }
+
     # CLOCK PORT WIRE
     # An input port has no table, so its net adds the Elmore delay and the degraded
     # transition to the first pin.
-    set wire [PortWire $spef $port [lindex $steps 1 0] $portEdge $transition]
+    set wire [expr {$ideal ? "" : [PortWire $spef $port [lindex $steps 1 0] $portEdge $transition]}]
     if {$wire ne ""} {
         set arrival [dict get $wire delay]
         set transition [dict get $wire transition]
@@ -196,7 +247,7 @@ proc ::twindle::sta::Walk {walk analysis written {spef ""}} {
 
     # EACH CELL ARC
     set checked [list [dict get $walk launch] [dict get $walk capture]]
-    for {set index 1} {$index < [llength $steps]} {incr index} {
+    for {set index $first} {$index < [llength $steps]} {incr index} {
         lassign [lindex $steps [expr {$index - 1}]] from fromEdge
         lassign [lindex $steps $index] to toEdge
         if {![IsCellArc $from $to]} {
@@ -267,16 +318,194 @@ proc ::twindle::sta::Walk {walk analysis written {spef ""}} {
     }
 
     # CAPTURE REGISTER
+    # The gate of an inferred clock-gating check is no register and may come from any library.
     set capture [dict get $walk capture]
-    if {$written ne "" && [::twindle::library_of [get_property $capture ref_name]] ne $written} {
-        error "capture register [get_full_name $capture] ([get_property $capture ref_name]) is not in the written library $written"
+    set captureCell [get_property $capture ref_name]
+    if {$written ne "" && [::twindle::cell_kind $captureCell] ne "combinational"
+            && [::twindle::library_of $captureCell] ne $written} {
+        error "capture register [get_full_name $capture] ($captureCell) is not in the written library $written"
     }
     lassign [lindex $steps end] end edge
     return [dict create analysis $analysis capture [get_full_name $end] edge $edge arrival $arrival \
         transition $transition launch [get_full_name [dict get $walk launch]] \
         launch_cell [get_property [dict get $walk launch] ref_name] \
         clock [get_full_name $port] clock_edge $portEdge sta_arrival [dict get $walk sta_arrival] \
+        clock_pins [dict get $walk clock_pins] ideal $ideal \
         pins [lmap step $steps {list [get_full_name [lindex $step 0]] [lindex $step 1]}] arcs $arcs]
+}
+
+# SDC THE CHECK DOES NOT APPLY
+# sta gives no Tcl access to these, so they are found in the constraints it writes back.
+proc ::twindle::sta::RefusedConstraints {} {
+    set channel [file tempfile name]
+    close $channel
+    set code [catch {write_sdc $name} message]
+    if {!$code} {
+        set channel [open $name r]
+        set text [read $channel]
+        close $channel
+    }
+    file delete $name
+    if {$code} {
+        error "write_sdc: $message"
+    }
+    set pattern {^\s*(set_clock_uncertainty|set_clock_latency|set_multicycle_path|set_max_delay|set_min_delay|set_timing_derate|create_generated_clock)\M}
+    return [lsort -unique [lmap {line command} [regexp -all -inline -line $pattern $text] {set command}]]
+}
+
+# SETUP OR HOLD CHECK
+proc ::twindle::sta::Check {walk path analysis written spef refused} {
+    set late [expr {$analysis eq "late"}]
+    set steps [dict get $walk steps]
+    lassign [lindex $steps end] endPin dataEdge
+    set capture [$endPin instance]
+    set name [get_full_name $capture]
+    set cell [get_property $capture ref_name]
+    set pinName [get_property $endPin lib_pin_name]
+    set check [dict create type [expr {$late ? "setup" : "hold"}] status "not checked" \
+        sta_required [dict get $walk sta_required] sta_slack [dict get $walk sta_slack]]
+
+    # NOT CHECKED
+    set kind [::twindle::cell_kind $cell]
+    set clocks [dict get $walk launch_clocks]
+    set targetPins [dict get $walk target_pins]
+    if {[dict get $walk end] eq "clock_gating"} {
+        set reason "clock-gating check at [get_full_name $endPin], which is not timed"
+    } elseif {$kind ne "flip_flop"} {
+        set reason "capture $name ($cell) is a [string map {_ " "} $kind], not a flip-flop"
+    } elseif {[dict get $walk end] ne "check"} {
+        set reason "sta ends the path at [get_full_name $endPin] with a [string map {_ " "} [dict get $walk end]]"
+    } elseif {[llength $refused] > 0} {
+        set reason "the SDC sets [join $refused {, }], which the calculator does not apply"
+    } elseif {[llength $clocks] != 1} {
+        set reason "[llength $clocks] clocks are defined on the launch port, the check needs one"
+    } elseif {[dict get $walk clock] ne [lindex $clocks 0]} {
+        set reason "the capture clock is not the launch clock"
+    } elseif {[llength $targetPins] == 0 || ![[lindex $targetPins 0] is_top_level_port]
+            || [get_full_name [lindex $targetPins 0]] ne [dict get $path clock]} {
+        set reason "the capture clock path does not start at the launch port [dict get $path clock]"
+    } else {
+        set reason ""
+    }
+    if {$reason ne ""} {
+        return [dict set check reason $reason]
+    }
+
+    # CONSTRAINT GROUP
+    # The group is looked for in the last library that holds the cell and then in the
+    # first, as arc_library does, and its related pin must end sta's capture clock path.
+    set pattern [expr {$late ? {^(setup|recovery)_(rising|falling)$} : {^(hold|removal)_(rising|falling)$}}]
+    set holding {}
+    foreach library [::twindle::libraries] {
+        if {![catch {::twindle::arcs $cell -library $library}]} {
+            lappend holding $library
+        }
+    }
+    set groups {}
+    foreach library [lsort -unique [list [lindex $holding end] [lindex $holding 0]]] {
+        foreach arc [::twindle::arcs $cell -library $library] {
+            if {[dict get $arc to] eq $pinName && [regexp $pattern [dict get $arc timing_type]]} {
+                lappend groups [list [dict get $arc from] [dict get $arc timing_type]]
+            }
+        }
+    }
+    set groups [lsort -unique $groups]
+    if {[llength $groups] == 0} {
+        return [dict set check reason "$cell has no [expr {$late ? "setup or recovery" : "hold or removal"}] group on $pinName"]
+    }
+    if {[llength $groups] > 1} {
+        error "$name ($cell) has [llength $groups] kinds of check on $pinName ([join $groups {, }])"
+    }
+    lassign [lindex $groups 0] related type
+    set clockPin [lindex $targetPins end]
+    if {[$clockPin instance] ne $capture || [get_property $clockPin lib_pin_name] ne $related} {
+        error "$name ($cell) checks $pinName against $related, but sta's capture clock path ends at [get_full_name $clockPin]"
+    }
+    set library [::twindle::arc_library $cell $related $pinName [list $type]]
+    if {$written ne "" && $library ne $written} {
+        return [dict set check reason "the written library $written has no $type group from $related to $pinName of $cell, which sta takes from $library"]
+    }
+    set clockEdge [expr {[string match *_rising $type] ? "rise" : "fall"}]
+    set captureSteps [ClockSteps $targetPins $clockEdge]
+
+    # EDGE TIMES
+    # The capture edge is the first one after the launch edge for setup and one period
+    # before it for hold, as sta's default single-cycle relation has it.
+    set clock [dict get $walk clock]
+    set period [expr {[$clock period] * 1e9}]
+    set waveform [lmap time [$clock waveform] {expr {$time * 1e9}}]
+    set launchTime [lindex $waveform [dict get {rise 0 fall 1} [dict get $path clock_edge]]]
+    set base [lindex $waveform [dict get {rise 0 fall 1} [lindex $captureSteps 0 1]]]
+    set edgeTime [expr {$base + (floor(($launchTime - $base) / $period + 1e-9) + 1) * $period}]
+    if {!$late} {
+        set edgeTime [expr {$edgeTime - $period}]
+    }
+
+    # CAPTURE CLOCK
+    # Setup takes the early capture clock and hold the late one.
+    set clockAnalysis [expr {$late ? "early" : "late"}]
+    set clockBound [dict get {late max early min} $clockAnalysis]
+    if {[dict get $walk ideal]} {
+        set clockArrival 0.0
+        set clockTransition [expr {[$clock slew $clockEdge $clockBound] * 1e9}]
+    } else {
+        set clockWalk [Walk [dict create steps $captureSteps launch $capture capture $capture \
+            clock_pins [llength $captureSteps] sta_arrival 0.0] $clockAnalysis $written $spef]
+        set clockArrival [dict get $clockWalk arrival]
+        set clockTransition [dict get $clockWalk transition]
+    }
+
+    # PESSIMISM REMOVAL
+    # The credit is the spread of late and early arrival at the last pin that the launch
+    # and capture clock paths share, the smaller of the spreads of the two edges there,
+    # as OpenSTA's CheckCrpr takes it. A shared port alone gives none.
+    set crpr 0.0
+    set crprPin ""
+    if {![dict get $walk ideal] && [::sta::crpr_enabled]} {
+        set launchSteps [lrange $steps 0 [expr {[dict get $walk clock_pins] - 1}]]
+        set common 0
+        foreach launchStep $launchSteps captureStep $captureSteps {
+            if {$launchStep eq "" || $captureStep eq "" || [lindex $launchStep 0] ne [lindex $captureStep 0]} {
+                break
+            }
+            incr common
+        }
+        set sameEdge [expr {[lindex $launchSteps $common-1 1] eq [lindex $captureSteps $common-1 1]}]
+        if {$common > 1 && ($sameEdge || [::sta::crpr_mode] eq "same_pin")} {
+            set spreads {}
+            foreach shared [list [lrange $launchSteps 0 $common-1] [lrange $captureSteps 0 $common-1]] {
+                set instance [[lindex $shared end 0] instance]
+                set arrivals {}
+                foreach bound {late early} {
+                    lappend arrivals [dict get [Walk [dict create steps $shared launch $instance capture $instance \
+                        clock_pins [llength $shared] sta_arrival 0.0] $bound "" $spef] arrival]
+                }
+                lappend spreads [expr {abs([lindex $arrivals 0] - [lindex $arrivals 1])}]
+            }
+            set crpr [expr {min([lindex $spreads 0], [lindex $spreads 1])}]
+            set crprPin [get_full_name [lindex $launchSteps $common-1 0]]
+        }
+    }
+
+    # CONSTRAINT, REQUIRED TIME AND SLACK
+    set dataTransition [dict get $path transition]
+    set constraint [::twindle::constraint $cell $related $pinName $type -edge $dataEdge \
+        -related_transition $clockTransition -constrained_transition $dataTransition -library $library]
+    set value [dict get $constraint value]
+    set dataArrival [expr {$launchTime + [dict get $path arrival]}]
+    if {$late} {
+        set required [expr {$edgeTime + $clockArrival + $crpr - $value}]
+        set slack [expr {$required - $dataArrival}]
+    } else {
+        set required [expr {$edgeTime + $clockArrival - $crpr + $value}]
+        set slack [expr {$dataArrival - $required}]
+    }
+    return [dict merge $check [dict create status checked type [regsub {_.*} $type ""] timing_type $type \
+        kind [dict get $constraint kind] when [dict get $constraint when] library $library \
+        launch_time $launchTime data_arrival $dataArrival data_transition $dataTransition \
+        clock_pin [get_full_name $clockPin] clock_edge $clockEdge edge_time $edgeTime \
+        clock_arrival $clockArrival clock_transition $clockTransition crpr $crpr crpr_pin $crprPin \
+        constraint $value required $required slack $slack]]
 }
 
 # SPEF NAMES
@@ -412,8 +641,23 @@ proc ::twindle::sta::report_paths {arrivals} {
                         [dict get $arc transition] [dict get $arc wire] [dict get $arc pin_transition] \
                         [dict get $arc pin_arrival] [dict get $arc library]]
                 }
+                if {[dict exists $path check]} {
+                    lappend lines [CheckLine [dict get $path check]]
+                }
             }
         }
     }
     return [join $lines \n]
+}
+
+proc ::twindle::sta::CheckLine {check} {
+    if {[dict get $check status] ne "checked"} {
+        return "  [dict get $check type] not checked: [dict get $check reason]"
+    }
+    set symbol [dict get {rise ^ fall v} [dict get $check clock_edge]]
+    return [format "  %s at %s %s: edge %.4f clock %.4f tran %.4f %s %.4f (%s %s) crpr %.4f required %.4f slack %.4f ns, sta %.4f %.4f" \
+        [dict get $check type] [dict get $check clock_pin] $symbol [dict get $check edge_time] \
+        [dict get $check clock_arrival] [dict get $check clock_transition] [dict get $check type] \
+        [dict get $check constraint] [dict get $check timing_type] [dict get $check kind] [dict get $check crpr] \
+        [dict get $check required] [dict get $check slack] [dict get $check sta_required] [dict get $check sta_slack]]
 }

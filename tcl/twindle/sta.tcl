@@ -123,6 +123,176 @@ proc ::twindle::sta::merge_blocks {blocks analysis} {
     return $result
 }
 
+# CHECK REPORT PARSER
+# Reads report_checks -format full_clock_expanded with the slew and cap fields. Every
+# line must be one that the parser knows, so a changed report stops it.
+proc ::twindle::sta::parse_checks {text} {
+    set paths {}
+    set path {}
+    set columns {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set trimmed [string trim $line]
+
+        # HEADER LINES
+        if {$trimmed eq "" || [regexp {^-+$} $trimmed] || $trimmed eq "No paths found."} {
+            continue
+        }
+        if {[regexp {^Startpoint: (\S+)} $trimmed -> start]} {
+            CloseCheck path paths
+            set path [dict create line $number startpoint $start section data pins {} target {}]
+            continue
+        }
+        if {$path eq ""} {
+            error "report_checks line $number: '$trimmed' before the first Startpoint"
+        }
+        if {[regexp {^Endpoint: (\S+)} $trimmed -> end]} {
+            dict set path endpoint $end
+            continue
+        }
+        if {[regexp {^Path Group: } $trimmed]} {
+            continue
+        }
+        if {[regexp {^Path Type: (max|min)$} $trimmed -> type]} {
+            dict set path type $type
+            continue
+        }
+        if {[regexp {^Cap\s+Slew\s+Delay\s+Time\s+Description$} $trimmed]} {
+            set columns {}
+            set start 0
+            foreach name {Cap Slew Delay Time} {
+                regexp -start $start -indices "$name" $line span
+                lappend columns $start [lindex $span 1]
+                set start [expr {[lindex $span 1] + 1}]
+            }
+            dict set path description $start
+            continue
+        }
+        if {![dict exists $path description]} {
+            error "report_checks line $number: '$trimmed' before the column header"
+        }
+
+        # COLUMNS
+        set fields {}
+        foreach {first last} $columns name {cap slew delay time} {
+            set field [string trim [string range $line $first $last]]
+            if {$field ne "" && ![regexp {^-?[0-9]+\.[0-9]+$} $field]} {
+                error "report_checks line $number: garbled $name '$field'"
+            }
+            dict set fields $name $field
+        }
+        set description [string trim [string range $line [dict get $path description] end]]
+        ReadCheckLine path $description $fields $number
+    }
+    CloseCheck path paths
+    return $paths
+}
+
+proc ::twindle::sta::ReadCheckLine {pathVar description fields number} {
+    upvar 1 $pathVar path
+    set section [dict get $path section]
+    set time [dict get $fields time]
+    set delay [dict get $fields delay]
+    if {[regexp {^([\^v]) (\S+) \((.+)\)$} $description -> symbol pin owner]} {
+        set entry [dict create pin $pin edge [Edge $symbol] slew [dict get $fields slew] time $time]
+        dict lappend path [expr {$section eq "data" ? "pins" : "target"}] $entry
+        return
+    }
+    if {[regexp {^clock (\S+) \((rise|fall) edge\)$} $description -> clock edge]} {
+        if {$section eq "target"} {
+            dict set path edge_time [Number $time $number "clock edge time"]
+        }
+        return
+    }
+    switch -regexp -matchvar match -- $description {
+        {^clock source latency$} - {^clock network delay \((ideal|propagated)\)$} {
+            return
+        }
+        {^clock reconvergence pessimism$} {
+            dict set path crpr [Number $delay $number "clock reconvergence pessimism"]
+            return
+        }
+        {^clock uncertainty$} {
+            dict set path uncertainty [Number $delay $number "clock uncertainty"]
+            return
+        }
+        {^library (setup|hold|recovery|removal) time$} {
+            dict set path check [lindex $match 1]
+            dict set path margin [Number $delay $number [lindex $match 0]]
+            return
+        }
+        {^data arrival time$} {
+            if {$section eq "data"} {
+                dict set path arrival [Number $time $number "data arrival time"]
+                dict set path section target
+            }
+            return
+        }
+        {^data required time$} {
+            if {$section eq "target"} {
+                dict set path required [Number $time $number "data required time"]
+                dict set path section summary
+            }
+            return
+        }
+        {^slack \((MET|VIOLATED)\)$} {
+            dict set path slack [Number $time $number slack]
+            return
+        }
+    }
+    error "report_checks line $number: '$description' is not understood"
+}
+
+proc ::twindle::sta::Number {value number name} {
+    if {$value eq ""} {
+        error "report_checks line $number: $name has no value"
+    }
+    return [expr {double($value)}]
+}
+
+proc ::twindle::sta::CloseCheck {pathVar pathsVar} {
+    upvar 1 $pathVar path $pathsVar paths
+    if {$path eq ""} {
+        return
+    }
+    foreach key {endpoint type arrival edge_time check margin required slack} {
+        if {![dict exists $path $key]} {
+            error "report_checks line [dict get $path line]: the path from [dict get $path startpoint] has no $key"
+        }
+    }
+    if {[llength [dict get $path target]] == 0} {
+        error "report_checks line [dict get $path line]: the path from [dict get $path startpoint] has no capture clock pin"
+    }
+    if {![dict exists $path crpr]} {
+        dict set path crpr 0.0
+    }
+
+    # sta prints a setup or recovery time and a hold or removal credit with the sign it
+    # adds to the required time.
+    set margin [dict get $path margin]
+    set late [expr {[dict get $path check] in {setup recovery}}]
+    dict set path constraint [expr {$late ? -$margin : $margin}]
+    dict set path crpr [expr {$late ? [dict get $path crpr] : -[dict get $path crpr]}]
+    dict set path clock_pin [lindex [dict get $path target] end]
+    lappend paths [dict remove $path section description margin]
+    set path {}
+}
+
+# CHECK COMPARISON
+# A required time, slack or constraint is held to 0.5 % of sta's value or 0.1 ps,
+# whichever is larger (ns).
+proc ::twindle::sta::check_judge {reported calculated} {
+    foreach {name value} [list reported $reported calculated $calculated] {
+        if {![string is double -strict $value] || [string tolower $value] in {nan inf -inf +inf}} {
+            error "$name value '$value' is not a number"
+        }
+    }
+    set difference [expr {abs($calculated - $reported)}]
+    set bound [expr {max(0.005 * abs($reported), 1e-4)}]
+    return [dict create difference $difference bound $bound pass [expr {$difference <= $bound}]]
+}
+
 # Plain tclsh stops here, because the rest needs the commands of sta.
 if {[info commands ::report_dcalc] eq ""} {
     return
