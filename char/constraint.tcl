@@ -1,6 +1,6 @@
 namespace eval ::twindle::char::constraint {
-    variable resolution_ps 0.2     ;# width of the last bracket, or its share below
-    variable resolution_pct 0.5    ;# of the value, the halving tolerance of the bench
+    variable resolution_ps 0.1     ;# width of the last bracket, or its share below,
+    variable resolution_pct 0.25   ;# half the halving tolerance of the bench
     variable max_steps 40          ;# bisection steps of one point at most
     variable pushout 0.10          ;# CLK to Q above its value at a long offset
     variable glitch 0.10           ;# of the supply, for an output that must hold its level
@@ -154,13 +154,16 @@ proc ::twindle::char::constraint::Inputs {description related} {
     return $inputs
 }
 
-# Levels at the first clock edge that load q whatever the register held, chosen as
-# close to the levels before the constrained edge as possible, in a fixed order. A
-# clear or preset that holds Q through the whole window needs no loading.
+# Levels at the first clock edge that load Q whatever the register held, chosen as
+# close to the levels before the constrained edge as possible, in a fixed order, with
+# no clear or preset active. Where a clear or preset holds Q before the constrained
+# edge, the clock loads the other value and the clear or preset is asserted later,
+# while the clock is high. A clock that toggles while reset is held leaves dfrtp_4
+# with a removal some 20 % shorter (347 against 420 to 440 ps at CLK 10 ps and RESET_B
+# 500 ps at tt), so that history would be the optimistic one.
 proc ::twindle::char::constraint::LoadLevels {description inputs before q} {
-    if {[Forced $description $before] ne ""} {
-        return $before
-    }
+    set forced [Forced $description $before]
+    set targets [expr {$forced ne "" ? [list [expr {!$forced}] $forced] : [list $q]}]
     set count [llength $inputs]
     set candidates {}
     for {set mask 0} {$mask < (1 << $count)} {incr mask} {
@@ -177,16 +180,19 @@ proc ::twindle::char::constraint::LoadLevels {description inputs before q} {
         }
         lappend candidates [list $flips $mask $levels]
     }
-    foreach candidate [lsort -integer -index 0 [lsort -integer -index 1 $candidates]] {
-        set levels [lindex $candidate 2]
-        if {[Forced $description $levels] ne ""} {
-            continue
-        }
-        if {[next_q $description $levels 0] == $q && [next_q $description $levels 1] == $q} {
-            return $levels
+    set candidates [lsort -integer -index 0 [lsort -integer -index 1 $candidates]]
+    foreach target $targets {
+        foreach candidate $candidates {
+            set levels [lindex $candidate 2]
+            if {[Forced $description $levels] ne ""} {
+                continue
+            }
+            if {[next_q $description $levels 0] == $target && [next_q $description $levels 1] == $target} {
+                return $levels
+            }
         }
     }
-    error "[dict get $description name]: no levels of [join $inputs {, }] load Q = $q"
+    error "[dict get $description name]: no levels of [join $inputs {, }] load Q = [lindex $targets 0]"
 }
 
 # SHIPPED TABLES
@@ -281,8 +287,10 @@ proc ::twindle::char::constraint::timeline {ramp dataRamp delay transition intri
     set switch [expr {$edge0 + $ramp + 2.0 * $intrinsic}]
     set ready [expr {$switching ? $switch + $dataRamp + 2.0 * $intrinsic : $switch}]
     set edge1 [expr {max($ready + $long + ($dataRamp - $ramp) / 2.0, $fall0 + $ramp + 4.0 * $intrinsic)}]
-    return [dict create ramp $ramp data_ramp $dataRamp long $long edge0 $edge0 fall0 $fall0 \
-        switch $switch ready $ready edge1 $edge1 middle [expr {$edge1 + $ramp / 2.0}] stop [expr {$edge1 + $high}]]
+    set middle [expr {$edge1 + $ramp / 2.0}]
+    return [dict create ramp $ramp data_ramp $dataRamp long $long high $high edge0 $edge0 fall0 $fall0 \
+        switch $switch ready $ready edge1 $edge1 middle $middle stop [expr {$edge1 + $high}] \
+        longest [expr {max($edge1, $middle + $long + $dataRamp / 2.0) + $high}]]
 }
 
 proc ::twindle::char::constraint::Chunk {cell corner view results stimulus shipped index} {
@@ -314,7 +322,7 @@ proc ::twindle::char::constraint::Chunk {cell corner view results stimulus shipp
         set edge [expr {min($related * $timeScale, $constrained * $timeScale, $fastest)}]
         set step [${method}::step_limit $edge]
         set timeline [timeline $ramp $dataRamp $delay $slowest $intrinsic [Switching $stimulus]]
-        ${method}::point_count [dict get $timeline stop] $step
+        ${method}::point_count [dict get $timeline longest] $step
         set shippedValue [expr {$shippedValue * $timeScale}]
         set span [expr {max($near_least, $near_share * abs($shippedValue))}]
         if {$previousShipped eq ""} {
@@ -397,15 +405,15 @@ proc ::twindle::char::constraint::deck {chunk corner build} {
     # Every vector is made before the first transient, in the constant plot, because a
     # vector first made after it belongs to that transient's plot and goes with it.
     set control {}
-    foreach name {previous keep_lo keep_hi keep_reference lo hi reference sample count pass pass_hi pass_near_lo
+    foreach name {previous keep_lo keep_hi keep_reference margin stop_time tran_stop lo hi reference sample count pass pass_hi pass_near_lo
             bracketed near_lo near_hi inside width trial resolution check_low check_high} {
         lappend control "let $name = 0"
     }
     set count 0
     foreach point $points {
         if {[dict exists $point confirm]} {
-            lappend control {*}[CheckLines c$count $point $stimulus $corner [dict get $point step] \
-                [dict get $point confirm bracket_low] [dict get $point confirm constraint]]
+            lassign [Widened [dict get $point confirm]] low high
+            lappend control {*}[CheckLines c$count $point $stimulus $corner [dict get $point step] $low $high]
         } else {
             lappend control {*}[PointLines p$count $point $stimulus $corner [expr {$count == $fastest}]]
         }
@@ -422,6 +430,9 @@ proc ::twindle::char::constraint::deck {chunk corner build} {
         TITLE [dict get $chunk title] MODELS [::twindle::kit_path models] SECTION [dict get $corner section] \
         NETLIST $netlist TEMP [dict get $corner temp] VDD $vdd LOAD [$number [dict get $chunk load]] \
         RAMP [$number [dict get $timeline ramp]] DATA_RAMP [$number [dict get $timeline data_ramp]] \
+        EDGE0 [$number [dict get $timeline edge0]] FALL0 [$number [dict get $timeline fall0]] \
+        SWITCH [$number [dict get $timeline switch]] EDGE1 [$number [dict get $timeline edge1]] \
+        MIDDLE [$number [dict get $timeline middle]] \
         RELATED_NODE [string tolower $related] CONSTRAINED $constrained INPUTS [join $lines "\n"] \
         CONNECTIONS [join $nodes " "] PIN_NODE [string tolower $output] \
         SAVED "v([string tolower $output]) v([string tolower $related])" POINTS [join $control "\n"]]]
@@ -457,10 +468,17 @@ proc ::twindle::char::constraint::RunLines {label kind offsetVector point step s
     set before [expr {$oldQ ? "(q_before gt [lindex $rail 1])" : "(q_before lt [lindex $rail 0])"}]
     set end [expr {$finalQ ? "(q_end gt [lindex $rail 1])" : "(q_end lt [lindex $rail 0])"}]
 
+    # A constrained edge after the clock can still move Q once it has passed (a release
+    # of RESET_B just after the clock lets the captured value through), so the run
+    # lasts one high phase past the end of that edge.
+    set sign [expr {[early [dict get $stimulus type]] ? "-" : "+"}]
+    set after [$number [expr {[dict get $timeline data_ramp] / 2.0 + [dict get $timeline high]}]]
     set lines [list "alterparam offset = \$&$offsetVector" "reset" \
-        "tran [$number $step] [$number [expr {$stop * 1.01}]] 0 [$number $step]" \
+        "let stop_time = [$number [dict get $timeline middle]] $sign $offsetVector + $after" \
+        "if stop_time lt [$number $stop]" "let stop_time = [$number $stop]" "end" "let tran_stop = 1.01 * stop_time" \
+        "tran [$number $step] \$&tran_stop 0 [$number $step]" \
         "meas tran q_before find $output at=$edge1" \
-        "meas tran q_end find $output at=[$number $stop]"]
+        "meas tran q_end find $output at=\$&stop_time"]
     if {[dict get $stimulus verdict] eq "transition"} {
         set direction [expr {$finalQ ? "rise" : "fall"}]
         set threshold [dict get $thresholds out_$direction]
@@ -479,7 +497,7 @@ proc ::twindle::char::constraint::RunLines {label kind offsetVector point step s
         set limit [expr {$oldQ ? $vdd * (1.0 - $glitch) : $vdd * $glitch}]
         set extreme [expr {$oldQ ? "min" : "max"}]
         set held [expr {$oldQ ? "(q_extreme gt [$number $limit])" : "(q_extreme lt [$number $limit])"}]
-        lappend lines "meas tran q_extreme $extreme $output from=[$number [dict get $timeline ready]] to=[$number $stop]" \
+        lappend lines "meas tran q_extreme $extreme $output from=[$number [dict get $timeline ready]] to=\$&stop_time" \
             "let pass = $before & $held & $end" \
             "echo cst $label $kind \$&$offsetVector \$&pass \$&q_before \$&q_extreme \$&q_end 0"
     }
@@ -543,11 +561,17 @@ proc ::twindle::char::constraint::PointLines {label point stimulus corner keep} 
     return $lines
 }
 
-# The fastest point again at half its step limit: the reference and the two ends of
-# its last bracket, each of which must keep its verdict.
+# The fastest point again at half its step limit. Its last bracket, widened by one
+# resolution on either side, must keep its verdicts, which holds the boundary at half
+# the step within the halving tolerance of the one found.
 proc ::twindle::char::constraint::HalvingLines {label point stimulus corner} {
+    variable resolution_ps
+    variable resolution_pct
     set step [expr {[dict get $point step] / 2.0}]
-    return [CheckLines $label $point $stimulus $corner $step keep_lo keep_hi]
+    set least [::twindle::char::decks::number [expr {$resolution_ps * 1e-12}]]
+    set lines [list "" "let margin = [expr {$resolution_pct / 100.0}] * abs(keep_hi)" "if margin lt $least" \
+        "let margin = $least" "end" "let keep_lo = keep_lo - margin" "let keep_hi = keep_hi + margin"]
+    return [list {*}$lines {*}[CheckLines $label $point $stimulus $corner $step keep_lo keep_hi]]
 }
 
 # The reference and two offsets, each given as a vector or a number.
@@ -781,6 +805,13 @@ proc ::twindle::char::constraint::resolution {value} {
     return [expr {max($resolution_ps * 1e-12, $resolution_pct / 100.0 * abs($value))}]
 }
 
+# The ends of a bracket moved out by the resolution of its pass end.
+proc ::twindle::char::constraint::Widened {kept} {
+    set high [dict get $kept constraint]
+    set margin [resolution $high]
+    return [list [expr {[dict get $kept bracket_low] - $margin}] [expr {$high + $margin}]]
+}
+
 # Two printed offsets name the same time to the six digits that ngspice prints.
 proc ::twindle::char::constraint::Same {first second} {
     return [expr {abs($first - $second) <= 1e-5 * max(abs($first), abs($second)) + 1e-18}]
@@ -802,8 +833,9 @@ proc ::twindle::char::constraint::Check {label runs stimulus corner kept} {
     if {![Judge $ref $stimulus $corner $reference]} {
         error "the reference fails"
     }
-    if {![Same [lindex $low 1] [dict get $kept bracket_low]] || ![Same [lindex $high 1] [dict get $kept constraint]]} {
-        error "the ends run are not those of the last bracket"
+    lassign [Widened $kept] expectedLow expectedHigh
+    if {![Same [lindex $low 1] $expectedLow] || ![Same [lindex $high 1] $expectedHigh]} {
+        error "the ends run are not those of the last bracket widened by its resolution"
     }
     if {[Judge $low $stimulus $corner $reference]} {
         error "the fail end at [format %.6g [lindex $low 1]] s passes"

@@ -136,7 +136,43 @@ proc ::twindle::char::datasheet::cell_rows {build corner cell} {
         lappend rows $row
     }
     return [dict create path $path thresholds [thresholds $header] rows $rows \
+        constraints [constraint_rows $library $description $timeScale] \
         conditions [dict create nom_voltage [dict get $header nom_voltage] nom_temperature [dict get $header nom_temperature]]]
+}
+
+# SETUP AND HOLD OF D
+# At the first related and constrained transition of each table, both grid points. A
+# cell whose description has constraints of D but whose library has none at this
+# corner gives a row without figures, which the document marks as not characterised.
+proc ::twindle::char::datasheet::constraint_rows {library description timeScale} {
+    set cell [dict get $description name]
+    if {![dict exists $description constraints D]} {
+        return {}
+    }
+    lassign [drive $cell] base strength
+    set related [dict get $description constraints D related]
+    set row [dict create base $base drive $strength related $related]
+    set written [lmap arc [::twindle::arcs $cell -library $library] {
+        if {[dict get $arc to] ne "D" || [dict get $arc from] ne $related} continue
+        dict get $arc timing_type
+    }]
+    if {"setup_rising" ni $written && "hold_rising" ni $written} {
+        return [list $row]
+    }
+    foreach type {setup_rising hold_rising} {
+        foreach edge {rise fall} {
+            set table [::twindle::table $cell $related D ${edge}_constraint -library $library -timing_type $type]
+            set first {}
+            foreach variable {related_pin_transition constrained_pin_transition} {
+                lappend first [expr {[lindex [axis $table $variable] 0] * $timeScale / 1e-9}]
+            }
+            dict set row transitions [lmap value $first {expr {$value * 1e3}}]
+            set value [::twindle::constraint $cell $related D $type -edge $edge -library $library \
+                -related_transition [lindex $first 0] -constrained_transition [lindex $first 1]]
+            dict set row ${type}_$edge [expr {[dict get $value value] * 1e3}]
+        }
+    }
+    return [list $row]
 }
 
 # RST
@@ -243,6 +279,25 @@ proc ::twindle::char::datasheet::document {corners sheets arguments} {
                 {*}[lmap kind $kinds {format %.1f [dict get $row $kind]}]
         }]
         append text [simple_table {Cell Drive Arc {Rise delay} {Fall delay} {Rise transition} {Fall transition}} $rows] "\n"
+
+        # setup and hold
+        set constraintRows {}
+        set points {}
+        foreach row [dict get $sheet constraints] {
+            if {![dict exists $row transitions]} {
+                lappend constraintRows [list [dict get $row base] [dict get $row drive] "D to [dict get $row related]" \
+                    {not characterised} {} {} {}]
+                continue
+            }
+            lappend points [join [lmap value [dict get $row transitions] {format %.1f $value}] " and "]
+            lappend constraintRows [list [dict get $row base] [dict get $row drive] "D to [dict get $row related]" \
+                {*}[lmap key {setup_rising_rise setup_rising_fall hold_rising_rise hold_rising_fall} {format %.1f [dict get $row $key]}]]
+        }
+        if {$constraintRows ne ""} {
+            append text "\nSetup and hold of D at the first related and constrained transitions\
+                ([join_words [lsort -unique $points]] ps), in ps. Rise and fall name the edge of D.\n\n"
+            append text [simple_table {Cell Drive Check {Setup rise} {Setup fall} {Hold rise} {Hold fall}} $constraintRows] "\n"
+        }
     }
     return $text
 }
@@ -275,6 +330,7 @@ foreach corner [dict get $options -corners] {
         dict set sheet thresholds [dict get $result thresholds]
         dict set sheet conditions [dict get $result conditions]
         dict lappend sheet rows {*}[dict get $result rows]
+        dict lappend sheet constraints {*}[dict get $result constraints]
     }
     dict set sheets $corner $sheet
 }

@@ -56,13 +56,13 @@ test stimulus-1.3 {an enable that falls before the clock must keep Q} -body {
     Stimulus $edfxtp DE setup_rising fall d_low
 } -result {hold 1 1 {D 1 DE 1}}
 
-test stimulus-1.4 {recovery of RESET_B is a rising Q out of reset} -body {
+test stimulus-1.4 {recovery of RESET_B is a rising Q out of a reset asserted after a one was loaded} -body {
     Stimulus $dfrtp RESET_B recovery_rising rise d_high
-} -result {transition 0 1 {D 1 RESET_B 0}}
+} -result {transition 0 1 {D 1 RESET_B 1}}
 
-test stimulus-1.5 {removal of RESET_B keeps Q in reset} -body {
+test stimulus-1.5 {removal of RESET_B keeps Q in a reset asserted after a one was loaded} -body {
     Stimulus $dfrtp RESET_B removal_rising rise d_high
-} -result {hold 0 0 {D 1 RESET_B 0}}
+} -result {hold 0 0 {D 1 RESET_B 1}}
 
 test stimulus-1.6 {a scan select that rises loads SCD, so Q starts at D} -body {
     list [Stimulus $sdfxtp SCE setup_rising rise d_low] [Stimulus $sdfxtp SCE setup_rising rise d_high]
@@ -162,7 +162,7 @@ foreach {number extreme expected} {1 1.6201 1 2 1.6199 0} {
 }
 
 # RESOLUTION
-foreach {number value expected} {1 1e-11 2e-13 2 4e-11 2e-13 3 4.01e-11 2.005e-13 4 -2e-9 1e-11} {
+foreach {number value expected} {1 1e-11 1e-13 2 4e-11 1e-13 3 4.01e-11 1.0025e-13 4 -2e-9 5e-12} {
     test resolution-1.$number "resolution at $value s" -body {
         near [constraint::resolution $value] $expected
     } -result 1
@@ -245,12 +245,12 @@ test replay-2.5 {a step outside its bracket stops the point} -body {
     Replay [lreplace $lines $index $index "cst p0 step 4e-10 1 [Figures 1]"]
 } -returnCodes error -match glob -result {step at 4e-10 s lies outside the bracket *}
 
-foreach {number high expected} {1 6.734e-11 1 2 6.7335e-11 0} {
+foreach {number high expected} {1 6.717e-11 1 2 6.7165e-11 0} {
     test replay-2.6.$number "a last bracket just [expr {$expected ? "wider than" : "within"}] the resolution of its pass end" -body {
         set lines [lrange [Printed p0 6.73e-11 5e-10] 0 1]
         lappend lines "cst p0 near 6.7e-11 0 [Figures 0]" "cst p0 near $high 1 [Figures 1]" "cst p0 result 6.7e-11 $high 0"
         list [catch {Replay $lines} message] [expr {$expected ? $message : ""}]
-    } -result [list $expected [expr {$expected ? "last bracket 3.4e-13 s is wider than 3.367e-13 s after 0 steps" : ""}]]
+    } -result [list $expected [expr {$expected ? "last bracket 1.7e-13 s is wider than 1.679e-13 s after 0 steps" : ""}]]
 }
 
 test replay-2.7 {a printed result that the replay does not give stops the point} -body {
@@ -291,25 +291,26 @@ proc Checked {reference low high {lowPass 0} {highPass 1}} {
         [dict create reference_delay 3e-10 bracket_low 6.7e-11 constraint 6.72e-11]
 }
 
+# The bracket 67.0 to 67.2 ps widened by the resolution of 67.2 ps, 0.168 ps, on either side.
 test check-1.1 {a reference delay within the halving tolerance and both verdicts kept} -body {
-    Checked 3.015e-10 6.7e-11 6.72e-11
+    Checked 3.015e-10 6.6832e-11 6.7368e-11
 } -result 3.015e-10
 
 test check-1.2 {a reference delay just past the halving tolerance fails} -body {
-    Checked 3.0151e-10 6.7e-11 6.72e-11
+    Checked 3.0151e-10 6.6832e-11 6.7368e-11
 } -returnCodes error -match glob -result {reference delay changes from 3e-10 to 3.0151e-10 s at half the step limit}
 
 test check-1.3 {a fail end that passes fails} -body {
-    Checked 3e-10 6.7e-11 6.72e-11 1 1
-} -returnCodes error -result {the fail end at 6.7e-11 s passes}
+    Checked 3e-10 6.6832e-11 6.7368e-11 1 1
+} -returnCodes error -result {the fail end at 6.6832e-11 s passes}
 
 test check-1.4 {a pass end that fails fails} -body {
-    Checked 3e-10 6.7e-11 6.72e-11 0 0
-} -returnCodes error -result {the pass end at 6.72e-11 s fails}
+    Checked 3e-10 6.6832e-11 6.7368e-11 0 0
+} -returnCodes error -result {the pass end at 6.7368e-11 s fails}
 
-test check-1.5 {ends that are not those of the bracket fail} -body {
-    Checked 3e-10 6.6e-11 6.72e-11
-} -returnCodes error -result {the ends run are not those of the last bracket}
+test check-1.5 {ends that are the bracket itself, not widened, fail} -body {
+    Checked 3e-10 6.7e-11 6.72e-11
+} -returnCodes error -result {the ends run are not those of the last bracket widened by its resolution}
 
 # TABLES
 proc Row {state related constrained value} {

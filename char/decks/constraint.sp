@@ -4,7 +4,7 @@
 .temp {{TEMP}}
 
 .param vdd={{VDD}} ramp={{RAMP}} data_ramp={{DATA_RAMP}} offset=0 cload={{LOAD}}
-.param edge0=1e-10 fall0=1e-9 switch=5e-10 edge1=2e-9 middle=2e-9
+.param edge0={{EDGE0}} fall0={{FALL0}} switch={{SWITCH}} edge1={{EDGE1}} middle={{MIDDLE}}
 
 * SUPPLIES
 Vpwr vpwr 0 {vdd}
