@@ -73,9 +73,10 @@ proc unseen {arguments} {
         set rows [::twindle::char::rows::read [file join $build char $view $cornerName $cell.unseen.tsv]]
         set library [::twindle::char::writer::cell_path $view $cornerName $cell $build]
         dict for {arcName arc} [dict get $description arcs] {
-            set tables [::twindle::char::accuracy::liberty_arc $library $cell [dict get $arc pin] [dict get $arc related]]
+            set kinds [::twindle::char::cells::table_kinds $arc]
+            set tables [::twindle::char::accuracy::liberty_arc $library $cell [dict get $arc pin] [dict get $arc related] $kinds]
             set arcRows [::twindle::char::accuracy::slowest_points $rows $cell $arcName \
-                [dict keys [dict get $arc states]] "points off the grid"]
+                [dict keys [dict get $arc states]] "points off the grid" $kinds]
             set entries [::twindle::char::accuracy::unseen_errors $tables $arcRows $timeScale $capScale]
             foreach entry $entries {
                 set word [expr {[dict get $entry pass] ? "pass" : "MISS"}]
@@ -125,8 +126,9 @@ proc drive_split {arguments} {
         dict for {arcName arc} [dict get $description arcs] {
             set pin [dict get $arc pin]
             set related [dict get $arc related]
-            set ownTables [::twindle::char::accuracy::liberty_arc $library $cell $pin $related]
-            set kitTables [::twindle::char::corner::arc_tables $corner $cell $pin $related]
+            set kinds [::twindle::char::cells::table_kinds $arc]
+            set ownTables [::twindle::char::accuracy::liberty_arc $library $cell $pin $related $kinds]
+            set kitTables [::twindle::char::corner::arc_tables $corner $cell $pin $related $kinds]
             set index [::twindle::char::corner::transition_index $corner $cell $pin $related]
             set transitions [lmap value [list [lindex $index 0] [lindex $index end]] {expr {$value * [dict get $kitUnits time_scale]}}]
             if {[catch {::twindle::char::split::arc $ownTables $ownUnits $kitTables $kitUnits $transitions} entries]} {

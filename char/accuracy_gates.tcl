@@ -21,10 +21,10 @@ proc ::twindle::char::accuracy::lookup {table transition load} {
     return [::twindle::lookup $table $transition $load]
 }
 
-proc ::twindle::char::accuracy::liberty_arc {path cell pin related} {
+proc ::twindle::char::accuracy::liberty_arc {path cell pin related {kinds {cell_rise cell_fall rise_transition fall_transition}}} {
     set library [::twindle::read_liberty $path]
     set result {}
-    foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+    foreach kind $kinds {
         dict set result $kind [::twindle::table $cell $related $pin $kind -library $library]
     }
     return $result
@@ -32,13 +32,13 @@ proc ::twindle::char::accuracy::liberty_arc {path cell pin related} {
 
 # UNSEEN POINTS
 # Each row: a direct ngspice result at a point the tables never saw (seconds and farads).
-# Returns one entry per row and kind, with the error of the table lookup.
+# Returns one entry per row and kind of the tables, with the error of the table lookup.
 proc ::twindle::char::accuracy::unseen_errors {tables rows timeScale capScale} {
     variable unseen_pct
     variable unseen_ps
     set result {}
     foreach row $rows {
-        foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+        foreach kind [dict keys $tables] {
             foreach key [list slew load $kind] {
                 if {![string is double -strict [dict get $row $key]]} {
                     error "unseen point: $key '[dict get $row $key]' is not a number"
@@ -59,7 +59,8 @@ proc ::twindle::char::accuracy::unseen_errors {tables rows timeScale capScale} {
 # SLOWEST SIDE STATE
 # Direct runs of one arc to the slowest state at each point, as the written table holds
 # it. Every state must be there at every point, or the slowest could be missing.
-proc ::twindle::char::accuracy::slowest_points {rows cell arcName states what} {
+proc ::twindle::char::accuracy::slowest_points {rows cell arcName states what
+        {kinds {cell_rise cell_fall rise_transition fall_transition}}} {
     set arcRows [lmap row $rows {expr {[dict get $row arc] eq $arcName ? $row : [continue]}}]
     if {$arcRows eq ""} {
         error "$cell $arcName has no $what"
@@ -77,7 +78,7 @@ proc ::twindle::char::accuracy::slowest_points {rows cell arcName states what} {
             error "$cell $arcName point $point has the states '[lsort $pointStates]', not every state once"
         }
     }
-    return [::twindle::char::method::slowest $arcRows {cell_rise cell_fall rise_transition fall_transition}]
+    return [::twindle::char::method::slowest $arcRows $kinds]
 }
 
 # The entry whose error uses most of its allowance.

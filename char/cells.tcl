@@ -1,6 +1,6 @@
 namespace eval ::twindle::char::cells {
     variable root [file join [file dirname [file normalize [info script]]] cells]
-    variable decks {clk_to_q follow combinational}
+    variable decks {clk_to_q follow combinational clear}
     variable senses {positive_unate negative_unate non_unate}
     variable storage {ff latch statetable}    ;# groups that make a cell a register
 }
@@ -100,6 +100,12 @@ proc ::twindle::char::cells::Check {description} {
         if {$combinational != ($deck eq "combinational")} {
             error "arc $arcName has the deck '$deck', which is not for a [family $description] cell"
         }
+        if {($deck eq "clear") != ([dict get $arc timing_type] eq "clear")} {
+            error "arc $arcName has the timing_type '[dict get $arc timing_type]' on the deck '$deck', and only the clear deck measures a clear arc"
+        }
+        if {$deck eq "clear"} {
+            Clears $description $arcName $arc $inputs
+        }
         if {$deck eq "combinational"} {
             if {[dict get $arc timing_type] ne "combinational"} {
                 error "arc $arcName has the timing_type '[dict get $arc timing_type]' on a combinational deck"
@@ -156,8 +162,52 @@ proc ::twindle::char::cells::Follows {arc stateName function inputs} {
     }
 }
 
+# A clear arc needs an ff whose clear is asserted by the related pin going low, and
+# side states whose held levels let the clock load a one, so that Q is high before
+# each clear.
+proc ::twindle::char::cells::Clears {description arcName arc inputs} {
+    set related [dict get $arc related]
+    if {[dict get $arc timing_sense] ne "positive_unate"} {
+        error "arc $arcName has the sense '[dict get $arc timing_sense]', but a clear arc is positive_unate"
+    }
+    if {[catch {dict get $description ff_attributes} attributes] || ![dict exists $attributes clear]
+            || ![dict exists $attributes clocked_on] || ![dict exists $attributes next_state]} {
+        error "arc $arcName clears a cell whose ff has no clear, clocked_on and next_state"
+    }
+    foreach stateName [dict keys [dict get $arc states]] {
+        set state [side_state $arc $stateName]
+        set clock [dict get $state clock]
+        set held [dict get $state hold]
+        if {$clock ne [dict get $attributes clocked_on]} {
+            error "side state '$stateName' clocks $clock, but the ff is clocked on [dict get $attributes clocked_on]"
+        }
+        foreach pin $inputs {
+            if {$pin ni [list $related $clock] && ![dict exists $held $pin]} {
+                error "side state '$stateName' leaves $pin free"
+            }
+        }
+        set values {}
+        foreach level {0 1} {
+            if {[catch {::twindle::when_value [dict get $attributes clear] [dict merge $held [list $related $level]]} value]} {
+                error "clear '[dict get $attributes clear]' is not understood"
+            }
+            lappend values $value
+        }
+        if {$values ne {1 0}} {
+            error "clear '[dict get $attributes clear]' gives $values for $related at 0 and 1, not 1 0"
+        }
+        if {[catch {::twindle::when_value [dict get $attributes next_state] [dict merge $held [list $related 1]]} value]} {
+            error "next_state '[dict get $attributes next_state]' is not understood"
+        }
+        if {$value ne "1"} {
+            error "side state '$stateName' loads $value through next_state '[dict get $attributes next_state]', not the one that the clear pulls low"
+        }
+    }
+}
+
 # SIDE STATES
-# The pins an arc's state holds and the pin whose edges load the new value.
+# The pins an arc's state holds and the pin whose edges load the new value. A clear
+# arc names the clock that loads a one before each clear.
 proc ::twindle::char::cells::side_state {arc stateName} {
     if {![dict exists $arc states $stateName]} {
         error "no side state '$stateName'"
@@ -165,11 +215,12 @@ proc ::twindle::char::cells::side_state {arc stateName} {
     set state [dict get $arc states $stateName]
     set hold [expr {[dict exists $state hold] ? [dict get $state hold] : {}}]
     set data [expr {[dict exists $state data] ? [dict get $state data] : ([dict exists $arc data] ? [dict get $arc data] : "")}]
+    set clock [expr {[dict exists $state clock] ? [dict get $state clock] : ([dict exists $arc clock] ? [dict get $arc clock] : "")}]
     foreach {pin level} $hold {
         if {$level ni {0 1}} {
             error "side state '$stateName' holds $pin at '$level', not 0 or 1"
         }
-        if {$pin eq $data || $pin eq [dict get $arc related]} {
+        if {$pin eq $data || $pin eq $clock || $pin eq [dict get $arc related]} {
             error "side state '$stateName' holds $pin, which the stimulus drives"
         }
     }
@@ -184,6 +235,24 @@ proc ::twindle::char::cells::side_state {arc stateName} {
                 error "side state '$stateName' has the data pin $data, which a combinational deck does not drive"
             }
         }
+        clear {
+            if {$data ne ""} {
+                error "side state '$stateName' has the data pin $data, which a clear deck does not drive"
+            }
+            if {$clock eq ""} {
+                error "side state '$stateName' has no clock pin"
+            }
+            return [dict create hold $hold data $data clock $clock]
+        }
     }
     return [dict create hold $hold data $data]
+}
+
+# TABLE KINDS
+# A clear arc only pulls its output low, so it has no rise tables.
+proc ::twindle::char::cells::table_kinds {arc} {
+    if {[dict exists $arc timing_type] && [dict get $arc timing_type] eq "clear"} {
+        return {cell_fall fall_transition}
+    }
+    return {cell_rise cell_fall rise_transition fall_transition}
 }

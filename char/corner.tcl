@@ -26,9 +26,12 @@ proc ::twindle::char::corner::load {name {path ""}} {
 }
 
 # SHIPPED ARCS
-# Every delay and transition table of one arc of the shipped cell, in library units.
-proc ::twindle::char::corner::arc_tables {corner cell pin related} {
-    variable kinds
+# Every delay and transition table of one arc of the shipped cell, in library units,
+# or those of the kinds given.
+proc ::twindle::char::corner::arc_tables {corner cell pin related {kinds ""}} {
+    if {$kinds eq ""} {
+        set kinds $::twindle::char::corner::kinds
+    }
     set result {}
     foreach kind $kinds {
         dict set result $kind [::twindle::table $cell $related $pin $kind -library [dict get $corner library]]
@@ -36,9 +39,18 @@ proc ::twindle::char::corner::arc_tables {corner cell pin related} {
     return $result
 }
 
-# The input-transition index of one shipped arc, in library time units.
+# The input-transition index of one shipped arc, in library time units. A clear arc
+# has no cell_rise, so its cell_fall gives the index.
 proc ::twindle::char::corner::transition_index {corner cell pin related} {
-    set table [::twindle::table $cell $related $pin cell_rise -library [dict get $corner library]]
+    set library [dict get $corner library]
+    set kinds {}
+    foreach arc [::twindle::arcs $cell -library $library] {
+        if {[dict get $arc from] eq $related && [dict get $arc to] eq $pin} {
+            lappend kinds {*}[dict get $arc kinds]
+        }
+    }
+    set kind [expr {"cell_rise" ni $kinds && "cell_fall" in $kinds ? "cell_fall" : "cell_rise"}]
+    set table [::twindle::table $cell $related $pin $kind -library $library]
     set axis [lsearch -exact [dict get $table variables] input_net_transition]
     if {$axis < 0} {
         error "[dict get $corner source]: $cell $related to $pin has no input_net_transition axis"

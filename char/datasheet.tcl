@@ -119,11 +119,16 @@ proc ::twindle::char::datasheet::cell_rows {build corner cell} {
         }
 
         # reference point
-        set transition [lindex [axis [::twindle::table $cell $related $pin cell_rise -library $library] \
+        set arcKinds [::twindle::char::cells::table_kinds $arc]
+        set transition [lindex [axis [::twindle::table $cell $related $pin [lindex $arcKinds 0] -library $library] \
             input_net_transition] 0]
         set row [dict create cell $cell base $base drive $strength from $related to $pin \
             transition [expr {$transition * $timeScale / 1e-12}]]
         foreach kind $kinds {
+            if {$kind ni $arcKinds} {
+                dict set row $kind none
+                continue
+            }
             set table [::twindle::table $cell $related $pin $kind -library $library]
             if {[catch {
                 set x [on_grid $table input_net_transition $transition]
@@ -142,6 +147,13 @@ proc ::twindle::char::datasheet::cell_rows {build corner cell} {
 # RST
 proc ::twindle::char::datasheet::percent {value} {
     return "[format %g $value] %"
+}
+
+proc ::twindle::char::datasheet::Figure {value} {
+    if {$value eq "none"} {
+        return $value
+    }
+    return [format %.1f $value]
 }
 
 proc ::twindle::char::datasheet::simple_table {header rows} {
@@ -227,6 +239,21 @@ proc ::twindle::char::datasheet::document {corners sheets arguments} {
         [percent [dict get $first upper]] of the supply, as in the library header. Cells are listed by their\
         sky130_fd_sc_hd base name and drive strength, and every figure is in ps.\n\n"
 
+    # arcs without rise tables
+    set fallOnly {}
+    foreach sheet [dict values $sheets] {
+        foreach row [dict get $sheet rows] {
+            set label "[dict get $row from] to [dict get $row to] of [dict get $row base]_[dict get $row drive]"
+            if {[dict get $row cell_rise] eq "none" && $label ni $fallOnly} {
+                lappend fallOnly $label
+            }
+        }
+    }
+    if {[llength $fallOnly] > 0} {
+        append text "A clear arc ([join_words $fallOnly]) only pulls its output low and has no rise tables,\
+            so its rise figures read none.\n\n"
+    }
+
     append text "The file was written on [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1] by::\n\n"
     append text "    [command_line $arguments]\n"
 
@@ -240,7 +267,7 @@ proc ::twindle::char::datasheet::document {corners sheets arguments} {
             [format %g [dict get $conditions nom_temperature]] \u00b0C.\n\n"
         set rows [lmap row [dict get $sheet rows] {
             list [dict get $row base] [dict get $row drive] "[dict get $row from] to [dict get $row to]" \
-                {*}[lmap kind $kinds {format %.1f [dict get $row $kind]}]
+                {*}[lmap kind $kinds {Figure [dict get $row $kind]}]
         }]
         append text [simple_table {Cell Drive Arc {Rise delay} {Fall delay} {Rise transition} {Fall transition}} $rows] "\n"
     }

@@ -54,6 +54,7 @@ proc ::twindle::char::decks::register {chunk corner build} {
     set data [dict get $state data]
     set pin [dict get $arc pin]
     set deck [dict get $arc deck]
+    set kinds [::twindle::char::cells::table_kinds $arc]
 
     set held {}
     foreach {heldPin level} [dict get $state hold] {
@@ -63,9 +64,9 @@ proc ::twindle::char::decks::register {chunk corner build} {
         set held [list "* none"]
     }
 
-    # The clock rises for both measured edges of a register. A positive-unate input
-    # falls for the falling output and rises for the rising one, a negative-unate input
-    # the other way round.
+    # The clock rises for both measured edges of a register, and a clear input falls for
+    # its one. A positive-unate input falls for the falling output and rises for the
+    # rising one, a negative-unate input the other way round.
     set thresholds [::twindle::char::corner::thresholds [dict get $corner header] $vdd]
     set q "v([string tolower $pin])"
     set input "v([string tolower $related])"
@@ -104,6 +105,10 @@ proc ::twindle::char::decks::register {chunk corner build} {
                 }
             }
         }
+        clear {
+            set keys {rise0 fall0 clear0 release0 rise1 fall1 clear1}
+            set fallTrigger $falling
+        }
         default {
             error "[dict get $chunk cell] [dict get $chunk arc]: unknown deck '$deck'"
         }
@@ -133,11 +138,17 @@ proc ::twindle::char::decks::register {chunk corner build} {
         lappend lines "reset"
         lappend lines "tran [number $step] [number [expr {$stop * 1.01}]] 0 [number $step]"
         set fallOpen [number [dict get $timeline fall_open]]
-        set riseOpen [number [dict get $timeline rise_open]]
         lappend lines "meas tran ${prefix}_q_set find $q at=$fallOpen"
+        if {[dict exists $timeline cleared]} {
+            lappend lines "meas tran ${prefix}_q_cleared find $q at=[number [dict get $timeline cleared]]"
+        }
         lappend lines "meas tran ${prefix}_cell_fall trig $input $fallTrigger td=$fallOpen targ $q val=[dict get $thresholds out_fall] fall=1 td=$fallOpen"
         lappend lines "meas tran ${prefix}_fall_transition trig $q val=[dict get $thresholds upper_fall] fall=1 td=$fallOpen targ $q val=[dict get $thresholds lower_fall] fall=1 td=$fallOpen"
         lappend lines "meas tran ${prefix}_q_low find $q at=[number [dict get $timeline fall_close]]"
+        if {"cell_rise" ni $kinds} {
+            continue
+        }
+        set riseOpen [number [dict get $timeline rise_open]]
         lappend lines "meas tran ${prefix}_cell_rise trig $input $riseTrigger td=$riseOpen targ $q val=[dict get $thresholds out_rise] rise=1 td=$riseOpen"
         lappend lines "meas tran ${prefix}_rise_transition trig $q val=[dict get $thresholds lower_rise] rise=1 td=$riseOpen targ $q val=[dict get $thresholds upper_rise] rise=1 td=$riseOpen"
         lappend lines "meas tran ${prefix}_q_high find $q at=[number [dict get $timeline rise_close]]"
@@ -156,6 +167,11 @@ proc ::twindle::char::decks::register {chunk corner build} {
         dict set fields DATA_RAMP [number [dict get $chunk data_ramp]]
         dict set fields DATA [string toupper $data]
         dict set fields DATA_NODE [string tolower $data]
+    }
+    if {$deck eq "clear"} {
+        dict set fields CLOCK_RAMP [number [dict get $chunk data_ramp]]
+        dict set fields CLOCK [dict get $state clock]
+        dict set fields CLOCK_NODE [string tolower [dict get $state clock]]
     }
     if {$deck eq "combinational"} {
         dict set fields FIRST_LEVEL $first

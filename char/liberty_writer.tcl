@@ -116,15 +116,35 @@ proc ::twindle::char::writer::Rows {path columns} {
     return $rows
 }
 
-proc ::twindle::char::writer::read_timing {path} {
+# With a description, a kind that an arc has no table of must be absent and is left
+# out, and an absent kind that the arc has is refused.
+proc ::twindle::char::writer::read_timing {path {description ""}} {
     variable columns
+    variable kinds
+    set absent $::twindle::char::results::absent
     set rows {}
     set number 0
     foreach row [Rows $path $columns] {
         incr number
-        set clean [dict create arc [dict get $row arc] state [dict get $row state]]
+        set arcName [dict get $row arc]
+        set arcKinds $kinds
+        if {$description ne "" && [dict exists $description arcs $arcName]} {
+            set arc [dict get $description arcs $arcName]
+            set arcKinds [::twindle::char::cells::table_kinds $arc]
+        }
+        set clean [dict create arc $arcName state [dict get $row state]]
         foreach column [lrange $columns 2 end] {
-            dict set clean $column [checked [dict get $row $column] "$path: row $number, $column"]
+            set value [dict get $row $column]
+            if {$column in $kinds && $column ni $arcKinds} {
+                if {$value ne $absent} {
+                    error "$path: row $number, $column of $arcName is '$value', but a [dict get $arc timing_type] arc has no $column table"
+                }
+                continue
+            }
+            if {$value eq $absent} {
+                error "$path: row $number, $arcName has no $column"
+            }
+            dict set clean $column [checked $value "$path: row $number, $column"]
         }
         lappend rows $clean
     }
@@ -152,10 +172,10 @@ proc ::twindle::char::writer::read_capacitance {path} {
 }
 
 # TABLES
-# Arc name to its axes (seconds and farads), and per kind the slowest value and its
-# state at every point. Every state of an arc must cover the full grid exactly once.
+# Arc name to its axes (seconds and farads), its table kinds, and per kind the slowest
+# value and its state at every point. Every state of an arc must cover the full grid
+# exactly once.
 proc ::twindle::char::writer::arc_tables {cell description rows} {
-    variable kinds
     set arcs [dict get $description arcs]
     set byArc {}
     foreach row $rows {
@@ -174,6 +194,7 @@ proc ::twindle::char::writer::arc_tables {cell description rows} {
         if {![dict exists $byArc $arcName]} {
             error "$cell $arcName: no rows"
         }
+        set arcKinds [::twindle::char::cells::table_kinds $arc]
         set arcRows [dict get $byArc $arcName]
         set slews [lsort -real -unique [lmap row $arcRows {dict get $row slew}]]
         set loads [lsort -real -unique [lmap row $arcRows {dict get $row load}]]
@@ -203,11 +224,11 @@ proc ::twindle::char::writer::arc_tables {cell description rows} {
         }
 
         set slowest {}
-        foreach entry [::twindle::char::method::slowest $arcRows $kinds] {
+        foreach entry [::twindle::char::method::slowest $arcRows $arcKinds] {
             dict set slowest [list [dict get $entry slew] [dict get $entry load]] $entry
         }
-        set table [dict create slews $slews loads $loads]
-        foreach kind $kinds {
+        set table [dict create slews $slews loads $loads kinds $arcKinds]
+        foreach kind $arcKinds {
             set values {}
             set states {}
             foreach slew $slews {
@@ -253,7 +274,6 @@ proc ::twindle::char::writer::Simple {linesVar indent name value} {
 # CELL GROUP
 # The text of one cell group at an indent of four, and the names of its templates.
 proc ::twindle::char::writer::cell_group {description corner tables capacitance area} {
-    variable kinds
     variable storage
     set header [dict get $corner header]
     set timeScale [dict get $header time_scale]
@@ -352,7 +372,7 @@ proc ::twindle::char::writer::cell_group {description corner tables capacitance 
                     Simple lines 16 related_pin [dict get $arc related]
                     Simple lines 16 timing_type [dict get $arc timing_type]
                     Simple lines 16 timing_sense [dict get $arc timing_sense]
-                    foreach kind $kinds {
+                    foreach kind [dict get $table kinds] {
                         lappend lines "                $kind (\"[template_name $table]\") \{"
                         lappend lines "                    index_1 (\"[number_list [dict get $table slews] $timeScale]\");"
                         lappend lines "                    index_2 (\"[number_list [dict get $table loads] $capScale]\");"
@@ -513,7 +533,7 @@ proc ::twindle::char::writer::write_cell {view corner cell build {description ""
         }
         set timingPath [timing_path $view $cornerName $cell $build]
         set capacitancePath [capacitance_path $view $cornerName $cell $build]
-        set rows [read_timing $timingPath]
+        set rows [read_timing $timingPath $description]
         set capacitance [read_capacitance $capacitancePath]
 
         # A netlist, description or model file changed after the bench ran is refused,
@@ -546,7 +566,11 @@ proc ::twindle::char::writer::write_cell {view corner cell build {description ""
             foreach load [dict get $table loads] {
                 set row [dict create arc $arcName slew $slew load $load]
                 foreach kind $kinds {
-                    dict set row $kind [lindex [dict get $table states $kind] $i $j]
+                    if {$kind in [dict get $table kinds]} {
+                        dict set row $kind [lindex [dict get $table states $kind] $i $j]
+                    } else {
+                        dict set row $kind $::twindle::char::results::absent
+                    }
                 }
                 lappend winners $row
                 incr j

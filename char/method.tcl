@@ -89,6 +89,30 @@ proc ::twindle::char::method::follow_timeline {ramp delay transition {names {ris
     return $timeline
 }
 
+# The clock loads a one, the clear input falls (Q falls) and rises, the clock loads a
+# one again, and the second fall of the clear input is measured. The clock is low
+# while the clear input moves. Its high phase is sized as the register's from the
+# clock arc's estimates, and the low phase of the clear input the same way from the
+# clear arc's. Four intrinsic delays follow each falling clock, for the latches to
+# settle, and each release, to leave the recovery time before the clock rises.
+proc ::twindle::char::method::clear_timeline {ramp clock_ramp delay transition clock_delay clock_transition intrinsic} {
+    set high [expr {1.3 * ($clock_ramp / 2.0 + $clock_delay + 2.3 * $clock_transition) + $clock_ramp}]
+    set low [expr {1.3 * ($ramp / 2.0 + $delay + 2.3 * $transition) + $ramp}]
+    set quiet [expr {4.0 * $intrinsic}]
+    set timeline [dict create ramp $ramp clock_ramp $clock_ramp high $high low $low]
+    set time [expr {0.1 * $high}]
+    foreach {key length} [list rise0 $high fall0 [expr {$clock_ramp + $quiet}] clear0 $low \
+            release0 [expr {$ramp + $quiet}] rise1 $high fall1 [expr {$clock_ramp + $quiet}] clear1 $low] {
+        dict set timeline $key $time
+        set time [expr {$time + $length}]
+    }
+    dict set timeline stop $time
+    dict set timeline cleared [dict get $timeline release0]
+    dict set timeline fall_open [dict get $timeline clear1]
+    dict set timeline fall_close $time
+    return $timeline
+}
+
 proc ::twindle::char::method::point_count {stop step} {
     variable max_points
     set count [expr {int(ceil($stop / $step))}]

@@ -115,7 +115,7 @@ proc ::twindle::char::plan::ArcContext {cell corner arcName} {
     set pin [dict get $arc pin]
     set related [dict get $arc related]
     return [dict create arc $arc \
-        tables [::twindle::char::corner::arc_tables $corner $cell $pin $related] \
+        tables [::twindle::char::corner::arc_tables $corner $cell $pin $related [::twindle::char::cells::table_kinds $arc]] \
         slews [::twindle::char::corner::transition_index $corner $cell $pin $related]]
 }
 
@@ -129,25 +129,43 @@ proc ::twindle::char::plan::Points {context cell corner view arcName stateName p
     set capScale [dict get $header cap_scale]
     set tables [dict get $context tables]
     set slews [dict get $context slews]
+    set kinds [dict keys $tables]
+    set delays [lsearch -all -inline -glob $kinds cell_*]
+    set transitions [lsearch -all -inline -glob $kinds *_transition]
     set dataRamp [expr {[${method}::full_ramp [lindex $slews 0] $header rise] * $timeScale}]
-    set intrinsic [Estimate $tables {cell_rise cell_fall} [lindex $slews 0] [expr {1e-15 / $capScale}] max]
+    set intrinsic [Estimate $tables $delays [lindex $slews 0] [expr {1e-15 / $capScale}] max]
     set intrinsic [expr {$intrinsic * $timeScale}]
+
+    # The clock of a clear deck loads a one at the first input transition, and the
+    # shipped clock arc of the same output sizes its phases.
+    set deck [dict get $context arc deck]
+    if {$deck eq "clear"} {
+        set clock [dict get [::twindle::char::cells::side_state [dict get $context arc] $stateName] clock]
+        set clockTables [::twindle::char::corner::arc_tables $corner $cell [dict get $context arc pin] $clock]
+        set intrinsic [expr {[Estimate $clockTables {cell_rise cell_fall} [lindex $slews 0] [expr {1e-15 / $capScale}] max] * $timeScale}]
+    }
 
     set points {}
     foreach {slew load} $pairs {
         set librarySlew [expr {$slew / $timeScale}]
         set libraryLoad [expr {$load / $capScale}]
         set ramp [expr {[${method}::full_ramp $librarySlew $header rise] * $timeScale}]
-        set delay [expr {[Estimate $tables {cell_rise cell_fall} $librarySlew $libraryLoad max] * $timeScale}]
-        set slowest [expr {[Estimate $tables {rise_transition fall_transition} $librarySlew $libraryLoad max] * $timeScale}]
-        set fastest [expr {[Estimate $tables {rise_transition fall_transition} $librarySlew $libraryLoad min] * $timeScale}]
+        set delay [expr {[Estimate $tables $delays $librarySlew $libraryLoad max] * $timeScale}]
+        set slowest [expr {[Estimate $tables $transitions $librarySlew $libraryLoad max] * $timeScale}]
+        set fastest [expr {[Estimate $tables $transitions $librarySlew $libraryLoad min] * $timeScale}]
         set edge [expr {min($librarySlew * $timeScale, $fastest)}]
         set step [${method}::step_limit $edge]
-        switch -- [dict get $context arc deck] {
+        switch -- $deck {
             clk_to_q {set timeline [${method}::register_timeline $ramp $dataRamp $delay $slowest $intrinsic]}
             follow   {set timeline [${method}::follow_timeline $ramp $delay $slowest]}
             combinational {set timeline [${method}::follow_timeline $ramp $delay $slowest {edge0 edge1 edge2}]}
-            default  {error "$cell $arcName: unknown deck '[dict get $context arc deck]'"}
+            clear {
+                set clockSlew [lindex $slews 0]
+                set clockDelay [expr {[Estimate $clockTables cell_rise $clockSlew $libraryLoad max] * $timeScale}]
+                set clockTransition [expr {[Estimate $clockTables rise_transition $clockSlew $libraryLoad max] * $timeScale}]
+                set timeline [${method}::clear_timeline $ramp $dataRamp $delay $slowest $clockDelay $clockTransition $intrinsic]
+            }
+            default  {error "$cell $arcName: unknown deck '$deck'"}
         }
         ${method}::point_count [dict get $timeline stop] $step
         lappend points [dict create slew $slew load $load ramp $ramp step $step timeline $timeline]

@@ -1,5 +1,6 @@
 namespace eval ::twindle::char::results {
     variable columns {arc state slew load cell_rise cell_fall rise_transition fall_transition step}
+    variable absent -    ;# a table kind that the arc does not have, such as the rise of a clear arc
     variable failures {
         {Timestep too small} {simulation\(s\) aborted} {doAnalyses:} {could not find a valid modelname}
         {Error on line} {unknown subckt}
@@ -37,8 +38,9 @@ proc ::twindle::char::results::register {chunk corner output} {
     # A combinational output can pass its midpoint before a slow input does (inv_1 at
     # 1.5 ns and 1 fF), so its delays may be negative. The windows still hold both
     # ends of the measure after the input edge starts.
-    set deck [dict get [::twindle::char::cells::load [dict get $chunk cell]] arcs [dict get $chunk arc] deck]
-    set signed [expr {$deck eq "combinational" ? {cell_fall cell_rise} : {}}]
+    set arc [dict get [::twindle::char::cells::load [dict get $chunk cell]] arcs [dict get $chunk arc]]
+    set signed [expr {[dict get $arc deck] eq "combinational" ? {cell_fall cell_rise} : {}}]
+    set kinds [::twindle::char::cells::table_kinds $arc]
 
     set rows {}
     set points [dict get $chunk points]
@@ -46,7 +48,7 @@ proc ::twindle::char::results::register {chunk corner output} {
     foreach point $points {
         incr number
         set timeline [dict get $point timeline]
-        if {[catch {PointValues p$number $measures $timeline $vdd $derate $signed} values]} {
+        if {[catch {PointValues p$number $measures $timeline $vdd $derate $signed $kinds} values]} {
             error "point [format %.4g [expr {[dict get $point slew] * 1e12}]] ps, [format %.4g [expr {[dict get $point load] * 1e15}]] fF: $values"
         }
         lappend rows [dict merge $values [dict create slew [dict get $point slew] load [dict get $point load] step [dict get $point step]]]
@@ -55,24 +57,33 @@ proc ::twindle::char::results::register {chunk corner output} {
     # halving rerun
     set fastest [::twindle::char::plan::fastest_point $points]
     set timeline [dict get [lindex $points $fastest] timeline]
-    if {[catch {PointValues h$fastest $measures $timeline $vdd $derate $signed} halved]} {
+    if {[catch {PointValues h$fastest $measures $timeline $vdd $derate $signed $kinds} halved]} {
         error "halving rerun: $halved"
     }
-    foreach name {cell_rise cell_fall rise_transition fall_transition} {
+    foreach name $kinds {
         ::twindle::char::method::check_halving $name [dict get [lindex $rows $fastest] $name] [dict get $halved $name]
     }
     return $rows
 }
 
-proc ::twindle::char::results::PointValues {prefix measures timeline vdd derate {signed {}}} {
+proc ::twindle::char::results::PointValues {prefix measures timeline vdd derate {signed {}}
+        {kinds {cell_rise cell_fall rise_transition fall_transition}}} {
     set method ::twindle::char::method
     set values {}
     ${method}::check_settled "Q before the falling edge" [dict get [${method}::measure $measures ${prefix}_q_set] value] $vdd $vdd
+    if {[dict exists $timeline cleared]} {
+        ${method}::check_settled "Q after the first clear" [dict get [${method}::measure $measures ${prefix}_q_cleared] value] 0.0 $vdd
+    }
     ${method}::check_settled "Q after the falling edge" [dict get [${method}::measure $measures ${prefix}_q_low] value] 0.0 $vdd
-    ${method}::check_settled "Q after the rising edge" [dict get [${method}::measure $measures ${prefix}_q_high] value] $vdd $vdd
+    if {"cell_rise" in $kinds} {
+        ${method}::check_settled "Q after the rising edge" [dict get [${method}::measure $measures ${prefix}_q_high] value] $vdd $vdd
+    }
     foreach {name open close scale} [list \
         cell_fall fall_open fall_close 1.0 fall_transition fall_open fall_close $derate \
         cell_rise rise_open rise_close 1.0 rise_transition rise_open rise_close $derate] {
+        if {$name ni $kinds} {
+            continue
+        }
         set entry [${method}::measure $measures ${prefix}_$name]
         ${method}::check_window $name $entry [dict get $timeline $open] [dict get $timeline $close]
         set value [dict get $entry value]
@@ -105,14 +116,25 @@ proc ::twindle::char::results::capacitance {chunk corner output} {
 }
 
 # FINISHED CHUNK
+# A kind that the arc has no table of is written as absent, so that every arc of a
+# cell shares the columns of its result file.
 proc ::twindle::char::results::finish {chunk corner stamp output status} {
     variable columns
+    variable absent
     check_run $output $status
     switch -- [dict get $chunk kind] {
         register {
             set rows {}
+            set arc [dict get [::twindle::char::cells::load [dict get $chunk cell]] arcs [dict get $chunk arc]]
+            set kinds [::twindle::char::cells::table_kinds $arc]
             foreach row [register $chunk $corner $output] {
-                lappend rows [dict merge $row [dict create arc [dict get $chunk arc] state [dict get $chunk state]]]
+                set row [dict merge $row [dict create arc [dict get $chunk arc] state [dict get $chunk state]]]
+                foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+                    if {$kind ni $kinds} {
+                        dict set row $kind $absent
+                    }
+                }
+                lappend rows $row
             }
             ::twindle::char::rows::write [dict get $chunk result] $columns $rows $stamp
         }

@@ -111,14 +111,16 @@ proc ::twindle::char::spef_net::Pin {net node what} {
     return [dict get $pin cell]
 }
 
-# The cell, instance, pin and arc of the cell description that drive a net.
+# The cell, instance, pin and arc of the cell description that drive a net. A clear
+# arc only pulls the pin low and has no SPEF deck, so the net is driven through the
+# other arc of its pin.
 proc ::twindle::char::spef_net::driver_arc {net delimiter} {
     set node [dict get $net driver]
     set cell [Pin $net $node driver]
     lassign [split_pin $node $delimiter] instance pin
     set arcs {}
     dict for {arcName arc} [dict get [::twindle::char::cells::load $cell] arcs] {
-        if {[dict get $arc pin] eq $pin} {
+        if {[dict get $arc pin] eq $pin && [dict get $arc deck] ne "clear"} {
             lappend arcs $arc
         }
     }

@@ -1,5 +1,4 @@
 namespace eval ::twindle::char::split {
-    variable kinds {cell_rise cell_fall rise_transition fall_transition}
     variable count 3  ;# loads in each fit
 }
 
@@ -92,11 +91,11 @@ proc ::twindle::char::split::percent {own kit} {
 
 # ONE ARC
 # Tables in their library units, units as {time_scale cap_scale}, transitions in seconds.
-# Returns one entry per kind and transition, with slopes in ps/fF and intercepts in ps.
+# Returns one entry per kind of the own tables and transition, with slopes in ps/fF and
+# intercepts in ps.
 proc ::twindle::char::split::arc {ownTables ownUnits kitTables kitUnits transitions} {
-    variable kinds
     set result {}
-    foreach kind $kinds {
+    foreach kind [dict keys $ownTables] {
         set ownTable [dict get $ownTables $kind]
         set kitTable [dict get $kitTables $kind]
         set chosen [loads $ownTable [dict get $ownUnits cap_scale] $kitTable [dict get $kitUnits cap_scale]]

@@ -46,14 +46,18 @@ proc ::twindle::char::users::cell_entries {corner cell usersPath writtenPath {de
     dict for {arcName arc} [dict get $description arcs] {
         set pin [dict get $arc pin]
         set related [dict get $arc related]
-        set shipped [::twindle::char::corner::arc_tables $corner $cell $pin $related]
-        set written [::twindle::char::accuracy::liberty_arc $writtenPath $cell $pin $related]
+        set arcKinds [::twindle::char::cells::table_kinds $arc]
+        set shipped [::twindle::char::corner::arc_tables $corner $cell $pin $related $arcKinds]
+        set written [::twindle::char::accuracy::liberty_arc $writtenPath $cell $pin $related $arcKinds]
         if {[catch {::twindle::char::accuracy::slowest_points $rows $cell $arcName \
-                [dict keys [dict get $arc states]] "users' points"} points]} {
+                [dict keys [dict get $arc states]] "users' points" $arcKinds} points]} {
             error "$usersPath: $points"
         }
         foreach point $points {
             foreach {kind edge table} $kinds {
+                if {$kind ni $arcKinds} {
+                    continue
+                }
                 set measured [dict get $point $kind]
                 if {!($measured > 0)} {
                     error "$usersPath: $cell $arcName $kind is $measured s, not positive"

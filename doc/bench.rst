@@ -27,7 +27,7 @@ Files
    * - ``char/plan.tcl``
      - chunks of the grid and of the users' points, their points and first estimates, and their cost
    * - ``char/decks.tcl``
-     - deck text from the templates in ``char/decks/`` (``clk_to_q``, ``follow``, ``combinational`` and ``pin_capacitance``)
+     - deck text from the templates in ``char/decks/`` (``clk_to_q``, ``follow``, ``combinational``, ``clear`` and ``pin_capacitance``)
    * - ``char/results.tcl``
      - ngspice output to result rows
    * - ``char/rows.tcl`` and ``char/stamp.tcl``
@@ -77,6 +77,13 @@ A cell with an ``ff``, ``latch`` or ``statetable`` group is a register, and any 
 OpenSTA times an instance with the last library read that holds its cell, and the timed paths read the registers' file last. A combinational cell in that file would replace the shipped tables of the gated paths, which must keep them. ``make library-in-use`` therefore also reads each path design as the path flow does and fails unless ``report_dcalc`` and the calculator return the shipped table value for every instance that is not a register of the written file. The plain view writes registers only (``twindle_plain__CORNER``), and a combinational cell is refused there.
 
 ``make study-comb`` runs the three cells at both corners and writes the comb libraries. ``make study-comb-reference`` then runs ``signoff run signoff/twindle_comb.toml --only reference``, whose verdicts gate nothing, and writes the kit comparison and the points off the grid to ``build/reports/kit.comb.CORNER.txt`` and ``build/reports/unseen.comb.CORNER.txt``. ``make dcalc-check`` compares the calculator with ``report_dcalc`` on every comb library that is present.
+
+Clear arc
+---------
+
+RESET_B to Q of dfrtp_4 is written as a ``clear`` arc (positive_unate, Q falling) and runs on ``char/decks/clear.sp``. D is held high, and the clock, ramped at the first input-transition index, loads a one. RESET_B then falls (Q falls) and rises, the clock loads a one again, and the second fall of RESET_B is the measured edge. The clock is low whenever RESET_B moves. The high phase of the clock is sized from the shipped CLK to Q tables and the low phase of RESET_B from the shipped clear tables, in the same way as the register deck. Four intrinsic delays of the clock arc follow each falling clock edge and each release of RESET_B, which leaves the recovery time before the next clock edge. Q must be within 2 % of its rail before the measured fall, before the release and at the end of the run. The step limit and the halving rerun are those of the register decks.
+
+The arc has only ``cell_fall`` and ``fall_transition`` tables, and its input-transition index is that of the shipped clear group of the same corner. Its rows share the columns of the cell's result files, with ``-`` in the rise columns. The writer refuses a ``-`` or an empty field in a fall column, and a number in a rise column of a clear arc. A description is refused before anything runs when a clear deck carries another timing_type or sense, when the ff's clear is not asserted by the related pin going low, or when the held levels do not let the clock load a one. The points off the grid, the users' points and the split fit take the two falling kinds of the arc, and the datasheet writes none in its rise columns. A SPEF deck drives its net through the clock arc of the pin and never through the clear arc.
 
 Finished chunks
 ---------------

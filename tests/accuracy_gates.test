@@ -206,6 +206,26 @@ test unseen-1.4 {a garbled number fails} -body {
     unseen_errors $slow [list $row] 1e-9 1e-12
 } -returnCodes error -result {unseen point: cell_fall '0.47O6e-9' is not a number}
 
+# A clear arc has only its falling tables, and its rows hold no rise values.
+test unseen-2.1 {the falling tables of a clear arc are judged alone} -body {
+    set row {slew 0.3e-9 load 0.05e-12 cell_rise - cell_fall 0.477e-9 rise_transition - fall_transition 0.527e-9}
+    set entries [unseen_errors [dict create cell_fall $delay fall_transition $delay] [list $row] 1e-9 1e-12]
+    list [lmap entry $entries {dict get $entry kind}] [lmap entry $entries {dict get $entry pass}]
+} -result {{cell_fall fall_transition} {1 0}}
+
+test unseen-2.2 {the slowest state of a clear arc is taken on its falling kinds} -body {
+    set rows [list \
+        {arc RESET_B_Q state early slew 1e-10 load 2e-15 cell_rise - cell_fall 3.1e-10 rise_transition - fall_transition 5e-11} \
+        {arc RESET_B_Q state late slew 1e-10 load 2e-15 cell_rise - cell_fall 3.0e-10 rise_transition - fall_transition 6e-11}]
+    set entry [lindex [slowest_points $rows dfrtp_4 RESET_B_Q {early late} "points off the grid" {cell_fall fall_transition}] 0]
+    list [dict get $entry cell_fall_state] [dict get $entry fall_transition_state] [dict exists $entry cell_rise]
+} -result {early late 0}
+
+test unseen-2.3 {the same rows judged on all four kinds fail on the absent rise} -body {
+    set rows [list {arc RESET_B_Q state early slew 1e-10 load 2e-15 cell_rise - cell_fall 3.1e-10 rise_transition - fall_transition 5e-11}]
+    slowest_points $rows dfrtp_4 RESET_B_Q early "points off the grid"
+} -returnCodes error -result {cell_rise '-' of state early is not a number}
+
 # WORST
 set loose {kind cell_rise error 4e-11 allowed 1e-10}
 set tight {kind fall_transition error -1.8e-12 allowed 2e-12}

@@ -15,7 +15,8 @@ file mkdir [file join $scratch extracted]
 set sdfxtp sky130_fd_sc_hd__sdfxtp_1
 set dlxtp sky130_fd_sc_hd__dlxtp_1
 set dlclkp sky130_fd_sc_hd__dlclkp_1
-foreach cell [list $sdfxtp $dlxtp $dlclkp] {
+set dfrtp sky130_fd_sc_hd__dfrtp_4
+foreach cell [list $sdfxtp $dlxtp $dlclkp $dfrtp] {
     file copy [file join $root build extracted $cell.spice] [file join $scratch extracted]
 }
 set tt [corner::load tt_025C_1v80]
@@ -47,7 +48,7 @@ proc stamped {path text} {
 }
 
 # DECK READERS
-# Input sources of a deck by pin: clock, data and input for the three stimulus
+# Input sources of a deck by pin: clock, data, input and clear for the four stimulus
 # shapes, 0 or 1 for a held level, the source text for anything else.
 proc stimulus {deck} {
     set result {}
@@ -65,6 +66,7 @@ proc stimulus {deck} {
             *{data0}*  {set kind data}
             *{fall0}*  {set kind clock}
             *{rise0}*  {set kind input}
+            *{clear0}* {set kind clear}
             default    {set kind $value}
         }
         dict set result $pin $kind
@@ -385,6 +387,280 @@ test unseen-1.4 {a point that lacks one state fails, though every state is there
     set run [accuracy [unseen_build point_short "" [join [lreplace $lines $dropped $dropped] "\n"]\n]]
     list [dict get $run status] [string match "*point * has the states 'd_scd_high d_scd_low scd_d_high', not every state once" [dict get $run stderr]]
 } -result {1 1}
+
+# CLEAR ARC
+# RESET_B to Q of dfrtp_4 takes its input-transition index from the shipped clear group,
+# which has only falling tables.
+test clear-1.1 {the index of the clear arc comes from the RESET_B to Q group} -body {
+    set ss [corner::load ss_n40C_1v28]
+    set groups {}
+    foreach arc [::twindle::arcs $dfrtp -library [dict get $tt library]] {
+        if {[dict get $arc from] eq "RESET_B" && [dict get $arc to] eq "Q"} {
+            lappend groups [list [dict get $arc timing_type] [lsort [dict get $arc kinds]]]
+        }
+    }
+    list $groups [corner::transition_index $tt $dfrtp Q RESET_B] [corner::transition_index $ss $dfrtp Q RESET_B]
+} -result {{{clear {cell_fall fall_transition}}} {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5} {0.01 0.0281727 0.0793701 0.223607 0.629961 1.77477 5.0}}
+
+test clear-1.2 {the clear arc has its own kinds and chunks} -body {
+    set description [cells::load $dfrtp]
+    set chunks [plan::chunks grid $dfrtp $tt extracted $scratch]
+    list [cells::table_kinds [dict get $description arcs RESET_B_Q]] [cells::table_kinds [dict get $description arcs CLK_Q]] \
+        [lmap chunk $chunks {expr {[dict get $chunk kind] eq "register" && [dict get $chunk arc] eq "RESET_B_Q" ?
+            [file tail [dict get $chunk result]] : [continue]}}]
+} -result {{cell_fall fall_transition} {cell_rise cell_fall rise_transition fall_transition} {RESET_B_Q.data_high.s0.tsv RESET_B_Q.data_high.s1.tsv RESET_B_Q.data_high.s2.tsv RESET_B_Q.data_high.s3.tsv RESET_B_Q.data_high.s4.tsv RESET_B_Q.data_high.s5.tsv RESET_B_Q.data_high.s6.tsv RESET_B_Q.data_high.unseen.tsv}}
+
+test clear-2.1 {the clear deck clocks CLK, holds D high and moves RESET_B, at every input transition} -body {
+    set titles [lmap deck [decks $dfrtp RESET_B_Q data_high] {
+        regsub {input transition \S+ ns$} [lindex [split $deck "\n"] 0] {input transition X ns}
+    }]
+    list [lsort -unique [lmap deck [decks $dfrtp RESET_B_Q data_high] {stimulus $deck}]] [lsort -unique $titles] \
+        [lsort -unique [lmap deck [decks $dfrtp RESET_B_Q data_high] {string first "\{\{" $deck}]]
+} -result {{{CLK clock D 1 RESET_B clear}} {{* sky130_fd_sc_hd__dfrtp_4 RESET_B to Q, data_high, tt_025C_1v80, extracted view, input transition X ns}} -1}
+
+test clear-2.2 {RESET_B falls twice, rises once and ramps at the index, CLK at the first index} -body {
+    set deck [lindex [decks $dfrtp RESET_B_Q data_high] 3]
+    list [regsub -all {\s+} [source_text $deck RESET_B] " "] [regsub -all {\s+} [source_text $deck CLK] " "] \
+        [parameter $deck ramp] [parameter $deck clock_ramp]
+} -result {{pwl(0 {vdd} {clear0} {vdd} {clear0+ramp} 0 {release0} 0 {release0+ramp} {vdd} {clear1} {vdd} {clear1+ramp} 0)} {pwl(0 0 {rise0} 0 {rise0+clock_ramp} {vdd} {fall0} {vdd} {fall0+clock_ramp} 0 {rise1} 0 {rise1+clock_ramp} {vdd} {fall1} {vdd} {fall1+clock_ramp} 0)} 2.041233e-10 1.666667e-11}
+
+# Only the second fall of RESET_B is measured, Q must be high before it and low after
+# the first, and no rise is measured at all.
+test clear-2.3 {each run measures the second clear and the levels around it} -body {
+    set shapes {}
+    set misplaced {}
+    foreach deck [decks $dfrtp RESET_B_Q data_high] {
+        set times {}
+        foreach run [runs $deck] {
+            dict set times [dict get $run prefix] $run
+        }
+        foreach {all prefix name rest} [regexp -all -inline -line {^meas tran ([ph]\d+)_(\w+) (.*)$} $deck] {
+            set run [dict get $times $prefix]
+            set clear1 [dict get $run clear1]
+            switch -- $name {
+                q_set {set expected "find v(q) at=$clear1"}
+                q_cleared {set expected "find v(q) at=[dict get $run release0]"}
+                cell_fall {set expected "trig v(reset_b) val=0.9 fall=1 td=$clear1 targ v(q) val=0.9 fall=1 td=$clear1"}
+                fall_transition {set expected "trig v(q) val=1.44 fall=1 td=$clear1 targ v(q) val=0.36 fall=1 td=$clear1"}
+                q_low {set expected "*"}
+                default {set expected ""}
+            }
+            lappend shapes $name
+            if {![string match $expected $rest]} {
+                lappend misplaced "$prefix $name $rest"
+            }
+        }
+    }
+    list [lsort -unique $shapes] $misplaced
+} -result {{cell_fall fall_transition q_cleared q_low q_set} {}}
+
+test clear-2.4 {CLK is low while RESET_B moves, and RESET_B is high while CLK rises, at every point} -body {
+    set checked 0
+    set problems {}
+    foreach deck [decks $dfrtp RESET_B_Q data_high] {
+        set clockRamp [parameter $deck clock_ramp]
+        foreach run [runs $deck] {
+            incr checked
+            dict with run {
+                set edges [list clear0 $clear0 [expr {$clear0 + $ramp}] release0 $release0 [expr {$release0 + $ramp}] \
+                    clear1 $clear1 [expr {$clear1 + $ramp}]]
+                set lows [list [expr {$fall0 + $clockRamp}] $rise1 [expr {$fall1 + $clockRamp}] Inf]
+                foreach {edge start end} $edges {
+                    set inside 0
+                    foreach {low high} $lows {
+                        if {$start >= $low && $end <= $high} {
+                            set inside 1
+                        }
+                    }
+                    if {!$inside} {
+                        lappend problems "$prefix $edge from $start to $end"
+                    }
+                }
+                if {!($rise1 > $release0 + $ramp && $rise0 < $clear0)} {
+                    lappend problems "$prefix clock edge while RESET_B is low"
+                }
+            }
+        }
+    }
+    set expected [expr {[llength [decks $dfrtp RESET_B_Q data_high]] * ([llength [::twindle::char::grid::loads]] + 1)}]
+    list [expr {$checked == $expected}] $problems
+} -result {1 {}}
+
+test clear-2.5 {the fastest point runs again at half its step limit} -body {
+    set result {}
+    foreach deck [decks $dfrtp RESET_B_Q data_high] {
+        set steps [lmap {all step} [regexp -all -inline -line {^tran (\S+) } $deck] {set step}]
+        set prefixes [lmap run [runs $deck] {dict get $run prefix}]
+        set fastest [lsearch -exact $steps [tcl::mathfunc::min {*}[lrange $steps 0 end-1]]]
+        lappend result [expr {[lindex $prefixes end] eq "h$fastest" && abs([lindex $steps end] - [lindex $steps $fastest] / 2.0) <= 1e-6 * [lindex $steps end]}]
+    }
+    lsort -unique $result
+} -result 1
+
+# CLEAR TIMELINE
+# Clock arc and clear arc estimates of tt at 10 ps and 1 fF, of ss at 5 ns and 223.6 fF,
+# and two lopsided sets. The times are sums, so a gap is compared with its bound within
+# a part in 1e9.
+proc at_least {gap bound} {
+    expr {$gap >= $bound * (1 - 1e-9)}
+}
+
+foreach {number ramp clockRamp delay transition clockDelay clockTransition intrinsic} {
+    1 1.666667e-11 1.666667e-11 2.7e-10 5.3e-11 3.5e-10 3.0e-11 3.5e-10
+    2 8.333333e-9  1.666667e-11 7.1e-9  1.06e-9 4.2e-9  1.5e-9  2.4e-9
+    3 8.333333e-9  1.666667e-11 1.0e-12 1.0e-12 1.0e-12 1.0e-12 1.0e-12
+    4 1.0e-12      1.0e-12      1.5e-9  3.0e-9  2.0e-9  4.0e-9  1.0e-9
+} {
+    test clear-3.$number "timeline of ramp $ramp, delay $delay, clock delay $clockDelay" -body {
+        set timeline [method::clear_timeline $ramp $clockRamp $delay $transition $clockDelay $clockTransition $intrinsic]
+        set clockNeed [expr {$clockRamp / 2.0 + $clockDelay + 2.3 * $clockTransition}]
+        set clearNeed [expr {$ramp / 2.0 + $delay + 2.3 * $transition}]
+        dict with timeline {
+            list [expr {0 < $rise0 && $rise0 < $fall0 && $fall0 < $clear0 && $clear0 < $release0 && $release0 < $rise1
+                    && $rise1 < $fall1 && $fall1 < $clear1 && $clear1 < $stop}] \
+                [expr {[at_least [expr {$fall0 - $rise0}] $clockNeed] && [at_least [expr {$fall1 - $rise1}] $clockNeed]}] \
+                [expr {[at_least [expr {$release0 - $clear0}] $clearNeed] && [at_least [expr {$stop - $clear1}] $clearNeed]}] \
+                [expr {[at_least [expr {$clear0 - $fall0}] [expr {$clockRamp + 4 * $intrinsic}]]
+                    && [at_least [expr {$clear1 - $fall1}] [expr {$clockRamp + 4 * $intrinsic}]]
+                    && [at_least [expr {$rise1 - $release0}] [expr {$ramp + 4 * $intrinsic}]]}] \
+                [expr {$fall_open == $clear1 && $fall_close == $stop && $cleared == $release0}] \
+                [dict exists $timeline rise_open]
+        }
+    } -result {1 1 1 1 1 0}
+}
+
+# CLEAR RESULTS
+# Index 0 of the tt corner. The canned output is the log of that chunk's deck, cut to
+# its measures as the CLK to Q case is.
+set clearChunk [plan::register $dfrtp $tt extracted RESET_B_Q data_high 0 $scratch]
+set clearOutput [read_text [file join $root tests cases bench dfrtp_4_clear_tt_s0.out]]
+
+proc clear_edited {name line} {
+    regsub -line "^$name\\s+=.*\n" $::clearOutput [expr {$line eq "" ? "" : "$line\n"}]
+}
+
+proc clear_error {text} {
+    catch {results::register $::clearChunk $::tt $text} message
+    return $message
+}
+
+test clear-4.1 {values of the canned clear run, without rise values} -body {
+    set rows [results::register $clearChunk $tt $clearOutput]
+    set row [lindex $rows 0]
+    list [llength $rows] [lsort [dict keys $row]] [dict get $row cell_fall] [dict get $row fall_transition] \
+        [dict get [lindex $rows 5] cell_fall]
+} -result {6 {cell_fall fall_transition load slew step} 2.785276e-10 5.669108e-11 5.559399e-10}
+
+test clear-4.2 {a missing fall measure fails} -body {
+    clear_error [clear_edited p2_cell_fall ""]
+} -match glob -result {point * 8.705 fF: measure p2_cell_fall missing}
+
+test clear-4.3 {a failed fall measure fails} -body {
+    clear_error [clear_edited p3_fall_transition "Error: measure  p3_fall_transition  trig(TRIG) : out of interval\n meas tran p3_fall_transition trig v(q) val=1.44 fall=1 td=1.540706e-08 targ v(q) val=0.36 fall=1 td=1.540706e-08 failed!"]
+} -match glob -result {point * 25.69 fF: measure p3_fall_transition failed}
+
+test clear-4.4 {a garbled fall measure fails} -body {
+    clear_error [clear_edited p1_cell_fall "p1_cell_fall        =  2.87680S-10 targ=  7.442559e-09 trig=  7.154878e-09"]
+} -match glob -result {point * 2.951 fF: measure p1_cell_fall garbled value '2.87680S-10'}
+
+test clear-4.5 {a fall before the second clear fails its window} -body {
+    clear_error [clear_edited p0_cell_fall "p0_cell_fall        =  2.785276e-10 targ=  2.694669e-09 trig=  2.416141e-09"]
+} -match glob -result {point * 1 fF: measure cell_fall: trig at 2.416e-09 s is outside its window*}
+
+test clear-4.6 {a missing level after the first clear fails} -body {
+    clear_error [clear_edited p4_q_cleared ""]
+} -match glob -result {point * 75.79 fF: measure p4_q_cleared missing}
+
+# Q must be within 36 mV of its rail, 2 % of 1.8 V.
+foreach {number name value verdict} {
+    1 p1_q_set     1.764500e+00 pass
+    2 p1_q_set     1.763500e+00 fail
+    3 p2_q_cleared 3.550000e-02 pass
+    4 p2_q_cleared 3.650000e-02 fail
+    5 p5_q_low     3.550000e-02 pass
+    6 p5_q_low     3.650000e-02 fail
+} {
+    test clear-5.$number "$name at $value V must $verdict" -body {
+        set code [catch {results::register $clearChunk $tt [clear_edited $name "$name = $value"]} message]
+        list $code [string match "point * fF: Q * has not settled within 2.0 % of the *" $message]
+    } -result [expr {$verdict eq "pass" ? {0 0} : {1 1}}]
+}
+
+# The halving rerun may move p0_cell_fall (278.5276 ps) by 0.5 % of the larger value.
+foreach {number value verdict} {
+    1 2.799200e-10 pass
+    2 2.799400e-10 fail
+    3 2.771400e-10 pass
+    4 2.771300e-10 fail
+} {
+    test clear-6.$number "h0_cell_fall at $value s must $verdict" -body {
+        set code [catch {results::register $clearChunk $tt [clear_edited h0_cell_fall "h0_cell_fall = $value targ=  7.339984e-09 trig=  7.061452e-09"]} message]
+        list $code [string match "cell_fall changes from 2.7853e-10 to *" $message]
+    } -result [expr {$verdict eq "pass" ? {0 0} : {1 1}}]
+}
+
+test clear-6.5 {a missing halving rerun fails} -body {
+    clear_error [regsub -all -line {^h0_.*\n} $clearOutput {}]
+} -result {halving rerun: measure h0_q_set missing}
+
+test clear-7.1 {the finished chunk writes its rise columns as absent} -body {
+    set chunk [dict replace $clearChunk result [file join $scratch finished RESET_B_Q.data_high.s0.tsv]]
+    results::finish $chunk $tt {deck 0123} $clearOutput 0
+    set rows [rows::read [dict get $chunk result]]
+    list [llength $rows] [lsort -unique [lmap row $rows {list [dict get $row cell_rise] [dict get $row rise_transition]}]] \
+        [dict get [lindex $rows 0] cell_fall] [dict get [lindex $rows 0] arc]
+} -result {6 {{- -}} 2.785276e-10 RESET_B_Q}
+
+# CLEAR DESCRIPTIONS
+set shippedCells $::twindle::char::cells::root
+set dfrtpText [read_text [cells::path $dfrtp]]
+
+proc load_edited {name cell description} {
+    set folder [file join $::scratch descriptions $name]
+    write_text [file join $folder $cell.tcl] $description
+    set ::twindle::char::cells::root $folder
+    try {
+        cells::load $cell
+    } finally {
+        set ::twindle::char::cells::root $::shippedCells
+    }
+}
+
+foreach {number problem from to expected} {
+    1 {a negative-unate clear} {timing_sense positive_unate} {timing_sense negative_unate}
+      {*arc RESET_B_Q has the sense 'negative_unate', but a clear arc is positive_unate}
+    2 {a clear deck of another timing_type} {timing_type clear} {timing_type rising_edge}
+      {*arc RESET_B_Q has the timing_type 'rising_edge' on the deck 'clear', and only the clear deck measures a clear arc}
+    3 {a clear timing_type on the clock deck} {timing_type rising_edge} {timing_type clear}
+      {*arc CLK_Q has the timing_type 'clear' on the deck 'clk_to_q', and only the clear deck measures a clear arc}
+    4 {D held low} {hold {D 1}} {hold {D 0}}
+      {*side state 'data_high' loads 0 through next_state 'D', not the one that the clear pulls low}
+    5 {D left free} {hold {D 1}} {hold {}}
+      {*side state 'data_high' leaves D free}
+    6 {no clock} {clock CLK} {}
+      {*side state 'data_high' has no clock pin}
+    7 {another clock} {clock CLK} {clock RESET_B}
+      {*side state 'data_high' clocks RESET_B, but the ff is clocked on CLK}
+    8 {a clear asserted high} {clear !RESET_B} {clear RESET_B}
+      {*clear 'RESET_B' gives 0 1 for RESET_B at 0 and 1, not 1 0}
+    9 {an ff without a clear} {clear !RESET_B clocked_on} {clocked_on}
+      {*arc RESET_B_Q clears a cell whose ff has no clear, clocked_on and next_state}
+    10 {a data pin} {states {data_high {hold {D 1}}}} {states {data_high {hold {D 1} data RESET_B}}}
+      {*side state 'data_high' has the data pin RESET_B, which a clear deck does not drive}
+    11 {the clock held} {hold {D 1}} {hold {D 1 CLK 0}}
+      {*side state 'data_high' holds CLK, which the stimulus drives}
+} {
+    test clear-8.$number "$problem fails" -body {
+        if {[string first $from $dfrtpText] < 0} {
+            error "the dfrtp_4 description has no '$from'"
+        }
+        load_edited clear_$number $dfrtp [string map [list $from $to] $dfrtpText]
+    } -returnCodes error -match glob -result $expected
+}
+
+test clear-8.12 {the same copy unedited loads} -body {
+    dict get [load_edited clear_unedited $dfrtp $dfrtpText] arcs RESET_B_Q timing_type
+} -result clear
 
 set failures $::tcltest::numTests(Failed)
 cleanupTests

@@ -226,7 +226,7 @@ foreach {number problem from to expected} {
     7 {no deck} {deck combinational} {}
       {*arc A_Y has no deck}
     8 {an unknown deck} {deck combinational} {deck nokit}
-      {*arc A_Y has the deck 'nokit', not one of clk_to_q, follow, combinational}
+      {*arc A_Y has the deck 'nokit', not one of clk_to_q, follow, combinational, clear}
     9 {a register deck} {deck combinational} {deck clk_to_q}
       {*arc A_Y has the deck 'clk_to_q', which is not for a combinational cell}
     10 {a garbled function} {function "!(A&B)"} {function "!(A&&B)"}

@@ -82,24 +82,35 @@ proc signed {} {
     return $signed
 }
 
-# Figures of one arc straight from its tables, at the first transition and third load index.
+# Figures of one arc straight from its tables, at the first transition and third load
+# index, and none for a kind that the arc has no table of.
 proc table_figures {path cell from to} {
     set library [twindle::read_liberty $path]
     set scale [expr {[dict get [twindle::units $library] time_scale] / 1e-12}]
-    lmap kind $::kinds {
-        set table [twindle::table $cell $from $to $kind -library $library]
-        if {[dict get $table variables] ne {input_net_transition total_output_net_capacitance} ||
-                [lindex [dict get $table index_1] 0] != 0.01 || [lindex [dict get $table index_2] 2] != 0.008705} {
-            error "$path: $kind from $from to $to is not on the 0.01 ns by 0.008705 pF grid"
+    set present {}
+    foreach arc [twindle::arcs $cell -library $library] {
+        if {[dict get $arc from] eq $from && [dict get $arc to] eq $to} {
+            lappend present {*}[dict get $arc kinds]
         }
-        format %.1f [expr {[lindex [dict get $table values] 0 2] * $scale}]
+    }
+    lmap kind $::kinds {
+        if {$kind ni $present} {
+            set figure none
+        } else {
+            set table [twindle::table $cell $from $to $kind -library $library]
+            if {[dict get $table variables] ne {input_net_transition total_output_net_capacitance} ||
+                    [lindex [dict get $table index_1] 0] != 0.01 || [lindex [dict get $table index_2] 2] != 0.008705} {
+                error "$path: $kind from $from to $to is not on the 0.01 ns by 0.008705 pF grid"
+            }
+            set figure [format %.1f [expr {[lindex [dict get $table values] 0 2] * $scale}]]
+        }
     }
 }
 
 # COMMAND
 test datasheet-1.1 {one row per delay arc of the six cells} -body {
     lmap row [rows [signed]] {lrange $row 0 3}
-} -result [list {tt_025C_1v80 dfxtp 1 {CLK to Q}} {tt_025C_1v80 dfrtp 4 {CLK to Q}} \
+} -result [list {tt_025C_1v80 dfxtp 1 {CLK to Q}} {tt_025C_1v80 dfrtp 4 {CLK to Q}} {tt_025C_1v80 dfrtp 4 {RESET_B to Q}} \
     {tt_025C_1v80 sdfxtp 1 {CLK to Q}} {tt_025C_1v80 edfxtp 1 {CLK to Q}} {tt_025C_1v80 dlxtp 1 {D to Q}} \
     {tt_025C_1v80 dlxtp 1 {GATE to Q}} {tt_025C_1v80 dlclkp 1 {CLK to GCLK}}]
 
@@ -137,6 +148,14 @@ test datasheet-1.7 {the introduction gives the point, the thresholds and the run
         [regexp -line {^    tclsh \S+datasheet\.tcl -corners tt_025C_1v80 -cells } $text] \
         [regexp {written on \d{4}-\d\d-\d\d \d\d:\d\d UTC} $text]
 } -result {1 1 1 1 1}
+
+test datasheet-1.10 {the clear arc reads none for its rise figures and says why} -body {
+    set path [file join $build lib extracted $corner sky130_fd_sc_hd__dfrtp_4.lib]
+    set figures [row [signed] $corner dfrtp 4 {RESET_B to Q}]
+    list [lindex $figures 0] [lindex $figures 2] [expr {$figures eq [table_figures $path sky130_fd_sc_hd__dfrtp_4 RESET_B Q]}] \
+        [string is double -strict [lindex $figures 1]] \
+        [regexp {A clear arc \(RESET_B to Q of dfrtp_4\) only pulls its output low and has no rise tables, so its rise figures read none\.} [signed]]
+} -result {none none 1 1 1}
 
 test datasheet-1.8 {a library in ps and fF gives the same figures in ps} -body {
     set run [datasheet -corners $corner -cells sky130_fd_sc_hd__dfxtp_1 -build [file join $cases ps_ff]]

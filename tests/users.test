@@ -285,6 +285,29 @@ test last-1.2 {a table without a load axis fails} -body {
     users::last_load {variables {input_net_transition related_pin_transition} index_1 {0.01 0.09} index_2 {0.1 0.2}}
 } -returnCodes error -result {table has no total_output_net_capacitance axis}
 
+# CLEAR ARC
+# The same case taken as a clear arc, with its rise columns absent, is compared on its
+# two falling kinds only, at the same values as before.
+test clear-1.1 {a clear arc is compared on its falling kinds} -body {
+    set lines [lmap line [split [string trimright [string range [read_text $usersPath] [string first "\n" [read_text $usersPath]]+1 end] "\n"] "\n"] {
+        set fields [split $line \t]
+        if {[lindex $fields 0] eq "CLK_Q"} {
+            lset fields 4 -
+            lset fields 6 -
+        }
+        join $fields \t
+    }]
+    set text "[join $lines "\n"]\n"
+    set path [file join $scratch clear.users.tsv]
+    write_text $path "[rows::stamp_line [list rows [rows::digest $text]]]\n$text"
+    set clear {arcs {CLK_Q {pin Q related CLK timing_type clear states {low {} high {}}}}}
+    set found [entries $path "" $clear]
+    set before [entries]
+    list [lsort -unique [lmap entry $found {dict get $entry kind}]] [llength $found] \
+        [expr {[lmap entry $found {dict get $entry shipped_error}] eq
+            [lmap entry $before {expr {[dict get $entry kind] in {cell_fall fall_transition} ? [dict get $entry shipped_error] : [continue]}}]}]
+} -result {{cell_fall fall_transition} 20 1}
+
 # BROKEN INPUTS
 proc variant {name lines} {
     set text "[join $lines "\n"]\n"

@@ -587,6 +587,76 @@ test writer-9.9 {a statetable without a node fails} -setup {
     list [catch {::twindle::char::writer::write_cell extracted $tt $dfxtp $build $description} message] $message
 } -result {1 {sky130_fd_sc_hd__dfxtp_1: statetable has no node}}
 
+# CLEAR ARC
+# RESET_B_Q of the dfrtp_4 case has only cell_fall and fall_transition, with its rise
+# columns absent.
+proc TimingGroups {path cell pin} {
+    set result {}
+    foreach timing [::twindle::children [PinGroup $path $cell $pin] timing] {
+        set kinds [lmap child [dict get $timing groups] {dict get $child type}]
+        lappend result [list [::twindle::attribute $timing related_pin] [::twindle::attribute $timing timing_type] \
+            [::twindle::attribute $timing timing_sense] $kinds]
+    }
+    return $result
+}
+
+proc ClearTables {path} {
+    foreach timing [::twindle::children [PinGroup $path $::dfrtp Q] timing] {
+        if {[::twindle::attribute $timing related_pin] eq "RESET_B"} {
+            return [lmap kind {cell_fall fall_transition} {
+                lmap row [::twindle::attribute [lindex [::twindle::children $timing $kind] 0] values] {
+                    ::twindle::numbers $row $path
+                }
+            }]
+        }
+    }
+    error "$path: no timing group from RESET_B"
+}
+
+test writer-10.1 {a clear arc is written with only its two falling tables} -setup {
+    set build [Fresh clear_arc]
+    Stage $build $dfrtp
+} -body {
+    set path [::twindle::char::writer::write_cell extracted $tt $dfrtp $build]
+    list [TimingGroups $path $dfrtp Q] [ClearTables $path]
+} -result {{{CLK rising_edge non_unate {cell_rise cell_fall rise_transition fall_transition}} {RESET_B clear positive_unate {cell_fall fall_transition}}} {{{0.278 0.55} {0.912 1.19}} {{0.0567 0.264} {0.08 0.27}}}}
+
+test writer-10.2 {the states sidecar leaves the rise of the clear arc absent} -setup {
+    set build [Fresh clear_states]
+    Stage $build $dfrtp
+    ::twindle::char::writer::write_cell extracted $tt $dfrtp $build
+} -body {
+    set rows [::twindle::char::rows::read [::twindle::char::writer::states_path extracted tt_025C_1v80 $dfrtp $build]]
+    lsort -unique [lmap row $rows {list [dict get $row arc] [dict get $row cell_rise] [dict get $row cell_fall] [dict get $row rise_transition]}]
+} -result {{CLK_Q reset_released reset_released reset_released} {RESET_B_Q - data_high -}}
+
+# The fall columns of the clear row at 1.5 ns and 1 fF, and its rise columns.
+foreach {number problem from to expected} {
+    1 {an absent fall delay} "\t-\t9.120000e-10\t" "\t-\t-\t"
+      {*sky130_fd_sc_hd__dfrtp_4.tsv: row 7, RESET_B_Q has no cell_fall}
+    2 {an absent fall transition} "\t8.000000e-11\t4.000000e-12" "\t-\t4.000000e-12"
+      {*sky130_fd_sc_hd__dfrtp_4.tsv: row 7, RESET_B_Q has no fall_transition}
+    3 {an empty fall delay} "\t-\t9.120000e-10\t" "\t-\t\t"
+      {*sky130_fd_sc_hd__dfrtp_4.tsv: row 7, cell_fall: '' is not a number}
+    4 {a rise delay of the clear arc} "\t1.000000e-15\t-\t9.120000e-10\t" "\t1.000000e-15\t5.0e-10\t9.120000e-10\t"
+      {*sky130_fd_sc_hd__dfrtp_4.tsv: row 7, cell_rise of RESET_B_Q is '5.0e-10', but a clear arc has no cell_rise table}
+    5 {an absent rise delay of the clock arc} "\t1.000000e-15\t5.730000e-10\t" "\t1.000000e-15\t-\t"
+      {*sky130_fd_sc_hd__dfrtp_4.tsv: row 3, CLK_Q has no cell_rise}
+} {
+    test writer-10.[expr {$number + 2}] "$problem fails and writes nothing" -setup {
+        set build [Fresh clear_broken_$number]
+        set text [CaseText $dfrtp]
+        if {[string first $from $text] < 0} {
+            error "the dfrtp_4 case has no '$from'"
+        }
+        Stage $build $dfrtp [string map [list $from $to] $text]
+    } -body {
+        set failed [catch {::twindle::char::writer::write_cell extracted $tt $dfrtp $build} message]
+        list $failed [expr {[string match $expected $message] ? "named" : $message}] \
+            [file exists [::twindle::char::writer::cell_path extracted tt_025C_1v80 $dfrtp $build]]
+    } -result {1 named 0}
+}
+
 # CLEANUP
 file delete -force $scratch
 set failures $::tcltest::numTests(Failed)

@@ -17,6 +17,15 @@ arcs {
         timing_sense non_unate
         states {reset_released {hold {RESET_B 1}}}
     }
+    RESET_B_Q {
+        deck clear
+        pin Q
+        related RESET_B
+        clock CLK
+        timing_type clear
+        timing_sense positive_unate
+        states {data_high {hold {D 1}}}
+    }
 }
 capacitance {
     CLK {D 0 RESET_B 1}

@@ -1,6 +1,6 @@
 # Twindle
 
-Twindle characterises six sky130_fd_sc_hd sequential cells in ngspice and writes NLDM Liberty for them, at the kit's typical corner (tt_025C_1v80) and at the lowest supply among the kit's shipped hd corners (ss_n40C_1v28). The cells are dfxtp_1, dfrtp_4, sdfxtp_1 and edfxtp_1 (CLK to Q), dlxtp_1 (D to Q and GATE to Q) and dlclkp_1 (CLK to GCLK). The tt library is signed. The ss tables miss the kit median and are kept as a study, listed in `signoff/pending`. The Tcl delay calculator in `tcl/twindle` reads these tables and the shipped ones, inside `sta` or `tclsh`, agrees with `report_dcalc`, and times register-to-register paths, which agree with ngspice within 10 % (see the note Timed paths). It reads SPEF and times RC nets with an effective capacitance and a wire delay to each load pin (note SPEF loads).
+Twindle characterises six sky130_fd_sc_hd sequential cells in ngspice and writes NLDM Liberty for them, at the kit's typical corner (tt_025C_1v80) and at the lowest supply among the kit's shipped hd corners (ss_n40C_1v28). The cells are dfxtp_1, dfrtp_4, sdfxtp_1 and edfxtp_1 (CLK to Q, and RESET_B to Q of dfrtp_4 as a clear arc), dlxtp_1 (D to Q and GATE to Q) and dlclkp_1 (CLK to GCLK). The tt library is signed. The ss tables miss the kit median and are kept as a study, listed in `signoff/pending`. The Tcl delay calculator in `tcl/twindle` reads these tables and the shipped ones, inside `sta` or `tclsh`, agrees with `report_dcalc`, and times register-to-register paths, which agree with ngspice within 10 % (see the note Timed paths). It reads SPEF and times RC nets with an effective capacitance and a wire delay to each load pin (note SPEF loads).
 
 The bench simulates the netlist that Magic extracts from the kit's layout (`signoff extract`), with the combined sky130 model library. Thresholds, slew derate and units are read from the shipped Liberty header of the same corner and written back unchanged. The input-transition index is the shipped one of each arc, and the load index is the log-spaced sweep of 1, 2.951, 8.705, 25.69, 75.79 and 223.6 fF. Every table value comes from our own ngspice runs.
 
