@@ -105,6 +105,15 @@ test network-1.7 {two SPEF nodes that fold to one SPICE node fail} -body {
 } -returnCodes error -result {net rc: nodes rc:1 and RC_1 are both n_rc_1 in the deck}
 
 # DECKS
+test driver-1.1 {a dfrtp_4 net is driven through the clock arc of Q, never the clear arc} -body {
+    set handle [::twindle::spef::read [file join $cases pi.dfrtp_4.spef]]
+    set driving [spef_net::driver_arc [::twindle::spef::net $handle rc] [dict get [::twindle::spef::units $handle] delimiter]]
+    list [dict get $driving cell] [dict get $driving pin] [dict get $driving arc related] [dict get $driving arc deck] \
+        [lsort [lmap {name arc} [dict get [cells::load sky130_fd_sc_hd__dfrtp_4] arcs] {
+            expr {[dict get $arc pin] eq "Q" ? $name : [continue]}
+        }]]
+} -result {sky130_fd_sc_hd__dfrtp_4 Q CLK clk_to_q {CLK_Q RESET_B_Q}}
+
 test deck-1.1 {the pi deck of dfxtp_1 starts with its title and holds the net as read} -body {
     set text [spef_net::deck [point pi dfxtp_1 0.04]]
     list [lindex [split $text \n] 0] [elements $text] [regexp -all -inline -line {^X.*$} $text]
