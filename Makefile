@@ -194,7 +194,7 @@ study-ss-reference:
 LOGS         = $(BUILD)/logs
 GATE_MISSED := exit 1
 check: GATE_MISSED := true
-check: liberty dcalc-check yosys-mapping timed-paths timed-paths-spef spef-opensta spef-compare
+check: liberty dcalc-check checks-compare yosys-mapping timed-paths timed-paths-spef spef-opensta spef-compare
 	$(TCLSH) tests/all.tcl
 
 # the flows read the library that liberty writes
@@ -219,9 +219,9 @@ dcalc-check:
 	echo "dcalc-check: $$runs runs, $$failed failed"; \
 	[ $$failed -eq 0 ]; } 2>&1 | tee $(LOGS)/dcalc-check.log || $(GATE_MISSED)
 
-# Setup and hold of the timed-path designs against report_checks. The shipped library
-# alone by default, or CHECKS_LIBS read after it, whose first file holds the registers.
-CHECKS_LIBS ?=
+# Setup and hold of the timed-path designs against report_checks, with the written
+# library read after the shipped one. CHECKS_LIBS= runs the shipped library alone.
+CHECKS_LIBS ?= $(SIGNED:%=$(BUILD)/lib/twindle__%.lib)
 
 checks-compare:
 	@mkdir -p $(LOGS); set -o pipefail; \

@@ -370,6 +370,21 @@ test flow-1.2 {a missing library fails the comparison} -body {
 } -result "1 {{checks: FAILED setup: library [file join $cases nokit.lib] is missing} {checks: 0 compared, 1 failed}}"
 
 set failures $::tcltest::numTests(Failed)
+# CHECKS AGAINST REPORT_CHECKS
+# make check runs make checks-compare on the written library first and keeps its log. A
+# missing log or a summary that is not the last line fails.
+test checks-log-1.1 {every setup and hold check of the timed-path designs agrees with report_checks} -body {
+    set log [file join $root build logs checks-compare.log]
+    if {![file exists $log]} {
+        error "$log: missing, make check runs make checks-compare first"
+    }
+    set channel [open $log r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set last [lindex $lines end]
+    list [regexp {^checks: ([0-9]+) compared, 0 failed$} $last -> count] [expr {[info exists count] && $count > 0}]
+} -result {1 1}
+
 cleanupTests
 file delete -force $scratch
 if {$failures > 0} {

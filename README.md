@@ -1,6 +1,6 @@
 # Twindle
 
-Twindle characterises six sky130_fd_sc_hd sequential cells in ngspice and writes NLDM Liberty for them, at the kit's typical corner (tt_025C_1v80) and at the lowest supply among the kit's shipped hd corners (ss_n40C_1v28). The cells are dfxtp_1, dfrtp_4, sdfxtp_1 and edfxtp_1 (CLK to Q, and RESET_B to Q of dfrtp_4 as a clear arc), dlxtp_1 (D to Q and GATE to Q) and dlclkp_1 (CLK to GCLK). The tt library is signed. The ss tables miss the kit median and are kept as a study, listed in `signoff/pending`. The Tcl delay calculator in `tcl/twindle` reads these tables and the shipped ones, inside `sta` or `tclsh`, agrees with `report_dcalc`, and times register-to-register paths, which agree with ngspice within 10 % (see the note Timed paths). It reads SPEF and times RC nets with an effective capacitance and a wire delay to each load pin (note SPEF loads).
+Twindle characterises six sky130_fd_sc_hd sequential cells in ngspice and writes NLDM Liberty for them, at the kit's typical corner (tt_025C_1v80) and at the lowest supply among the kit's shipped hd corners (ss_n40C_1v28). The cells are dfxtp_1, dfrtp_4, sdfxtp_1 and edfxtp_1 (CLK to Q, and RESET_B to Q of dfrtp_4 as a clear arc, with the setup, hold, recovery and removal of their data, enable, scan and reset pins), dlxtp_1 (D to Q and GATE to Q) and dlclkp_1 (CLK to GCLK). The tt library is signed. The ss tables miss the kit median and are kept as a study, listed in `signoff/pending`. The Tcl delay calculator in `tcl/twindle` reads these tables and the shipped ones, inside `sta` or `tclsh`, agrees with `report_dcalc`, and times register-to-register paths, which agree with ngspice within 10 % (see the note Timed paths). It reads SPEF and times RC nets with an effective capacitance and a wire delay to each load pin (note SPEF loads).
 
 The bench simulates the netlist that Magic extracts from the kit's layout (`signoff extract`), with the combined sky130 model library. Thresholds, slew derate and units are read from the shipped Liberty header of the same corner and written back unchanged. The input-transition index is the shipped one of each arc, and the load index is the log-spaced sweep of 1, 2.951, 8.705, 25.69, 75.79 and 223.6 fF. Every table value comes from our own ngspice runs.
 
@@ -9,7 +9,7 @@ The bench simulates the netlist that Magic extracts from the kit's layout (`sign
 | Command | Does |
 | --- | --- |
 | `make` | extracts the netlists, runs the bench and writes the signed library `build/lib/twindle__tt_025C_1v80.lib`, with one file per cell beside it |
-| `make check` | builds the signed library as `make` does, runs `dcalc-check`, `yosys-mapping`, `timed-paths`, `timed-paths-spef`, `spef-opensta` and `spef-compare` with their output in `build/logs/` and `build/reports/`, and then the unit tests (`tclsh tests/all.tcl`), whose last line is `N passed, N failed` |
+| `make check` | builds the signed library as `make` does, runs `dcalc-check`, `checks-compare`, `yosys-mapping`, `timed-paths`, `timed-paths-spef`, `spef-opensta` and `spef-compare` with their output in `build/logs/` and `build/reports/`, and then the unit tests (`tclsh tests/all.tcl`), whose last line is `N passed, N failed` |
 | `make signoff` | runs `signoff run signoff/twindle.toml` on the library just built |
 | `make study` | runs the whole users' corner study outside CI, one step after the other (note Users' corner study) |
 | `make study-ss` | runs the bench at ss_n40C_1v28, which misses the kit median and is a study (`study-ss-sample` runs the three cells that CI runs) |
@@ -24,6 +24,10 @@ The bench simulates the netlist that Magic extracts from the kit's layout (`sign
 | `make study-paths-ss` | times the paths of `designs/paths/` at ss_n40C_1v28 with the shipped and with the bench's own gate tables, against ngspice, as a study |
 | `make probe-output-stage` | reruns one chunk of dfxtp_1 with its output stage widened, in another threshold flavour or with the models' layout stress terms on |
 | `make plots` | redraws the SVG plots in `doc/plots/` with gnuplot from the reference CSVs in `build/` |
+| `make constraints` | runs the setup, hold, recovery and removal bisections of the four flip-flops at tt_025C_1v80 outside CI and writes their results to `char/results/`, which are committed (note Constraints) |
+| `make constraints-study` | the same at ss_n40C_1v28 for dfxtp_1 and dfrtp_4, as a study |
+| `make constraint-check` | checks the stamps of every committed constraint result, runs the committed brackets of one pin of each timing type again and reruns one chunk of each timing type whole, as CI does |
+| `make checks-compare` | compares the calculator's setup and hold checks of the timed-path designs with `report_checks` on the written library |
 | `make accuracy` | the kit median per class and the points off the grid, after signoff |
 | `make dcalc-check` | compares the Tcl delay calculator with `report_dcalc` in `sta`, for every written library and for the kit's inv_1, nand2_1 and buf_2 |
 | `make library-in-use` | confirms that `sta` times each written register with the written tables and not the shipped ones, and every combinational instance of the timed paths with the shipped tables |
