@@ -90,6 +90,8 @@ accuracy:
 	    -report $(BUILD)/reports/kit.$$corner.txt -gate 1 || exit 1; \
 	  $(TCLSH) char/accuracy.tcl unseen -view extracted -corner $$corner -cells "$(CELLS)" \
 	    -report $(BUILD)/reports/unseen.$$corner.txt -gate 1 || exit 1; \
+	  $(TCLSH) char/accuracy.tcl constraints -corner $$corner -csv $(BUILD)/signoff/twindle/models/reference.$$corner.csv \
+	    -report $(BUILD)/reports/constraints.$$corner.txt -data $(BUILD)/reports/constraint_histogram.$$corner.dat || exit 1; \
 	done
 
 # STUDIES
@@ -392,6 +394,10 @@ plots:
 	  $(GNUPLOT) -e "data='$(PLOTS)/trend.$$cell.dat'; output='$(PLOTS)/trend.$$cell.svg'; name='$$cell'" \
 	    $(PLOTS)/trend.gp || exit 1; \
 	done
+	$(TCLSH) char/accuracy.tcl constraints -corner $(SIGNED) -csv $(BUILD)/signoff/twindle/models/reference.$(SIGNED).csv \
+	  -report $(BUILD)/reports/constraints.$(SIGNED).txt -data $(PLOTS)/constraint_histogram.$(SIGNED).dat
+	$(GNUPLOT) -e "data='$(PLOTS)/constraint_histogram.$(SIGNED).dat'; output='$(PLOTS)/constraint_histogram.$(SIGNED).svg'; \
+	  width=10; unit='ps'; heading='Constraints, own - kit per timing type and table'" $(PLOTS)/kit_histogram.gp
 	for pair in $(HISTOGRAMS); do \
 	  label=$${pair%%=*}; \
 	  $(TCLSH) char/accuracy.tcl histogram -corner $${label#comb.} -csv $${pair#*=} \

@@ -7,6 +7,7 @@ proc usage {} {
     puts stderr "       accuracy.tcl split -view VIEW -corner NAME -cells LIST -report FILE -table FILE.tsv \[-build DIR\] \[-kit FILE\]"
     puts stderr "       accuracy.tcl trend -pairs \"CORNER=CSV ...\" -report FILE -table FILE.tsv -data FILE.dat \[-cell-data PREFIX\] \[-cells LIST\] \[-line ss\]"
     puts stderr "       accuracy.tcl histogram -corner NAME -csv FILE -data FILE.dat"
+    puts stderr "       accuracy.tcl constraints -corner NAME -csv FILE -report FILE.txt -data FILE.dat"
     puts stderr "       accuracy.tcl users -view VIEW -corner NAME -cells LIST -report FILE -table FILE \[-build DIR\]"
     exit 2
 }
@@ -186,6 +187,41 @@ proc histogram {arguments} {
     puts "histogram: [dict size $classes] classes at [dict get $options -corner] in [dict get $options -data]"
 }
 
+# CONSTRAINTS AGAINST THE KIT
+# A study figure, with no bar: per class the points, the median difference and the
+# median absolute difference in ps, and the median relative error over the points
+# whose kit value is at least 20 ps from zero. The histogram counts the differences in
+# 10 ps bins.
+proc constraints {arguments} {
+    set options [options {-corner "" -csv "" -report "" -data ""} $arguments {-corner -csv -report -data}]
+    set rows [::twindle::char::accuracy::kit_rows [dict get $options -csv] constraint]
+    set classes [::twindle::char::accuracy::constraint_classes $rows]
+    set corner [dict get $options -corner]
+    set lines [list "Constraints against the kit at $corner, written by char/accuracy.tcl from [dict get $options -csv]" \
+        "Difference is own - kit in ps at the kit's index points. The relative error leaves out points within 20 ps of zero." ""]
+    set relative {}
+    foreach row $rows {
+        if {abs([dict get $row kit_ps]) >= 20.0} {
+            dict lappend relative "[dict get $row timing_type] [dict get $row table]" \
+                [expr {100.0 * abs([dict get $row own_ps] - [dict get $row kit_ps]) / abs([dict get $row kit_ps])}]
+        }
+    }
+    dict for {class differences} $classes {
+        set share [expr {[dict exists $relative $class] ? [format "%5.1f %%" [::twindle::char::accuracy::median [dict get $relative $class]]] : "none"}]
+        set line [format "constraint %s %-32s %3d points, median difference %+7.1f ps, median |difference| %6.1f ps, median |error| %s" \
+            $corner $class [llength $differences] [::twindle::char::accuracy::median $differences] \
+            [::twindle::char::accuracy::median [lmap value $differences {expr {abs($value)}}]] $share]
+        puts $line
+        lappend lines $line
+    }
+    save [dict get $options -report] $lines
+    set table [list "# written by char/accuracy.tcl constraints from [dict get $options -csv] at $corner, own - kit in 10 ps bins"]
+    foreach row [::twindle::char::accuracy::histogram_table $classes 10.0 low_ps] {
+        lappend table [join $row \t]
+    }
+    save [dict get $options -data] $table
+}
+
 # USERS' POINTS
 # Study figures, with no bar and no gate.
 proc users {arguments} {
@@ -226,7 +262,7 @@ proc users {arguments} {
     puts "users: $cornerName, [llength [dict get $options -cells]] cells, $transients transients, [dict get $options -report]"
 }
 
-set commands {kit kit unseen unseen split drive_split trend trend histogram histogram users users}
+set commands {kit kit unseen unseen split drive_split trend trend histogram histogram users users constraints constraints}
 set command [lindex $argv 0]
 if {![dict exists $commands $command]} {
     usage

@@ -132,8 +132,9 @@ proc ::twindle::char::accuracy::histogram {values {width 5.0}} {
 }
 
 # Counts of every class in the same bins, one row per bin from the lowest to the highest
-# that any class reaches, for a plot. The first column is the bin's lower edge in %.
-proc ::twindle::char::accuracy::histogram_table {classes {width 5.0}} {
+# that any class reaches, for a plot. The first column is the bin's lower edge, in %
+# unless another label is given.
+proc ::twindle::char::accuracy::histogram_table {classes {width 5.0} {label low_pct}} {
     if {[dict size $classes] == 0} {
         error "no classes to count"
     }
@@ -144,7 +145,7 @@ proc ::twindle::char::accuracy::histogram_table {classes {width 5.0}} {
         lappend every {*}[dict keys [dict get $counts $class]]
     }
     set every [lsort -integer $every]
-    set rows [list [list low_pct {*}[dict keys $classes]]]
+    set rows [list [list $label {*}[dict keys $classes]]]
     for {set bin [lindex $every 0]} {$bin <= [lindex $every end]} {incr bin} {
         set row [list [format %g [expr {$bin * $width}]]]
         dict for {class binCounts} $counts {
@@ -156,8 +157,14 @@ proc ::twindle::char::accuracy::histogram_table {classes {width 5.0}} {
 }
 
 # KIT COMPARISON
-# Rows of signoff's reference CSV: cell, arc, timing_type, table, index, own_ps, kit_ps.
-proc ::twindle::char::accuracy::kit_rows {path} {
+# Rows of signoff's reference CSV: cell, arc, timing_type, table, index, own_ps, kit_ps,
+# of one family. Delay and transition rows must have a positive kit value. Constraint
+# rows (setup, hold, recovery, removal, width) may have any sign, since the kit's own
+# setup and hold change sign inside one table.
+proc ::twindle::char::accuracy::kit_rows {path {family delay}} {
+    if {$family ni {delay constraint}} {
+        error "family '$family' is not delay or constraint"
+    }
     set lines [split [string trimright [::twindle::read_text $path "reference CSV"] "\n"] "\n"]
     set expected {cell arc timing_type table index own_ps kit_ps}
     if {[split [lindex $lines 0] ,] ne $expected} {
@@ -180,15 +187,38 @@ proc ::twindle::char::accuracy::kit_rows {path} {
                 error "$path:$number: $key '[dict get $row $key]' is not a number"
             }
         }
-        if {!([dict get $row kit_ps] > 0)} {
+        set type [dict get $row timing_type]
+        if {$type in $::twindle::constraint_types} {
+            set rowFamily constraint
+        } elseif {$type in $::twindle::delay_types} {
+            set rowFamily delay
+        } else {
+            error "$path:$number: timing_type '$type' is neither a delay nor a constraint type"
+        }
+        if {$rowFamily ne $family} {
+            continue
+        }
+        if {$family eq "delay" && !([dict get $row kit_ps] > 0)} {
             error "$path:$number: kit value [dict get $row kit_ps] is not positive"
         }
         lappend rows $row
     }
     if {$rows eq ""} {
-        error "$path: no rows"
+        error "$path: no [expr {$family eq "delay" ? "delay or transition" : "constraint"}] rows"
     }
     return $rows
+}
+
+# Constraint classes are one timing_type with one table kind, and their errors are the
+# differences in ps, because a relative error has no meaning where the kit's value
+# crosses zero.
+proc ::twindle::char::accuracy::constraint_classes {rows} {
+    set classes {}
+    foreach row $rows {
+        dict lappend classes "[dict get $row timing_type] [dict get $row table]" \
+            [expr {[dict get $row own_ps] - [dict get $row kit_ps]}]
+    }
+    return $classes
 }
 
 # A class is one arc kind with one table kind, so that no arc hides behind the others.

@@ -57,6 +57,33 @@ test rows-1.1 {a good file reads every row} -body {
     list [llength $rows] [lindex $rows 0] [dict get [lindex $rows end] cell]
 } -result {8 {cell sky130_fd_sc_hd__dfrtp_4 arc CLK-Q timing_type rising_edge table cell_rise index {0 0} own_ps 420 kit_ps 400} sky130_fd_sc_hd__dfxtp_1}
 
+test rows-1.2 {delay rows and constraint rows are read apart, and a negative kit setup is kept} -body {
+    list [llength [kit_rows [case constraints.csv]]] [llength [kit_rows [case constraints.csv] constraint]] \
+        [dict get [lindex [kit_rows [case constraints.csv] constraint] 2] kit_ps]
+} -result {1 4 -28.5}
+
+test rows-1.3 {a file without constraint rows fails when they are asked for} -body {
+    kit_rows [case good.csv] constraint
+} -returnCodes error -result "[case good.csv]: no constraint rows"
+
+test rows-1.4 {an unknown family fails} -body {
+    kit_rows [case good.csv] power
+} -returnCodes error -result {family 'power' is not delay or constraint}
+
+test rows-1.5 {a timing_type that is neither a delay nor a constraint fails} -setup {
+    set path [file join $scratch unknown_type.csv]
+    set channel [open $path w]
+    puts $channel "cell,arc,timing_type,table,index,own_ps,kit_ps\nnokit_dff,CLK-D,skew_rising,rise_constraint,0 0,1,2"
+    close $channel
+} -body {
+    kit_rows $path constraint
+} -returnCodes error -result "$scratch/unknown_type.csv:2: timing_type 'skew_rising' is neither a delay nor a constraint type"
+
+test rows-1.6 {constraint classes hold own - kit in ps, in both signs} -body {
+    set classes [constraint_classes [kit_rows [case constraints.csv] constraint]]
+    list [dict keys $classes] [lmap value [dict get $classes {setup_rising rise_constraint}] {format %.1f $value}]
+} -result {{{setup_rising rise_constraint} {hold_rising rise_constraint} {removal_rising rise_constraint}} {16.9 -14.0}}
+
 test rows-2.1 {a missing file fails} -body {
     kit_rows [case absent.csv]
 } -returnCodes error -result "[case absent.csv]: cannot read the reference CSV"
@@ -79,7 +106,7 @@ test rows-2.5 {a zero kit value fails} -body {
 
 test rows-2.6 {a header with no rows fails} -body {
     kit_rows [case header_only.csv]
-} -returnCodes error -result "[case header_only.csv]: no rows"
+} -returnCodes error -result "[case header_only.csv]: no delay or transition rows"
 
 # KIT CLASSES
 test classes-1.1 {arc and table kind make the class, whatever the cell} -body {

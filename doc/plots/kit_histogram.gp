@@ -1,9 +1,13 @@
 # gnuplot -e "data='kit_histogram.CORNER.dat'; output='kit_histogram.CORNER.svg'" kit_histogram.gp
+# The constraints' histogram of differences in ps also sets width=10; unit='ps'; heading='...'.
 
 if (!exists("data") || !exists("output")) {
     print "kit_histogram.gp: give data='FILE' and output='FILE.svg'"
     exit status 2
 }
+if (!exists("width")) width = 5
+if (!exists("unit")) unit = "%"
+if (!exists("heading")) heading = "Signed kit error (own - kit) / kit per class"
 
 # DATA
 # stats leaves STATS_records undefined when the file is missing, where plot would only warn.
@@ -15,7 +19,7 @@ if (!exists("STATS_records") || STATS_records < 1) {
     exit status 1
 }
 low = STATS_min
-high = STATS_max + 5
+high = STATS_max + width
 stats data using 0 nooutput
 classes = STATS_columns - 1
 across = 4
@@ -26,18 +30,18 @@ rows = (classes + across - 1) / across
 set terminal svg size 1200,(260 * rows + 60) dynamic font "sans,10" background "white"
 set termoption noenhanced
 set output output
-set multiplot layout rows,across title "Signed kit error (own - kit) / kit per class, 5 % bins, points per bin"
+set multiplot layout rows,across title sprintf("%s, %g %s bins, points per bin", heading, width, unit)
 set style fill solid 0.6 border -1
-set boxwidth 5 absolute
+set boxwidth width absolute
 set xrange [low:high]
 set yrange [0:*]
-set xtics 10
+set xtics 10 * width / 5
 set grid ytics
 set key outside top center samplen 1
-set xlabel "error (%)"
+set xlabel sprintf("error (%s)", unit)
 
 do for [column_number=2:classes + 1] {
-    plot data using ($1 + 2.5):(column(column_number)) with boxes linetype ((column_number - 2) % across + 1) title columnheader(column_number)
+    plot data using ($1 + width / 2.0):(column(column_number)) with boxes linetype ((column_number - 2) % across + 1) title columnheader(column_number)
 }
 unset multiplot
 unset output
