@@ -911,7 +911,8 @@ proc ::twindle::char::constraint::committed {cell corner view build {results ""}
             }
             foreach key {related constrained} {
                 if {![Same [dict get $row ${key}_transition] [dict get $point $key]]} {
-                    error "$path: row $number is at a $key transition of [dict get $row ${key}_transition] s, not [dict get $point $key] s"
+                    error "$path: row $number is at a $key transition of [format %.6g [dict get $row ${key}_transition]] s,\
+                        not [format %.6g [dict get $point $key]] s"
                 }
             }
             if {!([dict get $row constraint] > [dict get $row bracket_low])

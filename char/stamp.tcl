@@ -32,6 +32,12 @@ proc ::twindle::char::stamp::file_digest {path} {
     return [dict get $digests $path]
 }
 
+# A file changed during a run, as in the tests, is read again after this.
+proc ::twindle::char::stamp::forget {} {
+    variable digests
+    set digests {}
+}
+
 # Why a chunk must run again, or "" when its result stands under the stamp given.
 proc ::twindle::char::stamp::stale {path stamp} {
     if {![file exists $path]} {

@@ -333,4 +333,142 @@ test tables-1.3 {two rows of one state at a point fail} -body {
     constraint::tables nokit_dff [list [Row low 1e-11 1e-11 5e-11] [Row low 1e-11 1e-11 6e-11]]
 } -returnCodes error -result {nokit_dff D setup_rising rise: state low has two rows at 1e-11 1e-11 s}
 
+# COMMITTED RESULTS
+# A scratch build holds copies of the extracted netlist and the delay results of
+# dfxtp_1, so that the deck stamps equal those of the project's build. Result files are
+# written with synthetic values under the stamps that the bench would give them.
+proc Staged {name} {
+    set build [file join $::scratch $name build]
+    set results [file join $::scratch $name results]
+    file delete -force [file join $::scratch $name]
+    file mkdir [file join $build extracted] [file join $build char extracted tt_025C_1v80]
+    file copy [file join $::root build extracted $::dfxtp.spice] [file join $build extracted]
+    foreach suffix {.tsv .capacitance.tsv} {
+        file copy [file join $::root build char extracted tt_025C_1v80 $::dfxtp$suffix] [file join $build char extracted tt_025C_1v80]
+    }
+    set chunks [constraint::chunks $::dfxtp $::tt extracted $results]
+    foreach chunk $chunks {
+        set deck [constraint::deck $chunk $::tt $build]
+        set stamp [stamp::make $deck $build [decks::inputs $chunk $build]]
+        set stimulus [dict get $chunk stimulus]
+        set rows {}
+        set number 0
+        foreach point [dict get $chunk points] {
+            set value [expr {([dict get $stimulus type] eq "setup_rising" ? 1e-10 : -2e-11) + [dict get $chunk index] * 1e-11 + $number * 1e-12}]
+            lappend rows [dict create pin D timing_type [dict get $stimulus type] edge [dict get $stimulus edge] \
+                state [dict get $stimulus state] related_transition [dict get $point related] \
+                constrained_transition [dict get $point constrained] constraint $value \
+                bracket_low [expr {$value - 0.5 * [constraint::resolution $value]}] reference_delay 3e-10 \
+                verdict transition steps 10 step [dict get $point step]]
+            incr number
+        }
+        rows::write [dict get $chunk result] $::twindle::char::constraint::columns $rows $stamp
+    }
+    return [list $build $results [file join $results extracted tt_025C_1v80 $::dfxtp]]
+}
+
+test committed-1.1 {every planned chunk under its stamp reads back as rows} -constraints netlists -body {
+    lassign [Staged fresh] build results
+    set committed [constraint::committed $dfxtp $tt extracted $build $results]
+    list [dict get $committed present] [llength [dict get $committed rows]]
+} -result {1 36}
+
+test committed-1.2 {a corner without a folder has no constraints} -constraints netlists -body {
+    lassign [Staged absent] build results
+    constraint::committed $dfxtp [corner::load ss_n40C_1v28] extracted $build $results
+} -result {present 0 rows {}}
+
+test committed-2.1 {a missing chunk fails} -constraints netlists -body {
+    lassign [Staged missing] build results folder
+    file delete [file join $folder D.hold_rising.fall.plain.r2.tsv]
+    constraint::committed $dfxtp $tt extracted $build $results
+} -returnCodes error -match glob -result {*D.hold_rising.fall.plain.r2.tsv: missing}
+
+test committed-2.2 {a file that no chunk plans fails} -constraints netlists -body {
+    lassign [Staged extra] build results folder
+    file copy [file join $folder D.hold_rising.fall.plain.r2.tsv] [file join $folder D.hold_rising.fall.plain.r3.tsv]
+    constraint::committed $dfxtp $tt extracted $build $results
+} -returnCodes error -match glob -result {*D.hold_rising.fall.plain.r3.tsv: not a planned chunk}
+
+test committed-2.3 {an edited row fails} -constraints netlists -body {
+    lassign [Staged edited] build results folder
+    set path [file join $folder D.setup_rising.rise.plain.r0.tsv]
+    write_text $path [string map {1.000000e-10 0.900000e-10} [read_text $path]]
+    constraint::committed $dfxtp $tt extracted $build $results
+} -returnCodes error -match glob -result {*rows do not match their stamp, the file was edited or cut}
+
+test committed-2.4 {a result under another deck's stamp is stale} -constraints netlists -body {
+    lassign [Staged stale] build results folder
+    set path [file join $folder D.setup_rising.rise.plain.r0.tsv]
+    set text [read_text $path]
+    regsub {deck=[0-9a-f]+} $text {deck=00000000000000000000000000000000} text
+    write_text $path $text
+    constraint::committed $dfxtp $tt extracted $build $results
+} -returnCodes error -match glob -result {*D.setup_rising.rise.plain.r0.tsv: stale, deck changed}
+
+test committed-2.5 {a changed netlist makes every result stale} -constraints netlists -body {
+    lassign [Staged netlist] build results
+    set netlist [file join $build extracted $dfxtp.spice]
+    write_text $netlist "[read_text $netlist]* changed\n"
+    stamp::forget
+    constraint::committed $dfxtp $tt extracted $build $results
+} -cleanup {
+    stamp::forget
+} -returnCodes error -match glob -result {*: stale, netlist changed}
+
+proc Restamped {path change} {
+    set stamp [rows::stamp $path]
+    set rows [rows::read $path]
+    set first [lindex $rows 0]
+    {*}$change first
+    rows::write $path $::twindle::char::constraint::columns [lreplace $rows 0 0 $first] [dict remove $stamp rows]
+}
+
+test committed-2.6 {a row at another transition than the plan fails} -constraints netlists -body {
+    lassign [Staged moved] build results folder
+    Restamped [file join $folder D.setup_rising.rise.plain.r0.tsv] {apply {{rowVar} {
+        upvar 1 $rowVar row
+        dict set row constrained_transition 2e-11
+    }}}
+    constraint::committed $dfxtp $tt extracted $build $results
+} -returnCodes error -match glob -result {*row 1 is at a constrained transition of 2e-11 s, not 1e-11 s}
+
+test committed-2.7 {a bracket just wider than its resolution fails} -constraints netlists -body {
+    lassign [Staged wide] build results folder
+    Restamped [file join $folder D.setup_rising.rise.plain.r0.tsv] {apply {{rowVar} {
+        upvar 1 $rowVar row
+        dict set row bracket_low [expr {[dict get $row constraint] - 1.002 * [::twindle::char::constraint::resolution [dict get $row constraint]]}]
+    }}}
+    constraint::committed $dfxtp $tt extracted $build $results
+} -returnCodes error -match glob -result {*row 1 has the bracket * s, not one of the resolution}
+
+test committed-2.8 {a garbled value fails} -constraints netlists -body {
+    lassign [Staged garbled] build results folder
+    set path [file join $folder D.setup_rising.rise.plain.r0.tsv]
+    set text [read_text $path]
+    set cut [string first "\n" $text]
+    set body [string map {"\t1.000000e-10\t" "\t0x10\t"} [string range $text $cut+1 end]]
+    regsub {rows=[0-9a-f]+} [string range $text 0 $cut-1] "rows=[rows::digest $body]" first
+    write_text $path "$first\n$body"
+    constraint::committed $dfxtp $tt extracted $build $results
+} -returnCodes error -match glob -result {*row 1, constraint: '0x10' is not a number}
+
+# WRITTEN TABLES
+test written-1.1 {setup and hold of D are written in ns on the constraint template} -constraints netlists -body {
+    lassign [Staged written] build results
+    set path [writer::write_cell extracted $tt $dfxtp $build "" $results]
+    set library [::twindle::read_liberty $path]
+    set table [::twindle::table $dfxtp CLK D rise_constraint -library $library -timing_type setup_rising]
+    set hold [::twindle::constraint $dfxtp CLK D hold_rising -edge fall -library $library \
+        -related_transition 0.5 -constrained_transition 1.5]
+    list [dict get $table variables] [dict get $table index_1] [lindex [dict get $table values] 0] \
+        [format %.6g [dict get $hold value]]
+} -result {{related_pin_transition constrained_pin_transition} {0.01 0.5 1.5} {0.1 0.101 0.102} -0.008}
+
+test written-1.2 {a library written without a results folder has no constraint groups} -constraints netlists -body {
+    lassign [Staged none] build results
+    set path [writer::write_cell extracted $tt $dfxtp $build]
+    lmap arc [::twindle::arcs $dfxtp -library [::twindle::read_liberty $path]] {dict get $arc timing_type}
+} -result {rising_edge}
+
 cleanupTests
