@@ -43,7 +43,8 @@ bench: extract
 	$(TCLSH) char/run.tcl -view extracted -corners "$(SIGNED)" -cells "$(CELLS)" -j $(JOBS) -build $(BUILD)
 
 liberty: bench
-	$(TCLSH) char/write.tcl -view extracted -corners "$(SIGNED)" -cells "$(CELLS)" -build $(BUILD)
+	$(TCLSH) char/write.tcl -view extracted -corners "$(SIGNED)" -cells "$(CELLS)" -build $(BUILD) \
+	  -require-constraints "$(SIGNED)"
 
 signoff: liberty
 	signoff run signoff/twindle.toml
@@ -74,8 +75,10 @@ constraints-study: extract
 	  -j $(JOBS) -build $(BUILD)
 
 constraint-check: extract
-	$(TCLSH) char/check_constraints.tcl stamps -corners "$(SIGNED)" -cells "$(FLOPS)" -build $(BUILD)
-	$(TCLSH) char/check_constraints.tcl stamps -corners "$(STUDY)" -cells "$(CONSTRAINT_STUDY_CELLS)" -build $(BUILD)
+	$(TCLSH) char/check_constraints.tcl stamps -corners "$(SIGNED)" -cells "$(FLOPS)" -build $(BUILD) \
+	  -all-corners "$(SIGNED) $(STUDY)"
+	$(TCLSH) char/check_constraints.tcl stamps -corners "$(STUDY)" -cells "$(CONSTRAINT_STUDY_CELLS)" -build $(BUILD) \
+	  -all-corners "$(SIGNED) $(STUDY)"
 	$(TCLSH) char/check_constraints.tcl confirm -corners "$(SIGNED)" -tables "$(CONSTRAINT_SAMPLE)" -j $(JOBS) -build $(BUILD)
 	rm -rf $(CONSTRAINT_FRESH)
 	$(TCLSH) char/run.tcl -points constraints -view extracted -corners "$(SIGNED)" -cells "$(FLOPS)" -j $(JOBS) \

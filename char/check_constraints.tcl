@@ -3,7 +3,7 @@ source [file join [file dirname [file normalize [info script]]] load.tcl]
 
 proc usage {problem} {
     puts stderr "check_constraints.tcl: $problem"
-    puts stderr "usage: check_constraints.tcl stamps -corners LIST -cells LIST \[-view V\] \[-results DIR\] \[-build DIR\]"
+    puts stderr "usage: check_constraints.tcl stamps -corners LIST -cells LIST \[-all-corners LIST\] \[-view V\] \[-results DIR\] \[-build DIR\]"
     puts stderr "       check_constraints.tcl confirm -corners LIST -tables LIST \[-j N\] ..."
     puts stderr "       check_constraints.tcl compare -corners LIST -cells LIST -fresh DIR ..."
     exit 2
@@ -15,7 +15,7 @@ if {$action ni {stamps confirm compare}} {
     usage "unknown action '$action'"
 }
 if {[catch {::twindle::options [lrange $argv 1 end] [dict create -view extracted -corners {} -cells {} -tables {} \
-        -fresh "" -j 2 -build build -results $::twindle::char::constraint::root] {-corners}} options]} {
+        -fresh "" -j 2 -build build -results $::twindle::char::constraint::root -all-corners {}] {-corners}} options]} {
     usage $options
 }
 set view [dict get $options -view]
@@ -33,6 +33,16 @@ proc fail {message} {
     incr ::failures
 }
 
+# CORNER FOLDERS
+# A folder of results at a corner that no configuration names would never be checked.
+if {$action eq "stamps" && [dict get $options -all-corners] ne ""} {
+    foreach folder [glob -nocomplain -types d -directory [file join $results $view] *] {
+        if {[file tail $folder] ni [dict get $options -all-corners]} {
+            fail "$folder: results of a corner that is neither signed nor a study"
+        }
+    }
+}
+
 foreach cornerName [dict get $options -corners] {
     if {[catch {::twindle::char::corner::load $cornerName} corner]} {
         fail "$cornerName: $corner"
@@ -46,10 +56,7 @@ foreach cornerName [dict get $options -corners] {
             foreach cell [dict get $options -cells] {
                 if {[catch {
                     set planned [${constraint}::chunks $cell $corner $view $results]
-                    set committed [${constraint}::committed $cell $corner $view $build $results]
-                    if {$planned ne "" && ![dict get $committed present]} {
-                        error "no committed results under $results"
-                    }
+                    set committed [${constraint}::committed $cell $corner $view $build $results 1]
                     ${constraint}::tables $cell [dict get $committed rows]
                     puts "constraints: $cornerName $cell: [llength $planned] chunks, [llength [dict get $committed rows]] points under their stamps"
                 } problem]} {

@@ -10,6 +10,9 @@ namespace eval ::twindle::char::constraint {
     variable columns {pin timing_type edge state related_transition constrained_transition constraint bracket_low reference_delay verdict steps step}
     variable root [file join [file dirname [file normalize [info script]]] results]    ;# committed results
     variable early {setup_rising 1 recovery_rising 1 hold_rising 0 removal_rising 0}
+    # Model warnings that every ss transient prints (an nshort bin of the ss section
+    # has a negative Eta0), allowed by their exact text. Every other warning stops a chunk.
+    variable tolerated {{^\s*Warning: Eta0 = -[0-9.]+(e[-+]?[0-9]+)? is negative\.\s*$}}
 }
 
 # TIMING TYPES
@@ -273,19 +276,25 @@ proc ::twindle::char::constraint::result_path {results view cornerName cell stim
 
 # TIMELINE
 # The first clock edge loads the old state. Where that needs other levels, the data
-# inputs then move to their levels before the constrained edge, while the clock is
-# high. The constrained edge may lie anywhere within the long offset on either side of
-# the second clock edge, which spans both ramps and two intrinsic delays. The second
-# edge waits until the inputs are ready for the earliest constrained edge and for four
-# intrinsic delays after the clock falls. The high phase after it is sized as the delay
-# bench sizes it. Times in seconds.
+# inputs then move to their levels before the constrained edge once the clock has
+# fallen, so that a reset is asserted while the clock is low and the clock does not
+# toggle while it is held. Otherwise the constrained edge may start two intrinsic
+# delays after the first clock ramp. It may lie anywhere within the long offset on
+# either side of the second clock edge, which spans both ramps and two intrinsic
+# delays. The second edge also waits four intrinsic delays after the clock falls. The
+# high phase after it is sized as the delay bench sizes it. Times in seconds.
 proc ::twindle::char::constraint::timeline {ramp dataRamp delay transition intrinsic switching} {
     set high [expr {1.3 * ($ramp / 2.0 + $delay + 2.3 * $transition) + $ramp}]
     set long [expr {$ramp + $dataRamp + 2.0 * $intrinsic}]
     set edge0 [expr {0.1 * $high}]
     set fall0 [expr {$edge0 + $high}]
-    set switch [expr {$edge0 + $ramp + 2.0 * $intrinsic}]
-    set ready [expr {$switching ? $switch + $dataRamp + 2.0 * $intrinsic : $switch}]
+    if {$switching} {
+        set switch [expr {$fall0 + $ramp + 2.0 * $intrinsic}]
+        set ready [expr {$switch + $dataRamp + 2.0 * $intrinsic}]
+    } else {
+        set switch [expr {$edge0 + $ramp + 2.0 * $intrinsic}]
+        set ready $switch
+    }
     set edge1 [expr {max($ready + $long + ($dataRamp - $ramp) / 2.0, $fall0 + $ramp + 4.0 * $intrinsic)}]
     set middle [expr {$edge1 + $ramp / 2.0}]
     return [dict create ramp $ramp data_ramp $dataRamp long $long high $high edge0 $edge0 fall0 $fall0 \
@@ -603,11 +612,7 @@ proc ::twindle::char::constraint::CheckLines {label point stimulus corner step l
 proc ::twindle::char::constraint::results {chunk corner output} {
     variable resolution
     variable max_steps
-    foreach line [split $output "\n"] {
-        if {[regexp -nocase {warning|error} $line]} {
-            error "ngspice: [string trim $line]"
-        }
-    }
+    check_messages $output
     set runs [Runs $output]
     set stimulus [dict get $chunk stimulus]
     set points [dict get $chunk points]
@@ -638,6 +643,29 @@ proc ::twindle::char::constraint::results {chunk corner output} {
             edge [dict get $stimulus edge] state [dict get $stimulus state] verdict [dict get $stimulus verdict]]]
     }
     return $result
+}
+
+# Any line with a warning or an error stops the chunk, but for the tolerated model
+# warnings, whose count is returned.
+proc ::twindle::char::constraint::check_messages {output} {
+    variable tolerated
+    set count 0
+    foreach line [split $output "\n"] {
+        if {![regexp -nocase {warning|error} $line]} {
+            continue
+        }
+        set known 0
+        foreach pattern $tolerated {
+            if {[regexp $pattern $line]} {
+                set known 1
+            }
+        }
+        if {!$known} {
+            error "ngspice: [string trim $line]"
+        }
+        incr count
+    }
+    return $count
 }
 
 proc ::twindle::char::constraint::Where {point} {
@@ -854,13 +882,31 @@ proc ::twindle::char::constraint::finish {chunk corner stamp output status} {
     ::twindle::char::rows::write [dict get $chunk result] $columns $rows $stamp
 }
 
+# STAMP
+# The stamp of a constraint chunk also names the simulator, because a committed result
+# outlives the run that made it.
+proc ::twindle::char::constraint::stamp {chunk corner build {deck ""}} {
+    variable simulator
+    if {$deck eq ""} {
+        set deck [deck $chunk $corner $build]
+    }
+    if {![info exists simulator]} {
+        if {[catch {exec ngspice -v 2>@1} version] || ![regexp {ngspice-[0-9A-Za-z.+-]+} $version name]} {
+            error "no ngspice version: $version"
+        }
+        set simulator [string tolower [md5::md5 -hex $name]]
+    }
+    return [dict merge [::twindle::char::stamp::make $deck $build [::twindle::char::decks::inputs $chunk $build]] \
+        [dict create simulator $simulator]]
+}
+
 # COMMITTED RESULTS
 # The result files of a cell at one corner, each checked against the deck and inputs
 # that would make it now. A folder that does not exist means that the corner has no
 # constraints. A folder that exists must hold every planned chunk under its present
 # stamp and nothing else, so that a changed method, netlist or description cannot
 # leave stale tables in a library.
-proc ::twindle::char::constraint::committed {cell corner view build {results ""}} {
+proc ::twindle::char::constraint::committed {cell corner view build {results ""} {required 0}} {
     variable root
     variable columns
     if {$results eq ""} {
@@ -869,6 +915,9 @@ proc ::twindle::char::constraint::committed {cell corner view build {results ""}
     set folder [file join $results $view [dict get $corner name] $cell]
     set chunks [chunks $cell $corner $view $results]
     if {![file isdirectory $folder]} {
+        if {$required && $chunks ne ""} {
+            error "$folder: missing, and [dict get $corner name] must carry the constraints of $cell"
+        }
         return [dict create present 0 rows {}]
     }
     if {$chunks eq ""} {
@@ -879,9 +928,7 @@ proc ::twindle::char::constraint::committed {cell corner view build {results ""}
     foreach chunk $chunks {
         set path [dict get $chunk result]
         dict set planned [file tail $path] 1
-        set deck [deck $chunk $corner $build]
-        set stamp [::twindle::char::stamp::make $deck $build [::twindle::char::decks::inputs $chunk $build]]
-        set reason [::twindle::char::stamp::stale $path $stamp]
+        set reason [::twindle::char::stamp::stale $path [stamp $chunk $corner $build]]
         if {$reason eq "not run"} {
             error "$path: missing"
         }
@@ -1029,11 +1076,7 @@ proc ::twindle::char::constraint::confirm_chunks {cell corner view build tables 
 
 proc ::twindle::char::constraint::confirm_finish {chunk corner output status} {
     ::twindle::char::results::check_run $output $status
-    foreach line [split $output "\n"] {
-        if {[regexp -nocase {warning|error} $line]} {
-            error "ngspice: [string trim $line]"
-        }
-    }
+    check_messages $output
     set runs [Runs $output]
     set stimulus [dict get $chunk stimulus]
     set rows {}

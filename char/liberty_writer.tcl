@@ -570,10 +570,11 @@ proc ::twindle::char::writer::Save {path text} {
 
 # ONE CELL
 # Writes the library of one cell and its states sidecar, with the constraint tables of
-# the committed results under the folder given, where there are any. On any problem both are
+# the committed results under the folder given, where there are any, and which must be
+# there where they are required. On any problem both are
 # deleted, to keep a stale file from standing in for a cell that failed. The description
 # is read from the cells folder unless one is given.
-proc ::twindle::char::writer::write_cell {view corner cell build {description ""} {results ""}} {
+proc ::twindle::char::writer::write_cell {view corner cell build {description ""} {results ""} {required 0}} {
     variable kinds
     set cornerName [dict get $corner name]
     set target [cell_path $view $cornerName $cell $build]
@@ -601,7 +602,7 @@ proc ::twindle::char::writer::write_cell {view corner cell build {description ""
         set tables [arc_tables $cell $description $rows]
         set constraints {}
         if {$results ne ""} {
-            set committed [::twindle::char::constraint::committed $cell $corner $view $build $results]
+            set committed [::twindle::char::constraint::committed $cell $corner $view $build $results $required]
             set constraints [::twindle::char::constraint::tables $cell [dict get $committed rows]]
         }
         lassign [cell_group $description $corner $tables $capacitance [area $cell] $constraints] text names

@@ -79,7 +79,11 @@ if {[catch {
                     continue
                 }
                 set deck [::twindle::char::decks::chunk_deck $chunk $corner $build]
-                set stamp [::twindle::char::stamp::make $deck $build [::twindle::char::decks::inputs $chunk $build]]
+                if {$points eq "constraints"} {
+                    set stamp [::twindle::char::constraint::stamp $chunk $corner $build $deck]
+                } else {
+                    set stamp [::twindle::char::stamp::make $deck $build [::twindle::char::decks::inputs $chunk $build]]
+                }
                 set reason [::twindle::char::stamp::stale [dict get $chunk result] $stamp]
                 if {$reason eq ""} {
                     incr finished

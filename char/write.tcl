@@ -4,12 +4,13 @@ source [file join [file dirname [file normalize [info script]]] load.tcl]
 proc usage {problem} {
     puts stderr "write.tcl: $problem"
     puts stderr "usage: write.tcl -view extracted|plain -corners LIST -cells LIST \[-build DIR\] \[-results DIR\]"
+    puts stderr "       \[-require-constraints CORNERS\]"
     exit 2
 }
 
 # OPTIONS
 if {[catch {::twindle::options $argv [dict create -view extracted -corners {} -cells {} -build build \
-        -results $::twindle::char::constraint::root] {-corners -cells}} options]} {
+        -results $::twindle::char::constraint::root -require-constraints {}] {-corners -cells}} options]} {
     usage $options
 }
 set view [dict get $options -view]
@@ -52,7 +53,8 @@ foreach cornerName [dict get $options -corners] {
         continue
     }
     foreach cell [dict get $options -cells] {
-        if {[catch {${writer}::write_cell $view $corner $cell $build "" [dict get $options -results]} result]} {
+        set required [expr {$cornerName in [dict get $options -require-constraints]}]
+        if {[catch {${writer}::write_cell $view $corner $cell $build "" [dict get $options -results] $required} result]} {
             puts stderr "write: FAILED $cornerName $cell: $result"
             incr failures
         } else {

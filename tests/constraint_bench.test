@@ -129,11 +129,35 @@ test timeline-1.3 {the clock stays low four intrinsic delays before the measured
     near [expr {[dict get $timeline edge1] - [dict get $timeline fall0] - 1e-11}] 8e-10
 } -result 1
 
-test timeline-1.4 {inputs that switch after loading move the measured edge later by their ramp} -body {
-    set fixed [constraint::timeline 1e-11 2.5e-9 3e-10 5e-11 2e-10 0]
-    set moved [constraint::timeline 1e-11 2.5e-9 3e-10 5e-11 2e-10 1]
-    near [expr {[dict get $moved edge1] - [dict get $fixed edge1]}] [expr {2.5e-9 + 4e-10}]
-} -result 1
+test timeline-1.4 {inputs that switch after loading move once the clock has fallen} -body {
+    set timeline [constraint::timeline 1e-11 2.5e-9 3e-10 5e-11 2e-10 1]
+    list [expr {[dict get $timeline switch] >= [dict get $timeline fall0] + 1e-11}] \
+        [near [dict get $timeline ready] [expr {[dict get $timeline switch] + 2.5e-9 + 4e-10}]]
+} -result {1 1}
+
+test timeline-1.5 {every shipped grid point of every constraint puts its edges in order at both corners} -body {
+    set bad {}
+    foreach cornerName {tt_025C_1v80 ss_n40C_1v28} {
+        set corner [corner::load $cornerName]
+        foreach cell [list $dfxtp $dfrtp $sdfxtp $edfxtp] {
+            foreach chunk [constraint::chunks $cell $corner extracted [file join $scratch plan]] {
+                foreach point [dict get $chunk points] {
+                    set timeline [dict get $point timeline]
+                    set start [expr {[dict get $timeline middle] - [dict get $timeline long] - [dict get $timeline data_ramp] / 2.0}]
+                    set ok [expr {$start >= [dict get $timeline ready] - 1e-18
+                        && [dict get $timeline edge1] >= [dict get $timeline fall0] + [dict get $timeline ramp]}]
+                    if {[constraint::Switching [dict get $chunk stimulus]]} {
+                        set ok [expr {$ok && [dict get $timeline switch] >= [dict get $timeline fall0] + [dict get $timeline ramp]}]
+                    }
+                    if {!$ok} {
+                        lappend bad [list $cornerName [file tail [dict get $chunk result]] [dict get $point constrained]]
+                    }
+                }
+            }
+        }
+    }
+    set bad
+} -result {}
 
 # VERDICT
 # dfxtp_1 setup of a rising D at tt: Q from 0 to 1, 1.8 V, settle limit 36 mV.
@@ -283,6 +307,18 @@ test runs-1.4 {a warning anywhere in the output stops the chunk} -body {
     constraint::results $chunk $tt "Reference value : 1e-9Warning: v1: no DC value, transient time 0 value used"
 } -returnCodes error -result {ngspice: Reference value : 1e-9Warning: v1: no DC value, transient time 0 value used}
 
+test messages-1.1 {the negative Eta0 warning of the ss models is tolerated and counted} -body {
+    constraint::check_messages "Warning: Eta0 = -0.0286127 is negative.\ncst p0 ref 1 1 0 1 1 1\nWarning: Eta0 = -0.0286127 is negative."
+} -result 2
+
+test messages-1.2 {a warning of a PWL whose times do not increase stops the chunk} -body {
+    constraint::check_messages "Warning : voltage source vclk has non-increasing PWL time points."
+} -returnCodes error -result {ngspice: Warning : voltage source vclk has non-increasing PWL time points.}
+
+test messages-1.3 {the Eta0 warning with a positive value is not the tolerated one} -body {
+    constraint::check_messages "Warning: Eta0 = 0.0286127 is negative."
+} -returnCodes error -result {ngspice: Warning: Eta0 = 0.0286127 is negative.}
+
 # HALVING AND CONFIRMATION RUNS
 proc Checked {reference low high {lowPass 0} {highPass 1}} {
     set lines [list "cst h0 ref 5e-10 1 0.001 1.5 1.79 $reference" \
@@ -348,8 +384,7 @@ proc Staged {name} {
     }
     set chunks [constraint::chunks $::dfxtp $::tt extracted $results]
     foreach chunk $chunks {
-        set deck [constraint::deck $chunk $::tt $build]
-        set stamp [stamp::make $deck $build [decks::inputs $chunk $build]]
+        set stamp [constraint::stamp $chunk $::tt $build]
         set stimulus [dict get $chunk stimulus]
         set rows {}
         set number 0
@@ -452,6 +487,18 @@ test committed-2.8 {a garbled value fails} -constraints netlists -body {
     write_text $path "$first\n$body"
     constraint::committed $dfxtp $tt extracted $build $results
 } -returnCodes error -match glob -result {*row 1, constraint: '0x10' is not a number}
+
+test committed-3.1 {a missing folder fails where the corner must carry constraints} -constraints netlists -body {
+    lassign [Staged required] build results
+    constraint::committed $dfxtp [corner::load ss_n40C_1v28] extracted $build $results 1
+} -returnCodes error -match glob -result {*ss_n40C_1v28/sky130_fd_sc_hd__dfxtp_1: missing, and ss_n40C_1v28 must carry the constraints of sky130_fd_sc_hd__dfxtp_1}
+
+test committed-3.2 {the stamp check fails on results of a corner that is neither signed nor a study} -body {
+    set results [file join $scratch stray]
+    file mkdir [file join $results extracted ff_100C_1v95]
+    list [catch {exec [info nameofexecutable] [file join $root char check_constraints.tcl] stamps -corners tt_025C_1v80 \
+        -results $results -all-corners "tt_025C_1v80 ss_n40C_1v28" 2>@1} output] [lindex [split $output "\n"] 0]
+} -result [list 1 "constraints: FAILED [file join $scratch stray extracted ff_100C_1v95]: results of a corner that is neither signed nor a study"]
 
 # WRITTEN TABLES
 test written-1.1 {setup and hold of D are written in ns on the constraint template} -constraints netlists -body {
