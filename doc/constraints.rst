@@ -63,7 +63,9 @@ Each cell description names its constrained pins, their related clock, timing ty
 * Where no start value makes the two differ in that way (an enable that falls before the clock, which must keep Q), Q starts at the right value and must hold it.
 * A side state in which the constrained pin makes no difference to Q is an error, as is one that leaves a data input free.
 
-A first clock edge loads the start value with the levels closest to those before the constrained edge. Where the clear holds Q before the constrained edge (recovery and removal of RESET_B), the first clock edge loads a one with RESET_B high and RESET_B falls afterwards, while the clock is high. We chose this history because a clock that toggles while reset is held leaves dfrtp_4 with a removal about 20 % shorter. At CLK 10 ps and RESET_B 500 ps at tt the removal came out at 347 ps with the clock toggling during reset and 420 to 440 ps with reset asserted after a load or from the operating point (direct sweeps of 2026-12-21).
+A first clock edge loads the start value with the levels closest to those before the constrained edge. Where other levels are needed for the load, the inputs move to their levels before the constrained edge once the clock has fallen. Where the clear holds Q before the constrained edge (recovery and removal of RESET_B), the first clock edge loads a one with RESET_B high, and RESET_B falls while the clock is low and stays low through the measured edge. We chose this history because a clock that toggles while reset is held leaves dfrtp_4 with a removal about 20 % shorter, which is the optimistic side. At CLK 10 ps and RESET_B 500 ps at tt the removal came out at 347 ps with the clock toggling during reset, and above 400 ps but at most 440 ps with reset asserted while the clock is low after a load or held from the operating point (direct sweeps of 2026-12-21, and the design review below).
+
+The bench writes no constraint of dlxtp_1 (setup and hold of D at GATE falling), no clock-gating check of dlclkp_1 and no min_pulse_width yet. They stand in ``signoff/pending`` under ``next:constraints``.
 
 The output carries 8.705 fF, the datasheet's reference load. Ramps are linear, and the full swing of each is its index divided by 0.6, as in the delay bench.
 
@@ -72,8 +74,9 @@ Timeline
 
 The offset is measured between the 50 % points of the clock edge and the constrained edge. A positive offset puts the constrained edge before the clock for setup and recovery and after it for hold and removal, so that every check passes at large offsets and the constraint is the smallest offset that passes.
 
-* The long offset is the sum of both full ramps and two intrinsic delays (CLK to Q of the shipped table at the first index and 1 fF). The constrained edge can lie anywhere within the long offset on either side of the measured clock edge.
-* The measured clock edge waits until the inputs that moved after the first edge have settled for the earliest constrained edge, and for four intrinsic delays after the clock has fallen.
+* The intrinsic delay is the larger of the shipped CLK to Q rise and fall delays at the first transition index and 1 fF. The long offset is the sum of both full ramps and two intrinsic delays. The constrained edge can lie anywhere within the long offset on either side of the measured clock edge.
+* Where no input moves after the load, the earliest constrained ramp starts two intrinsic delays after the end of the first clock ramp. Inputs that move after the load start two intrinsic delays after the end of the falling clock ramp, and the earliest constrained ramp then starts two intrinsic delays after their own ramp ends.
+* The measured clock edge also waits four intrinsic delays after the clock has fallen.
 * Each run lasts one high phase, sized as in the delay bench, past the later of the clock edge and the end of the constrained edge. A release of RESET_B just after the clock can let the captured value through late. At CLK 10 ps and RESET_B 500 ps, Q rose 0.9 ns after the clock, which a window ending at the clock's high phase missed.
 * The step limit is the delay bench's rule applied to the fastest of the clock, the constrained edge and the output transition.
 
@@ -90,7 +93,9 @@ Criterion
    * - hold
      - Q is within 2 % of its rail at the clock edge, never moves more than 10 % of the supply from it, and ends within 2 % of it
 
-The reference delay is measured at the pass end of the long bracket, which is the offset that the check treats as long. Sampling Q at 1.10 times the reference delay is the same test as a CLK to Q pushout of 10 % for a Q that crosses 50 % once, and it needs no measure that can fail. This matches the ``violation_delay_degrade_pct`` of 10 of the shipped library.
+The reference delay is measured at the pass end of the long bracket, which is the offset that the check treats as long. Sampling Q at 1.10 times the reference delay is the same test as a CLK to Q pushout of 10 % for a Q that crosses 50 % once, and it needs no measure that can fail. This matches the ``violation_delay_degrade_pct`` of 10 of the shipped library. A check judged on Q holding its level (removal of RESET_B, and DE falling before or rising after the clock of edfxtp_1) has no reference delay, and its halving and CI checks judge the bracket verdicts alone.
+
+ngspice prints a vector with six significant digits, and the sampling time passes through that print, so it is rounded to 0.01 ps under 10 ns and 0.1 ps under 100 ns. The offset itself is set as a parameter and is rounded to six digits of its own value.
 
 Bisection
 ---------
@@ -98,20 +103,20 @@ Bisection
 Every point is searched in one block of the ``.control`` loop:
 
 1. Both ends of the long bracket are run, the pass end first, whose delay becomes the reference. Exactly the fail end must fail. A bracket with no failure, two failures or both verdicts the wrong way round is an error for the point, never a value, because the shipped setup changes sign inside one table.
-2. A narrow bracket of 20 ps or 10 % of the shipped value, whichever is wider, is run around a first estimate. At the first point of a chunk the estimate is the shipped value, at the others the neighbour's result moved by the change in the shipped table between the two points. Where both ends of the narrow bracket pass or both fail, the search goes on in the part of the long bracket that they show.
-3. The bracket is halved until it is no wider than 0.1 ps or 0.25 % of its pass end, whichever is larger. That is half the halving tolerance of the bench.
+2. A narrow bracket is run around a first estimate, reaching on either side 20 ps or 10 % of the shipped value's magnitude, whichever is wider. At the first point of a chunk the estimate is the shipped value, at the others the neighbour's result moved by the change in the shipped table between the two points. Where both ends of the narrow bracket pass or both fail, the search goes on in the part of the long bracket that they show.
+3. The bracket is halved until it is no wider than 0.1 ps or 0.25 % of its pass end's magnitude, whichever is larger. That is half the halving tolerance of the bench.
 
-The value written is the pass end of the last bracket. Each run prints its offset, the ngspice verdict and the figures behind it. The results parser judges every run again from those figures, replays the search and requires the same bracket and step count that ngspice printed. Any ngspice warning or error in a constraint deck stops the chunk.
+The value written is the pass end of the last bracket. Each run prints its offset, the ngspice verdict and the figures behind it. The results parser judges every run again from those figures, replays the search and requires the same bracket and step count that ngspice printed. A figure printed within rounding of a threshold could make the two verdicts differ, which stops the chunk rather than giving a value. Any ngspice warning or error in a constraint deck stops the chunk, but for ``Warning: Eta0 = ... is negative``, which the ss section of the models prints on every transient (5 times a transient for dfxtp_1, 8 for dfrtp_4).
 
 The fastest point of each chunk is run again at half its step limit. Its reference delay must agree within 0.5 % or 0.2 ps, and its last bracket, widened by one resolution on either side, must keep its verdicts (the lower end fails and the upper end passes). The boundary at half the step therefore lies within the halving tolerance of the one found.
 
 Committed results and CI
 ------------------------
 
-``make constraints`` runs every chunk at tt_025C_1v80 and writes one file a chunk under ``char/results/extracted/CORNER/CELL/``, named by pin, timing type, edge, side state and related transition. Each file starts with the stamp of its deck, cell description, netlist and model library. ``make liberty`` plans every chunk again, regenerates its deck and refuses the library when a planned file is missing, stale or edited, or when a file that no chunk plans lies in the folder. A corner without a folder has no constraints.
+``make constraints`` runs every chunk at tt_025C_1v80 and writes one file a chunk under ``char/results/extracted/CORNER/CELL/``, named by pin, timing type, edge, side state and related transition. Each file starts with the stamp of its deck, cell description, netlist, model library and ngspice version. ``make liberty`` plans every chunk again, regenerates its deck and refuses the library when a planned file is missing, stale or edited, or when a file that no chunk plans lies in the folder. The signed corner must carry the constraints of every flip-flop. A study corner without a folder has none, and ``make constraints-study`` gives ss_n40C_1v28 those of dfxtp_1 and dfrtp_4.
 
 CI runs ``make constraint-check``:
 
-* The stamps of every committed file at tt_025C_1v80 and of the ss study files, as above.
+* The stamps of every committed file at tt_025C_1v80 and of the ss study files, as above, and no folder of another corner.
 * The committed bracket of every point of one pin of each timing type, widened by one resolution on either side, is run again with a fresh reference: setup and hold of D of dfxtp_1, and recovery and removal of RESET_B of dfrtp_4, both edges where there are two. This is 54 points. The fail end must fail, the pass end must pass and the reference delay must agree within the halving tolerance.
 * The first chunk of setup, hold, recovery and removal is rerun whole, and its values must lie within the halving tolerance of the committed ones.

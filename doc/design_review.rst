@@ -86,7 +86,7 @@ Two cases came from a second reading of the plan and the specification.
 Review of the next parts
 ------------------------
 
-A later review worked through the parts on the users' corner, combinational cells, SPEF loads and constraints. DR-10 and DR-13 are covered by the users' corner study. DR-11, DR-12 and DR-14 belong to the constraints, which are not built yet and stand in ``signoff/pending`` under ``next:constraints``.
+A later review worked through the parts on the users' corner, combinational cells, SPEF loads and constraints. DR-10 and DR-13 are covered by the users' corner study and the constraints of the flip-flops, and DR-12 by the constraints of the flip-flops. DR-11 and DR-14 belong to the constraints of the latch, the clock gate and pulse width, which are not built yet and stand in ``signoff/pending`` under ``next:constraints``.
 
 .. list-table::
    :header-rows: 1
@@ -100,8 +100,13 @@ A later review worked through the parts on the users' corner, combinational cell
    * - DR-10
      - The CI measured at 27 min on 2 cores, with constraints (4752 transients at about 1.2 s and 132 model loads) and SPEF on top, came to about 84 min against 60.
      - high
-     - Whatever runs too long for CI runs outside it, with a fixed sample in CI, and each issue measures the whole ``.ci/run`` on 2 cores. The users' corner study runs whole with ``make study`` and samples in CI the ss bench of three cells, the control cells at both corners, the users' points of four cell and corner pairs and two timed paths at ss. The committed constraint results with their stamps and a sample rerun belong to the constraints, which are not built yet.
-     - The whole ``.ci/run`` on 2 cores (``taskset -c 0,1``) took 34 min 26 s at commit 5db701f on 2026-12-21, with 725 tests passed, and 35 min 47 s at commit 2d0b015 with the SPEF checks, with 891 tests passed (Bench report, Run time).
+     - Whatever runs too long for CI runs outside it, with a fixed sample in CI, and each issue measures the whole ``.ci/run`` on 2 cores. The users' corner study runs whole with ``make study`` and samples in CI the ss bench of three cells, the control cells at both corners, the users' points of four cell and corner pairs and two timed paths at ss. The constraints of the flip-flops run whole with ``make constraints`` and are committed with their stamps. CI checks every stamp, runs the committed brackets of one pin of each timing type again and reruns one chunk of each timing type whole (note Constraints).
+     - The whole ``.ci/run`` on 2 cores (``taskset -c 0,1``) took 34 min 26 s at commit 5db701f on 2026-12-21, with 725 tests passed, and 35 min 47 s at commit 2d0b015 with the SPEF checks, with 891 tests passed (Bench report, Run time). CI_TIME_CONSTRAINTS
+   * - DR-12
+     - The kit's dfxtp_1 setup runs from -0.097 to +0.621 ns at tt within one table, so a bracket of 0 to 1 ns holds no failure at four points, and a bisection that assumes one returns a value one step above 0.
+     - medium
+     - Both ends of a long bracket (both full ramps and two intrinsic delays on either side of the clock) are run first, and exactly the fail end must fail. A bracket with no failure, two failures or its verdicts the wrong way round is an error for the point. Q must hold its old value at the clock edge.
+     - ``tests/constraint_bench.test`` replay-2.1 (no failure), replay-2.2 (two failures) and replay-2.3 (the wrong way round), each of which stops the point, and the ends of the long bracket run in every point of ``make constraints`` and of CI's rerun.
    * - DR-13
      - Once inv_1 is written it would sit in ``twindle__tt_025C_1v80.lib``, which the path flow reads last, so OpenSTA and the calculator would time the combinational cells of the gated paths with our tables, where the specification keeps the shipped ones.
      - medium

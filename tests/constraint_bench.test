@@ -348,6 +348,14 @@ test check-1.5 {ends that are the bracket itself, not widened, fail} -body {
     Checked 3e-10 6.7e-11 6.72e-11
 } -returnCodes error -result {the ends run are not those of the last bracket widened by its resolution}
 
+test check-2.1 {a held output has no reference delay, and only its verdicts are judged} -body {
+    set removal [constraint::stimulus [cells::load $dfrtp] RESET_B removal_rising rise d_high]
+    set lines [list "cst h0 ref 5e-10 1 0.001 0.001 0.001 0" "cst h0 low 3.48125e-10 0 0.001 1.7 1.79 0" \
+        "cst h0 high 3.50875e-10 1 0.001 0.002 0.001 0"]
+    constraint::Check h0 [constraint::Runs [join $lines "\n"]] $removal $tt \
+        [dict create reference_delay - bracket_low 3.49e-10 constraint 3.5e-10]
+} -result -
+
 # TABLES
 proc Row {state related constrained value} {
     dict create pin D timing_type setup_rising edge rise state $state related_transition $related \
