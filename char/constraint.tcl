@@ -369,8 +369,6 @@ proc ::twindle::char::constraint::Output {cell} {
 
 # DECK
 proc ::twindle::char::constraint::deck {chunk corner build} {
-    variable resolution
-    variable max_steps
     set number ::twindle::char::decks::number
     set cell [dict get $chunk cell]
     set stimulus [dict get $chunk stimulus]
@@ -607,11 +605,9 @@ proc ::twindle::char::constraint::CheckLines {label point stimulus corner step l
 # RESULTS
 # Every run of a point is judged again from its printed figures, and the bisection is
 # replayed from those verdicts. The ngspice verdict must agree, and any ngspice warning
-# or error in a constraint deck stops the chunk, because ngspice only warns about a PWL
-# whose times do not increase and then simulates another edge.
+# or error in a constraint deck but the tolerated ones stops the chunk, because ngspice
+# only warns about a PWL whose times do not increase and then simulates another edge.
 proc ::twindle::char::constraint::results {chunk corner output} {
-    variable resolution
-    variable max_steps
     check_messages $output
     set runs [Runs $output]
     set stimulus [dict get $chunk stimulus]
