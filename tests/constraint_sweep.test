@@ -451,6 +451,10 @@ test sweep-5.5 {a garbled constraint fails} -body {
 } -returnCodes error -match glob -result {*: constraint '6.72e-11x' is not a number}
 
 # SWEEPS IN NGSPICE
+test sweep-6.0 {a centre outside the timeline of a deck stops ngspice with an error} -body {
+    run_deck [file join $decks setup_dfxtp_1_tt.sp] 5e-10
+} -returnCodes error -result {ngspice: Error: centre 5E-10 s lies outside -350 to 350 ps}
+
 set number 0
 foreach name {setup hold recovery removal} {
     incr number
