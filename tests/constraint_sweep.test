@@ -184,6 +184,61 @@ proc run_deck {deck centre} {
     return $output
 }
 
+# The four decks run two at a time through the bench's scheduler before the tests, so
+# that they take half the time on the two cores of CI. Each deck's text is given the
+# centre of its committed bracket and the absolute path of its netlist, because the
+# scheduler runs it as deck.sp in a worker folder of its own.
+proc deck_text {name} {
+    set point [dict get $::points $name]
+    set values [committed [file join $::results extracted tt_025C_1v80 [dict get $point cell] [dict get $point file]]]
+    set centre [expr {([dict get $values constraint] + [dict get $values bracket_low]) / 2.0}]
+    set text [::twindle::read_text [file join $::decks [dict get $point deck]] "sweep deck"]
+    set netlist [file join $::root build extracted [dict get $point cell].spice]
+    foreach {old new} [list ".include centre.inc" ".param centre=[format %.9e $centre]" \
+            ".include ../../../build/extracted/[dict get $point cell].spice" ".include $netlist"] {
+        if {[string first $old $text] < 0} {
+            error "[dict get $point deck] has no line '$old'"
+        }
+        set text [string map [list $old $new] $text]
+    }
+    return $text
+}
+
+proc deck_output {name} {
+    global outputs
+    if {![info exists outputs]} {
+        if {[auto_execok ngspice] eq ""} {
+            error "ngspice not found"
+        }
+        set jobs {}
+        foreach deck [dict keys $::points] {
+            if {[catch {deck_text $deck} text]} {
+                set outputs($deck) [list 1 $text]
+                continue
+            }
+            lappend jobs [dict create id $deck cost 1 deck $text finish [list apply {{deck output status} {
+                set ::outputs($deck) [list 0 [list $output $status]]
+            }} $deck]]
+        }
+        foreach item [::twindle::char::schedule::run $jobs 2 [file join $::scratch run]] {
+            set outputs([lindex $item 0]) [list 1 [lindex $item 1]]
+        }
+    }
+    if {![info exists outputs($name)]} {
+        error "no ngspice output of $name"
+    }
+    lassign $outputs($name) failed result
+    if {$failed} {
+        error $result
+    }
+    lassign $result output status
+    check_output $output
+    if {$status} {
+        error "ngspice on $name: [lindex [split [string trim $output] "\n"] end]"
+    }
+    return $output
+}
+
 # SWEEP OF ONE POINT
 # The runs in order from the pass side, their step, the limit and the crossing. Every
 # run must start from the old level of Q, and every run on the pass side of the limit
@@ -253,8 +308,7 @@ proc sweep {name} {
 proc Sweep {name} {
     set point [dict get $::points $name]
     set values [committed [file join $::results extracted tt_025C_1v80 [dict get $point cell] [dict get $point file]]]
-    set centre [expr {([dict get $values constraint] + [dict get $values bracket_low]) / 2.0}]
-    set output [run_deck [file join $::decks [dict get $point deck]] $centre]
+    set output [deck_output $name]
     set result [dict merge $values [judge $point [records $output [names [dict get $point kind]]]]]
     puts "$name: committed [ps [dict get $result constraint]] ps, bracket [ps [dict get $result bracket_low]]\
         to [ps [dict get $result constraint]] ps, sweep crossing [ps [dict get $result crossing]] ps\
