@@ -166,15 +166,12 @@ proc ::twindle::char::datasheet::constraint_rows {library description timeScale}
     }
     foreach type {setup_rising hold_rising} {
         foreach edge {rise fall} {
+            # The first index of both axes is the first value whichever order they come in.
             set table [::twindle::table $cell $related D ${edge}_constraint -library $library -timing_type $type]
-            set first {}
-            foreach variable {related_pin_transition constrained_pin_transition} {
-                lappend first [expr {[lindex [axis $table $variable] 0] * $timeScale / 1e-9}]
-            }
-            dict set row transitions [lmap value $first {expr {$value * 1e3}}]
-            set value [::twindle::constraint $cell $related D $type -edge $edge -library $library \
-                -related_transition [lindex $first 0] -constrained_transition [lindex $first 1]]
-            dict set row ${type}_$edge [expr {[dict get $value value] * 1e3}]
+            dict set row transitions [lmap variable {related_pin_transition constrained_pin_transition} {
+                expr {[lindex [axis $table $variable] 0] * $timeScale / 1e-12}
+            }]
+            dict set row ${type}_$edge [expr {[lindex [dict get $table values] 0 0] * $timeScale / 1e-12}]
         }
     }
     return [list $row]
@@ -312,17 +309,18 @@ proc ::twindle::char::datasheet::document {corners sheets arguments} {
         set points {}
         foreach row [dict get $sheet constraints] {
             if {![dict exists $row transitions]} {
-                lappend constraintRows [list [dict get $row base] [dict get $row drive] "D to [dict get $row related]" \
+                lappend constraintRows [list [dict get $row base] [dict get $row drive] "D against [dict get $row related]" \
                     {not characterised} {} {} {}]
                 continue
             }
             lappend points [join [lmap value [dict get $row transitions] {format %.1f $value}] " and "]
-            lappend constraintRows [list [dict get $row base] [dict get $row drive] "D to [dict get $row related]" \
+            lappend constraintRows [list [dict get $row base] [dict get $row drive] "D against [dict get $row related]" \
                 {*}[lmap key {setup_rising_rise setup_rising_fall hold_rising_rise hold_rising_fall} {format %.1f [dict get $row $key]}]]
         }
         if {$constraintRows ne ""} {
-            append text "\nSetup and hold of D at the first related and constrained transitions\
-                ([join_words [lsort -unique $points]] ps), in ps. Rise and fall name the edge of D.\n\n"
+            set at [expr {$points eq "" ? "" : " ([join_words [lsort -unique $points]] ps)"}]
+            append text "\nSetup and hold of D at the first related and constrained transitions$at, in ps.\
+                Rise and fall name the edge of D.\n\n"
             append text [simple_table {Cell Drive Check {Setup rise} {Setup fall} {Hold rise} {Hold fall}} $constraintRows] "\n"
         }
     }

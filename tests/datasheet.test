@@ -140,6 +140,76 @@ test datasheet-1.6 {every row equals the signed library} -body {
     set differ
 } -result {}
 
+# SETUP AND HOLD
+# Rows of the setup and hold table: the figures in ps, or "not characterised".
+proc constraint_rows {text} {
+    set result {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^(\w+)\s+(\d+)\s+D against (\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> base drive related \
+                setupRise setupFall holdRise holdFall]} {
+            lappend result [list $base $drive $related $setupRise $setupFall $holdRise $holdFall]
+        } elseif {[regexp {^(\w+)\s+(\d+)\s+D against (\w+)\s+not characterised$} $line -> base drive related]} {
+            lappend result [list $base $drive $related {not characterised}]
+        }
+    }
+    return $result
+}
+
+# Setup and hold of D straight from the tables at their first related and constrained index.
+proc constraint_figures {path cell} {
+    set library [twindle::read_liberty $path]
+    set scale [expr {[dict get [twindle::units $library] time_scale] / 1e-12}]
+    set figures {}
+    foreach type {setup_rising hold_rising} {
+        foreach edge {rise fall} {
+            set table [twindle::table $cell CLK D ${edge}_constraint -library $library -timing_type $type]
+            if {[dict get $table variables] ne {related_pin_transition constrained_pin_transition}
+                    || [lindex [dict get $table index_1] 0] != 0.01 || [lindex [dict get $table index_2] 0] != 0.01} {
+                error "$path: $type $edge is not on the 0.01 ns by 0.01 ns grid"
+            }
+            lappend figures [format %.1f [expr {[lindex [dict get $table values] 0 0] * $scale}]]
+        }
+    }
+    return $figures
+}
+
+test datasheet-2.1 {setup and hold of D of the four flip-flops equal their tables at the first grid point} -body {
+    set differ {}
+    foreach row [constraint_rows [signed]] {
+        lassign $row base drive related
+        set cell sky130_fd_sc_hd__${base}_$drive
+        set path [file join $build lib extracted $corner $cell.lib]
+        if {[lrange $row 3 end] ne [constraint_figures $path $cell]} {
+            lappend differ "$base $drive: [lrange $row 3 end] against [constraint_figures $path $cell]"
+        }
+    }
+    list [lmap row [constraint_rows [signed]] {lrange $row 0 2}] $differ
+} -result {{{dfxtp 1 CLK} {dfrtp 4 CLK} {sdfxtp 1 CLK} {edfxtp 1 CLK}} {}}
+
+test datasheet-2.2 {a flip-flop whose library has no constraints is marked as not characterised} -setup {
+    set caseBuild [file join $scratch no_constraints]
+    set folder [file join $caseBuild lib extracted $corner]
+    file mkdir $folder
+    set lines [split [read_text [file join $build lib extracted $corner sky130_fd_sc_hd__dfxtp_1.lib]] "\n"]
+    set kept {}
+    for {set number 0} {$number < [llength $lines]} {incr number} {
+        if {[lindex $lines $number] eq "            timing () \{"
+                && [regexp {timing_type : "(setup|hold)_rising"} [lindex $lines $number+2]]} {
+            while {[lindex $lines $number] ne "            \}"} {
+                incr number
+            }
+            continue
+        }
+        lappend kept [lindex $lines $number]
+    }
+    set channel [open [file join $folder sky130_fd_sc_hd__dfxtp_1.lib] w]
+    puts -nonewline $channel [join $kept "\n"]
+    close $channel
+} -body {
+    set run [datasheet -corners $corner -cells sky130_fd_sc_hd__dfxtp_1 -build $caseBuild]
+    list [dict get $run status] [constraint_rows [dict get $run stdout]]
+} -result {0 {{dfxtp 1 CLK {not characterised}}}}
+
 test datasheet-1.7 {the introduction gives the point, the thresholds and the run} -body {
     set text [signed]
     list [regexp {first input-transition index of the arc \(10\.0 ps\) and a load of 8\.705 fF} $text] \

@@ -134,6 +134,7 @@ test timer-1.1 {a written file whose tables sta drops fails on its warnings} -bo
     lassign [map templates $registers rising $library -expect {sky130_fd_sc_hd__dfxtp_1 1}] status failures
     list $status [lsort -unique [lmap failure $failures {regsub {line \d+} $failure {line N}}]]
 } -result [list 1 [list \
+    "FAILED sta: Warning 1253: [file join $scratch templates twindle__tt_025C_1v80.lib] line N, table template constraint_3x3 not found." \
     "FAILED sta: Warning 1253: [file join $scratch templates twindle__tt_025C_1v80.lib] line N, table template delay_7x6 not found." \
     "FAILED sta: Warning 1311: [file join $scratch templates twindle__tt_025C_1v80.lib] line N, no table models found in timing group."]]
 

@@ -479,7 +479,7 @@ test writer-6.1 {write.tcl writes what it can and fails for a missing cell} -set
     set build [Fresh command]
     Stage $build $dfxtp
 } -body {
-    lassign [Run -view extracted -corners tt_025C_1v80 -cells [list $dfxtp $dfrtp] -build $build] status output
+    lassign [Run -results [file join $scratch no_results] -view extracted -corners tt_025C_1v80 -cells [list $dfxtp $dfrtp] -build $build] status output
     list $status [regexp "FAILED tt_025C_1v80 $dfrtp: \[^\n\]*$dfrtp.tsv: cannot read the result file" $output] \
         [file exists [::twindle::char::writer::cell_path extracted tt_025C_1v80 $dfxtp $build]] \
         [file exists [::twindle::char::writer::merged_path extracted tt_025C_1v80 $build]]
@@ -490,7 +490,7 @@ test writer-6.2 {write.tcl succeeds when every cell is there} -setup {
     Stage $build $dfxtp
     Stage $build $dfrtp
 } -body {
-    lassign [Run -view extracted -corners tt_025C_1v80 -cells [list $dfxtp $dfrtp] -build $build] status output
+    lassign [Run -results [file join $scratch no_results] -view extracted -corners tt_025C_1v80 -cells [list $dfxtp $dfrtp] -build $build] status output
     list $status [file exists [::twindle::char::writer::merged_path extracted tt_025C_1v80 $build]]
 } -result {0 1}
 
