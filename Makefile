@@ -400,7 +400,8 @@ plots:
 	$(TCLSH) char/accuracy.tcl constraints -corner $(SIGNED) -csv $(BUILD)/signoff/twindle/models/reference.$(SIGNED).csv \
 	  -report $(BUILD)/reports/constraints.$(SIGNED).txt -data $(PLOTS)/constraint_histogram.$(SIGNED).dat
 	$(GNUPLOT) -e "data='$(PLOTS)/constraint_histogram.$(SIGNED).dat'; output='$(PLOTS)/constraint_histogram.$(SIGNED).svg'; \
-	  width=10; unit='ps'; heading='Constraints, own - kit per timing type and table'" $(PLOTS)/kit_histogram.gp
+	  width=10; unit='ps'; tics=50; axis='own - kit (ps)'; heading='Constraints, own - kit per timing type and table'" \
+	  $(PLOTS)/kit_histogram.gp
 	for pair in $(HISTOGRAMS); do \
 	  label=$${pair%%=*}; \
 	  $(TCLSH) char/accuracy.tcl histogram -corner $${label#comb.} -csv $${pair#*=} \

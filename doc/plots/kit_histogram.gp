@@ -1,5 +1,5 @@
 # gnuplot -e "data='kit_histogram.CORNER.dat'; output='kit_histogram.CORNER.svg'" kit_histogram.gp
-# The constraints' histogram of differences in ps also sets width=10; unit='ps'; heading='...'.
+# The constraints' histogram of differences in ps also sets width, unit, tics, axis and heading.
 
 if (!exists("data") || !exists("output")) {
     print "kit_histogram.gp: give data='FILE' and output='FILE.svg'"
@@ -8,6 +8,8 @@ if (!exists("data") || !exists("output")) {
 if (!exists("width")) width = 5
 if (!exists("unit")) unit = "%"
 if (!exists("heading")) heading = "Signed kit error (own - kit) / kit per class"
+if (!exists("tics")) tics = 10
+if (!exists("axis")) axis = "error (%)"
 
 # DATA
 # stats leaves STATS_records undefined when the file is missing, where plot would only warn.
@@ -35,10 +37,10 @@ set style fill solid 0.6 border -1
 set boxwidth width absolute
 set xrange [low:high]
 set yrange [0:*]
-set xtics 10 * width / 5
+set xtics tics
 set grid ytics
 set key outside top center samplen 1
-set xlabel sprintf("error (%s)", unit)
+set xlabel axis
 
 do for [column_number=2:classes + 1] {
     plot data using ($1 + width / 2.0):(column(column_number)) with boxes linetype ((column_number - 2) % across + 1) title columnheader(column_number)
