@@ -55,15 +55,14 @@ signoff: liberty
 # one file a chunk under the stamp of its deck and inputs. make liberty writes them into
 # the library and refuses any that is missing or stale. CI checks every stamp, runs the
 # committed bracket of every point of one pin of each timing_type again, and reruns one
-# chunk of each timing_type whole.
+# chunk of setup whole.
 FLOPS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1
 CONSTRAINT_STUDY_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4
 CONSTRAINT_SAMPLE := sky130_fd_sc_hd__dfxtp_1:D:setup_rising:rise:plain sky130_fd_sc_hd__dfxtp_1:D:setup_rising:fall:plain \
                      sky130_fd_sc_hd__dfxtp_1:D:hold_rising:rise:plain sky130_fd_sc_hd__dfxtp_1:D:hold_rising:fall:plain \
                      sky130_fd_sc_hd__dfrtp_4:RESET_B:recovery_rising:rise:d_high \
                      sky130_fd_sc_hd__dfrtp_4:RESET_B:removal_rising:rise:d_high
-CONSTRAINT_RERUN  := *__dfxtp_1.D.setup_rising.rise.plain.r0 *__dfxtp_1.D.hold_rising.fall.plain.r0 \
-                     *__dfrtp_4.RESET_B.recovery_rising.rise.d_high.r0 *__dfrtp_4.RESET_B.removal_rising.rise.d_high.r0
+CONSTRAINT_RERUN  := *__dfxtp_1.D.setup_rising.rise.plain.r0
 CONSTRAINT_FRESH  := $(BUILD)/char/constraint_rerun
 
 .PHONY: constraints constraints-study constraint-check

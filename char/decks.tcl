@@ -31,7 +31,7 @@ proc ::twindle::char::decks::chunk_deck {chunk corner build} {
     switch -- [dict get $chunk kind] {
         register    {return [register $chunk $corner $build]}
         capacitance {return [capacitance $chunk $corner $build]}
-        constraint  {return [::twindle::char::constraint::deck $chunk $corner $build]}
+        constraint - confirm {return [::twindle::char::constraint::deck $chunk $corner $build]}
     }
     error "unknown chunk kind '[dict get $chunk kind]'"
 }

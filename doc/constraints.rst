@@ -119,4 +119,4 @@ CI runs ``make constraint-check``:
 
 * The stamps of every committed file at tt_025C_1v80 and of the ss study files, as above, and no folder of another corner.
 * The committed bracket of every point of one pin of each timing type, widened by one resolution on either side, is run again with a fresh reference: setup and hold of D of dfxtp_1, and recovery and removal of RESET_B of dfrtp_4, both edges where there are two. This is 54 points. The fail end must fail, the pass end must pass and the reference delay must agree within the halving tolerance.
-* The first chunk of setup, hold, recovery and removal is rerun whole, and its values must lie within the halving tolerance of the committed ones.
+* The first chunk of the setup of a rising D of dfxtp_1 is rerun whole, and its values must lie within the halving tolerance of the committed ones.

@@ -158,6 +158,66 @@ Measured chunk times put the extracted view of six cells at both corners at abou
      - The whole ``.ci/run`` is timed on 2 cores and the figure is in the bench report. A time-out in seconds was not added, because limits are counts.
      - The timed run in the Bench report.
 
+Review of the constraint method
+-------------------------------
+
+The constraint method as built (note Constraints) was put to one reviewer, given only the specification, the plan and the method note, with short ngspice runs on the extracted netlists. Nine faults were shown. The method was fixed before the full run that is committed, and the runs that the table names were made after the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CM-1
+     - The note let RESET_B fall while the clock was high, so the clock fell and rose again while reset was held. dfrtp_4 at tt, CLK 10 ps, RESET_B 500 ps, D high: removal 345 to 350 ps with that history, against 420 to 430 ps with RESET_B falling while the clock is low and 436 ps in the kit, 19 % on the optimistic side.
+     - high
+     - Inputs that move after the load move once the clock has fallen, so reset is asserted while the clock is low and the clock does not toggle while it is held.
+     - ``tests/constraint_bench.test`` timeline-1.5 (every grid point at both corners moves its inputs after the falling clock ramp) and the committed removal at CLK 10 ps and RESET_B 500 ps, REMOVAL_POINT.
+   * - CM-2
+     - The note did not say where the earliest constrained edge starts. Placed after the first clock edge plus one high phase only, a D ramp of 1.5 ns at tt (long offset 3.06 ns) starts before the first clock edge, Q is loaded wrong and the point stops as a bracket error.
+     - high
+     - None needed in the timeline, which starts the earliest constrained ramp two intrinsic delays after the first clock ramp, or after the ramp of the inputs that move after the load. The note now says so. A wrong load is caught by the check that Q is at its old rail at the measured clock edge, in every run.
+     - timeline-1.1 and timeline-1.5 over every grid point of both corners.
+   * - CM-3
+     - Every ss transient prints ``Warning: Eta0 = -0.0286127 is negative.`` (5 times a transient for dfxtp_1, 8 for dfrtp_4, 11 for edfxtp_1 and 9 for sdfxtp_1), so the rule that any warning stops a constraint chunk stops every ss chunk.
+     - high
+     - That exact text with a negative value is tolerated and counted. Every other warning still stops the chunk, the PWL warning among them.
+     - messages-1.1 to 1.3 and ``make constraints-study``, SS_RUN.
+   * - CM-4
+     - A check judged on Q holding its level (removal, DE falling before or rising after the clock) has no reference delay, yet the half-step check and CI's confirmation compared one.
+     - medium
+     - Such a check has no reference. The half-step check and the confirmation judge its widened bracket's verdicts alone, and the note says so.
+     - check-2.1, and the removal table of the CI sample.
+   * - CM-5
+     - With ``char/results/extracted/tt_025C_1v80`` deleted, ``make liberty`` wrote a library without constraints and the stamp check passed on no files.
+     - medium
+     - ``make liberty`` requires the constraints of every flip-flop at the signed corner, and the stamp check requires them at the signed corner and the study cells at ss and refuses a folder of any other corner.
+     - committed-3.1 and committed-3.2.
+   * - CM-6
+     - The note left out the latch, the clock gate, min_pulse_width and the fine sweep of the plan without saying so. At tt, dlclkp_1 passes a full GCLK pulse of 157.9 ps with GATE falling 100 ps before CLK, so a pushout verdict alone would pass it.
+     - medium
+     - The note names what is not written, which stands in ``signoff/pending`` under ``next:constraints``. The fine sweeps of one point of each timing type are hand-written decks.
+     - ``tests/constraint_sweep.test`` and the ``next:constraints`` row printed by CI.
+   * - CM-7
+     - ngspice substitutes a vector with six significant digits, so an edge moved by an absolute time near 12 ns moves in steps of 0.01 ps and near 40 ns in 0.1 ps.
+     - low
+     - None. The offset is a parameter rounded to six digits of its own value, and only the sampling time passes through the substitution, at most 0.01 ps under 10 ns. The note says so.
+     - The half-step check of every chunk.
+   * - CM-8
+     - For a negative shipped value (dfxtp_1 setup at ss, -1.589 ns) the note's "10 % of the shipped value" and "0.25 % of its pass end" could be read as a bracket of 20 ps or of 159 ps, and a deck and a parser that read them differently would disagree.
+     - low
+     - The note speaks of magnitudes and of a half-width on either side of the estimate, as the deck and the parser compute them.
+     - resolution-1.4 and replay-1.2 with a negative boundary.
+   * - CM-9
+     - The plan's budget of 55 core-minutes at tt is low by about 3 times, and ss has no row although CI checks its stamps.
+     - low
+     - The full runs were timed and the figures are in the Bench report.
+     - TIMING_ROW
+
 Review of the SPEF method
 -------------------------
 

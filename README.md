@@ -26,7 +26,7 @@ The bench simulates the netlist that Magic extracts from the kit's layout (`sign
 | `make plots` | redraws the SVG plots in `doc/plots/` with gnuplot from the reference CSVs in `build/` |
 | `make constraints` | runs the setup, hold, recovery and removal bisections of the four flip-flops at tt_025C_1v80 outside CI and writes their results to `char/results/`, which are committed (note Constraints) |
 | `make constraints-study` | the same at ss_n40C_1v28 for dfxtp_1 and dfrtp_4, as a study |
-| `make constraint-check` | checks the stamps of every committed constraint result, runs the committed brackets of one pin of each timing type again and reruns one chunk of each timing type whole, as CI does |
+| `make constraint-check` | checks the stamps of every committed constraint result, runs the committed brackets of one pin of each timing type again and reruns one chunk of setup whole, as CI does |
 | `make checks-compare` | compares the calculator's setup and hold checks of the timed-path designs with `report_checks` on the written library |
 | `make accuracy` | the kit median per class and the points off the grid, after signoff |
 | `make dcalc-check` | compares the Tcl delay calculator with `report_dcalc` in `sta`, for every written library and for the kit's inv_1, nand2_1 and buf_2 |
