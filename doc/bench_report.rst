@@ -10,9 +10,9 @@ The bench writes CLK to Q of dfxtp_1, dfrtp_4, sdfxtp_1 and edfxtp_1, D to Q and
 Signed library
 --------------
 
-The signed library is tt_025C_1v80 with all six cells. ``signoff run signoff/twindle.toml`` gave SIGNOFF OPEN: liberty, logic, arcs (72 of 72 items), reference and the four faults passed, and the only open item is the ss_n40C_1v28 corner, which stands in ``signoff/pending``. signoff notes that the library leaves out setup, hold and pulse width, the RESET_B to Q arc of dfrtp_4 and the clock-gating checks of dlclkp_1, which this release does not characterise.
+The signed library is tt_025C_1v80 with all six cells. ``signoff run signoff/twindle.toml`` of 2026-12-21, on the library with the RESET_B to Q clear arc of dfrtp_4 and the constraints of the four flip-flops, gave logic 6 of 6, arcs 106 of 106 and reference passed, and the only open item of liberty is the ss_n40C_1v28 corner, which stands in ``signoff/pending``. signoff notes that the library leaves out the setup and hold of D of dlxtp_1 and of GATE of dlclkp_1, which this release does not characterise. It no longer notes the flip-flops' setup, hold, recovery, removal or the clear arc. The constraints and their run are described in the note Constraints.
 
-The kit median at tt_025C_1v80 is 4.7 % over 1008 entries (bar 10 %), and edfxtp_1 is the furthest cell at 6.4 %. Our own gate takes the median of the absolute error in each class of arc kind and table kind, with a bar of 25 %.
+The kit median at tt_025C_1v80 is 4.6 % over 1092 entries (bar 10 %) in the run of 2026-12-21, and edfxtp_1 is the furthest cell at 6.4 %. It was 4.7 % over 1008 entries before the clear arc added its 84. Our own gate takes the median of the absolute error in each class of arc kind and table kind, with a bar of 25 %.
 
 .. list-table:: Kit median per class at tt_025C_1v80 (signed error in brackets)
    :header-rows: 1
@@ -42,6 +42,11 @@ The kit median at tt_025C_1v80 is 4.7 % over 1008 entries (bar 10 %), and edfxtp
      - 0.8 % (+0.2)
      - 8.6 % (+8.6)
      - 2.6 % (-2.6)
+   * - RESET_B to Q (42 points)
+     - none
+     - 1.0 % (+0.8)
+     - none
+     - 5.1 % (+3.0)
 
 The rise transition is the largest class at every arc, and always slower than the kit.
 

@@ -120,3 +120,89 @@ CI runs ``make constraint-check``:
 * The stamps of every committed file at tt_025C_1v80 and of the ss study files, as above, and no folder of another corner.
 * The committed bracket of every point of one pin of each timing type, widened by one resolution on either side, is run again with a fresh reference: setup and hold of D of dfxtp_1, and recovery and removal of RESET_B of dfrtp_4, both edges where there are two. This is 54 points. The fail end must fail, the pass end must pass and the reference delay must agree within the halving tolerance.
 * The first chunk of the setup of a rising D of dfxtp_1 is rerun whole, and its values must lie within the halving tolerance of the committed ones.
+
+Results at tt_025C_1v80
+-----------------------
+
+``make constraints JOBS=7`` of 2026-12-21 ran all 138 chunks (414 points) in 4487 s on a machine of 8 cores shared with other runs, 30 881 chunk-seconds in all (sdfxtp_1 15 945, edfxtp_1 8904, dfrtp_4 4233, dfxtp_1 1799). A point took 12.7 transients on average, 11 where the first bracket held the boundary and up to 20 where it did not, with three more for the half-step check of each chunk. No chunk failed, and the committed results are those of that run.
+
+signoff's ``arcs`` check passed all 106 items of the library built from these results (``signoff run signoff/twindle.toml``, 2026-12-21). At one grid point of every setup, hold, recovery and removal table it found the cell working at the written value and disturbed 30 % short of it.
+
+signoff compares the constraints with the kit only roughly and judges no median. Its figure ``kit_median_error_tt_025C_1v80_constraints_pct`` is 11.1 % over 270 points (7.6 % for dfrtp_4, 10.9 % for dfxtp_1, 11.1 % for sdfxtp_1 and 15.2 % for edfxtp_1). ``char/accuracy.tcl constraints`` splits the same CSV by class. Because the kit's setup and hold change sign inside one table, the differences are in ps, and the relative error leaves out kit values within 20 ps of zero.
+
+.. list-table:: Constraints against the kit at tt_025C_1v80 (own minus kit)
+   :header-rows: 1
+
+   * - Class
+     - Points
+     - Median difference
+     - Median absolute difference
+     - Median absolute error
+   * - setup_rising fall_constraint
+     - 63
+     - +31.3 ps
+     - 31.3 ps
+     - 9.0 %
+   * - setup_rising rise_constraint
+     - 63
+     - +24.5 ps
+     - 24.5 ps
+     - 16.6 %
+   * - hold_rising fall_constraint
+     - 63
+     - -5.7 ps
+     - 22.7 ps
+     - 10.9 %
+   * - hold_rising rise_constraint
+     - 63
+     - -9.4 ps
+     - 13.9 ps
+     - 10.9 %
+   * - recovery_rising rise_constraint
+     - 9
+     - +6.5 ps
+     - 7.2 ps
+     - 3.2 %
+   * - removal_rising rise_constraint
+     - 9
+     - -17.6 ps
+     - 17.6 ps
+     - 3.2 %
+
+Our setups are longer than the kit's and our holds a little shorter, so the written window sits slightly later than the kit's. The histogram ``doc/plots/constraint_histogram.tt_025C_1v80.svg`` shows each class in 10 ps bins. It is drawn by ``make plots`` with ``doc/plots/kit_histogram.gp`` from the same CSV.
+
+Second simulations
+------------------
+
+For one point of each timing type, at 10 ps on both pins, a hand-written deck in ``tests/cases/constraint_bench/`` sweeps the offset at a fixed 0.125 ps step and measures CLK to Q itself with ``trig`` and ``targ`` (the peak of Q for removal), around the middle of the committed bracket. ``tests/constraint_sweep.test`` finds the offset where the delay crosses 1.10 times the reference (or Q crosses 10 % of the supply) by linear interpolation and requires it inside the committed bracket, widened by the sweep's step. The runs of 2026-12-21:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Committed
+     - Last bracket
+     - Sweep step
+     - Sweep crossing
+   * - dfxtp_1 D setup_rising rise
+     - 67.547 ps
+     - 67.391 to 67.547 ps
+     - 0.025 ps
+     - 67.509 ps
+   * - dfxtp_1 D hold_rising rise
+     - -31.721 ps
+     - -31.799 to -31.721 ps
+     - 0.025 ps
+     - -31.802 ps
+   * - dfrtp_4 RESET_B recovery_rising
+     - -211.263 ps
+     - -211.603 to -211.263 ps
+     - 0.12 ps
+     - -211.409 ps
+   * - dfrtp_4 RESET_B removal_rising
+     - 288.841 ps
+     - 288.371 to 288.841 ps
+     - 0.16 ps
+     - 288.510 ps
+
+The hold crossing lies 0.003 ps outside its bracket, within the sweep's step and well within the resolution of 0.1 ps. The sweeps' reference delays agree with the committed ones within 0.02 ps. The decks showed that a constraint depends on the clock's history at the picosecond level. With a low phase of 0.46 ns before the measured edge in place of 1.11 ns, the hold of dfxtp_1 came out at -23.5 ps, so the decks keep the bench's intervals.

@@ -176,7 +176,7 @@ The constraint method as built (note Constraints) was put to one reviewer, given
      - The note let RESET_B fall while the clock was high, so the clock fell and rose again while reset was held. dfrtp_4 at tt, CLK 10 ps, RESET_B 500 ps, D high: removal 345 to 350 ps with that history, against 420 to 430 ps with RESET_B falling while the clock is low and 436 ps in the kit, 19 % on the optimistic side.
      - high
      - Inputs that move after the load move once the clock has fallen, so reset is asserted while the clock is low and the clock does not toggle while it is held.
-     - ``tests/constraint_bench.test`` timeline-1.5 (every grid point at both corners moves its inputs after the falling clock ramp) and the committed removal at CLK 10 ps and RESET_B 500 ps, REMOVAL_POINT.
+     - ``tests/constraint_bench.test`` timeline-1.5 (every grid point at both corners moves its inputs after the falling clock ramp) and the committed removal at CLK 10 ps and RESET_B 500 ps, 427.8 ps against the kit's 436.0 ps (``make constraints``, 2026-12-21).
    * - CM-2
      - The note did not say where the earliest constrained edge starts. Placed after the first clock edge plus one high phase only, a D ramp of 1.5 ns at tt (long offset 3.06 ns) starts before the first clock edge, Q is loaded wrong and the point stops as a bracket error.
      - high
