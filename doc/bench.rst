@@ -85,6 +85,12 @@ RESET_B to Q of dfrtp_4 is written as a ``clear`` arc (positive_unate, Q falling
 
 The arc has only ``cell_fall`` and ``fall_transition`` tables, and its input-transition index is that of the shipped clear group of the same corner. Its rows share the columns of the cell's result files, with ``-`` in the rise columns. The writer refuses a ``-`` or an empty field in a fall column, and a number in a rise column of a clear arc. A description is refused before anything runs when a clear deck carries another timing_type or sense, when the ff's clear is not asserted by the related pin going low, or when the held levels do not let the clock load a one. The points off the grid, the users' points and the split fit take the two falling kinds of the arc, and the datasheet writes none in its rise columns. A SPEF deck drives its net through the clock arc of the pin and never through the clear arc.
 
+Constraint decks
+----------------
+
+Setup, hold, recovery and removal run on ``char/decks/constraint.sp``, one chunk for each constrained pin, timing type, edge, side state and related transition, over the three constrained transitions of the shipped table. The chunk searches each point by bisection inside its ``.control`` block, and ``char/run.tcl -points constraints`` writes its results to ``char/results/``, where they are committed. The stimulus, criterion, search and checks are described in the note Constraints.
+
+
 Finished chunks
 ---------------
 

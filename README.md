@@ -64,7 +64,7 @@ The signoff command is the project's sign-off. It reads the written Liberty, com
 | Path | Contents |
 | --- | --- |
 | `tcl/twindle/` | the delay calculator package (`package require twindle`, in `sta` or `tclsh`) |
-| `char/` | the bench, one file per concern (note Bench): cell descriptions (`cells/`), deck templates (`decks/`), planning, results, stamps, scheduler, Liberty writer and accuracy gates |
+| `char/` | the bench, one file per concern (note Bench): cell descriptions (`cells/`), deck templates (`decks/`), planning, results, stamps, scheduler, constraint bisection, Liberty writer and accuracy gates, and the committed constraint results with their stamps (`results/`) |
 | `signoff/` | signoff configurations, the locked limits and the pending list |
 | `flow/` | the flows that run the written libraries in `sta` and ngspice: `paths/` for the timed paths, `sta/` for the `report_dcalc` comparison, the library-in-use check, OpenSTA on the SPEF cases and the benchmarks |
 | `designs/` | the timed-path designs with their constraints and generated SPEF (`paths/`), the Yosys design (`mapping/`) and the routed design with the flow's SPEF (`routed/`) |
