@@ -186,7 +186,7 @@ The constraint method as built (note Constraints) was put to one reviewer, given
      - Every ss transient prints ``Warning: Eta0 = -0.0286127 is negative.`` (5 times a transient for dfxtp_1, 8 for dfrtp_4, 11 for edfxtp_1 and 9 for sdfxtp_1), so the rule that any warning stops a constraint chunk stops every ss chunk.
      - high
      - That exact text with a negative value is tolerated and counted. Every other warning still stops the chunk, the PWL warning among them.
-     - messages-1.1 to 1.3 and ``make constraints-study``, SS_RUN.
+     - messages-1.1 to 1.3 and ``make constraints-study`` of 2026-12-21, whose 30 chunks of dfxtp_1 and dfrtp_4 at ss ran with no failure.
    * - CM-4
      - A check judged on Q holding its level (removal, DE falling before or rising after the clock) has no reference delay, yet the half-step check and CI's confirmation compared one.
      - medium
@@ -216,7 +216,7 @@ The constraint method as built (note Constraints) was put to one reviewer, given
      - The plan's budget of 55 core-minutes at tt is low by about 3 times, and ss has no row although CI checks its stamps.
      - low
      - The full runs were timed and the figures are in the Bench report.
-     - TIMING_ROW
+     - ``make constraints`` took 4487 s on 7 workers at tt (30 881 chunk-seconds) and ``make constraints-study`` 5411 s on 5 workers for two cells at ss (26 656 chunk-seconds), on a machine shared with other runs on 2026-12-21. CI's part is timed in the Bench report (Run time).
 
 Review of the SPEF method
 -------------------------
